@@ -1,0 +1,41 @@
+SIGNOFF_CONFIG := signoff/sar_adc.toml
+BLOCK_CONFIG := benches/block_benches.toml
+CORNER ?= tt
+COSIM := build/cosim/sar_ctrl_cosim.so
+RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
+
+.PHONY: all cosim netlists test signoff eight_fast eight_slow cmp_noise cmp_offset \
+        swap_levels track vcm_startup reset_leak hold clean
+
+all: cosim netlists
+
+cosim: $(COSIM)
+
+# vlnggen takes no verilator options through ngspice's command line
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/sar_ctrl_cosim.v ../../rtl/sar_ctrl.sv \
+		< /dev/null > vlnggen.log 2>&1
+	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
+	grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/sar_ctrl_cosim_obj_dir/outputs.h | cut -d, -f2 | paste -sd' ' \
+		| grep -qx 'status dac_p dac_n' || { echo 'vlnggen gave another output order'; rm -f $(COSIM); exit 1; }
+
+netlists: circuits/cdac_half.spice
+
+circuits/cdac_half.spice: scripts/gen_cdac_half.py
+	python3 scripts/gen_cdac_half.py $@
+
+test: cosim
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+eight_fast eight_slow cmp_noise cmp_offset: all
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+swap_levels track vcm_startup reset_leak hold: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

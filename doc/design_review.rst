@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases
+through it by calculation. A second reading of the plan and the specification added the cases R2-1 to
+R2-3. Every finding below held for the plan and was fixed there or in the circuits. The last column
+says what covers it today; "later" means the part that covers it is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With VCM at 0.5 V and a lowering MSB step a top plate sits near -0.07 V, and an NMOS reset
+       switch with its gate at 0 V conducts in subthreshold: 10 to 17 LSB of droop in slow mode at
+       fast_hot.
+     - blocks eight_fast_all
+     - The MSB step raises bank A of the lower half, VCM = 0.75 VREF, NMOS comparator inputs, and a
+       bootstrapped NMOS reset switch, so every plate stays within 0.15 to 1.15 V.
+     - ``make hold`` at tt in both modes (codes 51, 511, 512, 972); ``make reset_leak`` at fast_hot.
+       The fast_hot hold and eight_slow at fast_hot: later.
+   * - DR-2
+     - The bench's LSB was 1.95 mV against the converter's VREF/512, so a perfect converter erred by
+       1 LSB at 0.9 of full scale.
+     - blocks eight_fast_typ
+     - ideal = floor(Vd 512/VREF + 512), inputs at code centres, static budget 0.95 LSB.
+     - ``tests/test_eight_point_error.py`` (ideal quantiser gives 0, a gain of 1.0016 gives 1 LSB at
+       both ends, worst found in both orders, missing or garbled input fails); eight_fast and
+       eight_slow at tt.
+   * - DR-3
+     - Cycles 15 and 16 moved the D0 unit, which compares against a threshold off by exactly the
+       bank error being measured: a new 0.5 LSB error near mid-scale and no INL gain.
+     - costs the technique
+     - Cycle 15 compares in the swapped image of the D0 decision state, cycle 16 in the swapped image
+       of the state in which the far edge of C was decided.
+     - ``tests/test_rtl_swap.py``: the RTL against independent conversions in both roles on a charge
+       model, skews of 0.4 unit a half, inputs within 2 LSB of 0, 128, 256 and 384 of both signs.
+       The 56 listed misses all come from a 0.8-unit skew beyond the one-LSB correction. The
+       self-checking bench with a noisy comparator: later.
+   * - DR-4
+     - A per-group ratio budget lets msb_delta reach 1.02 LSB, and the kit's rules force bottom-plate
+       wires past the top net.
+     - blocks swap_levels
+     - Budget the bank sums (0.2 unit) and each group pair (0.1 unit); route A and B feeds as mirror
+       images.
+     - ``benches/swap_levels.sp`` prints the bank sums beside msb_delta_lsb, with tests that add
+       0.2 unit to either bank. On the drawn array with its planted layout fault: later.
+   * - DR-5
+     - If reset holds the sequencer in track the bootstrap capacitor never charges and the first
+       conversion gives mid-scale whatever the input.
+     - silent
+     - Reset is the park state with SAMPLE low, RST_TOP high and the drivers on.
+     - eight_fast and eight_slow start from zero node voltages with ramped supplies and count the
+       first conversion. The Icarus reset test: later.
+   * - DR-7
+     - Drivers releasing as SAMPLE rises put up to 2.29 V across a sampling switch, and an overlap
+       shorts VIN to a driver.
+     - reliability
+     - Cycle 1 parks every plate at VREF, the drivers release at its falling edge and SAMPLE rises a
+       half cycle later. At cycle 4 the drivers' own make delay (about 2 ns) follows SAMPLE falling.
+     - ``tests/test_rtl_swap.py`` counts any overlap of SAMPLE and DRV_EN; the make and break delays of
+       cdac_driver and the peak device voltage of bootstrap_switch are in the design notes.
+   * - DR-8
+     - The CI budget did not close with the agree row and a ramped offset search.
+     - margin
+     - Binary-search offset bench, agree budgeted at its own transistor run.
+     - CPU times of every deck and the CI wall time in the design notes.
+   * - DR-9
+     - TSTEP-limited steps push eight_slow past its run limit.
+     - margin
+     - TMAX of 1 ns fast and 5 ns slow, saved nodes limited to those measured.
+     - CPU time and timepoints of both decks in the design notes.
+   * - DR-6, DR-10
+     - FLAG on a fifth of conversions from comparator noise; the inl_gain stretch row out of reach
+       with the kit's matching.
+     - minor
+     - None to the sequence, as specified.
+     - The model benches: later.
+   * - R2-1
+     - A PMOS top-plate switch with its gate at 1.08 V is forward-biased in subthreshold when a plate
+       sits at 1.13 V in slow mode at ff and 125 C, where no row looks: 2 to 6 LSB in one cycle.
+     - blocks eight_slow at corners
+     - The reset switch is a bootstrapped NMOS, whose off state does not depend on VDD.
+     - ``make reset_leak`` at fast_hot. Slow-mode droop at ff, 125 C and both supply limits: later.
+   * - R2-2
+     - With bank A wired in reversed order the swapped comparisons use wrong weights, yet the eight
+       points, agree and the logic bench can all pass, because C' is only C-1, C or C+1.
+     - costs the technique, silent
+     - Transistor conversions with a known capacitor added to bank A, then to bank B, at inputs where
+       C' must differ from C, requiring FLAG low and the calculated S.
+     - later
+   * - R2-3
+     - A two-cycle reset leaves VCM near 0.2 V after power-up, because the divider and its decoupling
+       have a time constant of microseconds, and plates then go below VSS.
+     - silent
+     - A minimum reset time after VDD and VREF are valid, derived from the VCM time constant, in
+       addition to the two cycles.
+     - eight_fast and eight_slow hold RST_N low for exactly that minimum after the supply ramp.

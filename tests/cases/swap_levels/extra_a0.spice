@@ -1,0 +1,1 @@
+CEXTRA TOP A0 0.47f

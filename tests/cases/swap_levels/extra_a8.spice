@@ -1,0 +1,1 @@
+CEXTRA TOP A8 0.47f

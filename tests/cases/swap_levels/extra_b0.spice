@@ -1,0 +1,1 @@
+CEXTRA TOP B0 0.47f

@@ -1,0 +1,1 @@
+CEXTRA TOP B8 0.47f
