@@ -34,7 +34,7 @@ signoff: all
 eight_fast eight_slow cmp_noise cmp_offset: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-swap_levels track vcm_startup reset_leak hold: all
+swap_levels track track_distortion track_stress vcm_startup reset_leak hold: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 clean:

@@ -21,14 +21,14 @@ XDUT inp inn clk fast outp outn vdd 0 comparator
 XLOADP bufp outp vdd 0 sg13g2_buf_1
 XLOADN bufn outn vdd 0 sg13g2_buf_1
 
-* noise copy, clock held high, integration nodes held at vmid by inductors that open above a few kHz
+* noise copy, clock held high, integration nodes held at vmid by inductors that are open in the noise band
 VHOLD clkhold 0 {vdd}
 VNOISEP noisep 0 0.65 ac 1
 VNOISEN noisen 0 0.65
 VMID mid 0 {vdd}
 XNOISE noisep noisen clkhold fast noiseoutp noiseoutn vdd 0 comparator
-LHOLDP xnoise.intp mid 1
-LHOLDN xnoise.intn mid 1
+LHOLDP xnoise.intp mid 1k
+LHOLDN xnoise.intn mid 1k
 XNLOADP nbufp noiseoutp vdd 0 sg13g2_buf_1
 XNLOADN nbufn noiseoutn vdd 0 sg13g2_buf_1
 
@@ -76,6 +76,6 @@ noise v(xnoise.intp, xnoise.intn) VNOISEP dec 50 1e5 $fstop
 let vn_slow_mv = inoise_total*1e3
 print vn_slow_mv
 
-echo "note: vn_fast_mv and vn_slow_mv are estimates from .noise, the preamplifier held at its mid-integration operating point and its input noise integrated from the conversion rate to 1/(2*T_int)"
+echo "note: vn_fast_mv and vn_slow_mv are estimates from .noise, the preamplifier held at its mid-integration operating point and its input noise integrated from the conversion rate to 1/(2*T_int), latch noise not included"
 .endc
 .end

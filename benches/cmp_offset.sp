@@ -21,15 +21,14 @@ XTOPP inp 0 cap_cmim w=28.6u l=28.6u
 XTOPN inn 0 cap_cmim w=28.6u l=28.6u
 
 XDUT inp inn clk fast outp outn vdd 0 comparator
+* sr latch preset, so the operating point never starts it metastable
+.ic v(outp)={vdd} v(outn)=0
 XLOADP bufp outp vdd 0 sg13g2_buf_1
 XLOADN bufn outn vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 save v(outp) v(outn)
-
-* keep tmax near the latch time constant: with steps of a few ns the implicit integration damps the regeneration and
-* the latch can sit at its metastable point for the whole phase
 set mode = 1
 
 while $mode >= 0
@@ -45,6 +44,9 @@ while $mode >= 0
     set middle = "$&middle"
     alterparam vd = $middle
     reset
+
+    * Keep tmax near the latch time constant. With steps of a few ns the implicit integration damps
+    * the regeneration, and the latch can sit at its metastable point for the whole phase.
     if $mode = 1
       tran 0.05n 20n 0 0.1n
     else

@@ -1,6 +1,6 @@
 .param t_ramp={2*period}
-.param t_release={(reset_cycles + 0.75) * period}
-.param t_first={(reset_cycles + 3) * period}
+.param t_release={t_ramp + t_reset + 0.75 * period}
+.param t_first={(floor(t_release / period) + 3) * period}
 .param t_conversion={16 * period}
 .param t_stop={t_first + conversions * t_conversion + period}
 

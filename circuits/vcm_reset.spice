@@ -1,10 +1,10 @@
 .subckt vcm_reset VREF RST_TOP TOPP TOPN VCM VDD VSS
 
-* divider, 0.75 vref from four 100k rppd meanders
-XUPPER VREF VCM VSS rppd w=0.5u l=19u b=9
-XLOWER1 VCM LOWER1 VSS rppd w=0.5u l=19u b=9
-XLOWER2 LOWER1 LOWER2 VSS rppd w=0.5u l=19u b=9
-XLOWER3 LOWER2 VSS VSS rppd w=0.5u l=19u b=9
+* divider, 0.75 vref from four 25k rppd meanders, 10 uw for a 0.7 us time constant
+XUPPER VREF VCM VSS rppd w=0.5u l=9.5u b=4
+XLOWER1 VCM LOWER1 VSS rppd w=0.5u l=9.5u b=4
+XLOWER2 LOWER1 LOWER2 VSS rppd w=0.5u l=9.5u b=4
+XLOWER3 LOWER2 VSS VSS rppd w=0.5u l=9.5u b=4
 
 * decoupling, 36 pf against the 1 pc drawn when tracking starts
 XDECOUPLE1 VSS VCM VSS VSS sg13_lv_nmos w=60u l=10u ng=6

@@ -167,7 +167,8 @@ module sar_ctrl (
     end
 
     // top-plate reset ends at the falling edge of cycle 3, drivers are off from the
-    // falling edge of cycle 1 to the rising edge of cycle 4
+    // falling edge of cycle 1 to the rising edge of cycle 4. RST_TOP stays low in reset, so the
+    // top-plate booster charges before the first park.
     logic reset_window;
     logic reset_cut;
     logic release_window;
@@ -175,7 +176,7 @@ module sar_ctrl (
 
     always_ff @(posedge CLK or negedge rst_n_sync)
         if (!rst_n_sync) begin
-            reset_window <= 1'b1;
+            reset_window <= 1'b0;
             release_window <= 1'b0;
         end else begin
             reset_window <= cycle_next <= 4'd2;

@@ -88,7 +88,7 @@ module tb_swap;
     // break-before-make and park
     int overlap_errors = 0;
     always @(sample or drv_en) if (sample && drv_en) overlap_errors++;
-    always @(negedge rst_top) if (!sample) overlap_errors++;
+    always @(negedge rst_top) if (rst_n && !sample) overlap_errors++;
 
     int checked = 0, flagged = 0, misses = 0, corrected = 0;
     int miss_file;

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix. Figures name the bench and
+corner that gave them; all come from the schematic with estimated wire loads.
+
+Conversion logic in ngspice
+---------------------------
+
+ngspice took verilator options as its own
+   ``ngspice vlnggen --top-module ...`` failed, because ngspice parses the options on its command
+   line before the script sees them. The Makefile passes only the two source files; the wrapper is
+   the one top module.
+
+Controller outputs above bit 31 aliased lower bits
+   With one 53-bit output vector, DOUT, DHALF, FLAG and EOC copied bits 17 to 20 of the DAC pattern.
+   The Verilator shim of d_cosim reads each output bit through ``1 << i`` on an int. The wrapper now
+   has three output vectors of at most 18 bits (status, dac_p, dac_n), and the Makefile refuses a
+   build in which vlnggen orders them differently.
+
+Icarus refused the test bench
+   Unpacked array parameters are not supported by Icarus 13. The group sizes became a function.
+
+Reset and start-up
+------------------
+
+First conversion sampled with an uncharged top-plate booster
+   Reset held RST_TOP high, so the booster of the top-plate reset switches never saw RST_TOP low
+   before the first sampling. Its gate drive was 0.24 V at slow_cold and the top plates sat 347 mV off
+   VCM at tt (vcm_startup). Reset now holds RST_TOP low, with SAMPLE low and the drivers parking every
+   plate at VREF, so both boosters charge during reset. The first park cycle then resets the plates.
+
+VCM far from its level after a short reset
+   A one-conversion run with 0.7 us of reset sampled with VCM at 0.36 V. The top plates went to
+   -0.40 V during the search (tt, eight-point deck cut to one conversion), as the second reading of
+   the plan predicted. The code was still right at tt, but the plate sits where the off reset switch
+   leaks. RST_N must stay low for 3 us after VDD and VREF are valid (below).
+
+VCM slow and low
+   The first divider (four 100 kohm rppd, 2.6 uW) with 36 pF of NMOS decoupling had a time constant of
+   2.7 us, so 8.5 us to come within 20 mV at slow_cold, and gate leakage of the decoupling through
+   75 kohm held VCM 37 mV low at fast_hot. The divider is now four 25 kohm meanders, about 10 uW. Its
+   time constant is 0.65 us at tt and 0.72 us at slow_cold, and VCM comes within 20 mV in 1.8 us (tt)
+   and 2.0 us (slow_cold) from the end of the supply ramp (vcm_startup). The minimum reset time of
+   3 us follows from the slow_cold figure. The budget of the plan gave the divider 3 uW, which the
+   power rows (300 and 60 uW) leave ample room for.
+
+Sampling switch and reset switch
+--------------------------------
+
+Booster capacitor's lower plate fell to -0.55 V at track start
+   Charge shared into the gate load while the input device was still off. An assist NMOS (gate
+   SAMPLE) now holds the lower plate near VIN, and the ground device is 3 um wide. The same assist is
+   in the reset booster.
+
+Cascode saw 1.71 V at turn-off
+   Its source node sat low while the gate was still at VIN + VDD. A PMOS presets that node to VDD
+   while tracking, and the cascode is 2 um wide. The booster peak is 1.51 V at fast_hot
+   (track_stress).
+
+Narrow switches are not equal in RC
+   A 0.3 um NMOS has only 11% less resistance than a 0.15 um one, so the 1, 2 and 4-unit groups are
+   faster than equal RC. Every group settles with a time constant near 25 ps, and A8 and B0 settle
+   within 0.05 ns of each other (track).
+
+Distortion estimate read -70 dB falsely
+   490 kHz is no whole number of 1 ns steps, so the one-period DFT leaked. The input is 490.196 kHz,
+   exactly 2040 steps.
+
+``max(a, b)`` failed in .control
+   The set-up defines a two-argument user function of that name. The decks use vecmax and vecmin.
+
+Capacitor DAC and drivers
+-------------------------
+
+swap_levels never reached its operating point
+   abstol of 1e-15 and vntol of 1e-8 on top of reltol of 1e-5 stalled it for over 10 minutes. Only
+   reltol = 1e-5 is kept; a run takes 21 s.
+
+Negative bank sum
+   The held-charge formula had the wrong sign for the falling step. Each bank's charge is now divided
+   by its own swing.
+
+Held-charge and floating-step sums disagreed by 0.12 fF
+   Charge integration is less exact than the floating steps. The held charge now sets only the total,
+   and the floating steps set the split between the banks.
+
+Driver make delay of 2.7 to 3.3 ns
+   The long-channel delay stages carried too much load. Halved (0.5 by 1 um per stage), the delay is
+   1.9 to 2.3 ns over the corners, after the sampling switches are off (0.3 to 0.5 ns).

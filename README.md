@@ -1,0 +1,83 @@
+# gom-swapbank-sar
+
+gom-swapbank-sar is a 10-bit fully differential SAR ADC hard macro for IHP SG13G2, built from
+`sg13_lv` devices and `cap_cmim` capacitors. It converts at 1 MS/s from a 16 MHz clock, or at
+100 kS/s from a 1.6 MHz clock in its low-noise mode. Each half of its capacitor DAC holds two
+identical binary banks. After the search the banks exchange roles, two more comparisons find the code
+of the swapped DAC, and the result is the average of both roles in half-LSB steps, which corrects the
+mismatch of the MSB transition.
+
+```
+ VINP ─► bootstrap_switch (P) ─► bottom plates ┐
+ VREF ─► cdac_driver (P) ──────► bottom plates ┴ cdac_half (P) ── TOPP ─┐
+                                                                         ├─► comparator ─ CMP_P/CMP_N ─► sar_ctrl ─► DOUT[9:0] DHALF FLAG EOC
+ VREF ─► vcm_reset ── VCM ── top-plate reset switches ───────────────────┤       ▲ CMP_FAST           ▲ CLK RST_N FAST SWAP_EN
+ VINN ─► bootstrap_switch (N), cdac_driver (N), cdac_half (N) ── TOPN ───┘       └──── controls ◄─────┘
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from
+the run named beside it. Runs named `signoff sim` were made with
+`signoff sim signoff/sar_adc.toml BENCH --corner CORNER`, the others with the make target of the
+same name and `CORNER=...`.
+
+RESULTS_TABLE
+
+The rows of the specification that are not met yet, and the parts that are not built yet (the
+real-number model, the logic bench and flow, the drawn array, the planted faults), are listed in
+`signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VINP, VINN | in | differential input, 2.0 V span around 0.6 V |
+| VREF | in | 1.0 V reference |
+| VDD, VDDD, VSS | supply | 1.08 to 1.32 V analog supply, logic supply, ground |
+| CLK | in | 16 MHz (FAST = 1) or 1.6 MHz (FAST = 0) |
+| RST_N | in | asynchronous reset, active low |
+| FAST | in | 1 selects 1 MS/s, 0 the low-noise mode at 100 kS/s; sampled in the park cycle |
+| SWAP_EN | in | 1 enables the role-swap correction; sampled in the park cycle |
+| DOUT[9:0], DHALF | out | result in offset binary, with the half-LSB bit from the two roles |
+| FLAG | out | the flip-over check failed, or both swapped comparisons disagreed, and the code is uncorrected |
+| EOC | out | high for one cycle when DOUT, DHALF and FLAG are new |
+
+RST_N must stay low for at least 3 us after VDD and VREF are valid, and for at least 2 clock cycles.
+The VCM divider needs that time to come within 20 mV of its level (2.0 us at slow_cold, bench
+vcm_startup). During reset SAMPLE and RST_TOP are low and every bottom plate is driven to VREF, so
+both boosters charge. The first conversion after reset is valid.
+
+## Conversion
+
+A conversion takes sixteen clock cycles. Cycle 1 parks every bottom plate at VREF and resets the top
+plates to VCM; cycles 2 and 3 track the input on the bottom plates, and the top plates open at the
+falling edge of cycle 3. Cycles 4 to 13 decide D9 to D0, the MSB step raising bank A of the lower half.
+Cycle 14 steps the D0 unit to the far edge of the final bin and expects the comparator to flip.
+Cycles 15 and 16 compare in the swapped images of the states in which D0 and the far edge of the code
+were decided, which gives the swapped code C' as C - 1, C or C + 1. The output is S = C + C' as
+DOUT = S[10:1] and DHALF = S[0]. With a failed check, both swapped comparisons disagreeing, or SWAP_EN
+low, S = 2C, and FLAG rises on the first two.
+
+## Set-up and use
+
+The project needs the tools of this machine image: ngspice 45 with d_cosim, Verilator, Icarus
+Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
+on the pending list.
+
+    make eight_fast      # builds the logic, converts the eight code centres at tt, prints the codes
+    make test            # the project's own tests
+
+`.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the top level `sar_adc` |
+| rtl/ | `sar_ctrl.sv`, and the d_cosim wrapper |
+| benches/ | ngspice decks; `eight_point_error.py` reads the eight-point result |
+| scripts/ | the generator of `circuits/cdac_half.spice` |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements and of the role-swap logic |
+| doc/ | design review and design notes |
