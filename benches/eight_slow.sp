@@ -15,6 +15,7 @@ meas tran i_vdd avg i(vsupply) from=$&t_first to=$&t_last
 meas tran i_vref avg i(vreference) from=$&t_first to=$&t_last
 let power_uw = -1e6 * (i_vdd * v(vdd_source)[length(time) - 1] + i_vref * v(vref_source)[length(time) - 1])
 print power_uw
+rusage traniter tranpoints time
 wrdata eight_point.dat v(eoc) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dhalf) v(flag) v(vd)
 .endc
 .end

@@ -55,9 +55,10 @@ says what covers it today; "later" means the part that covers it is not built ye
      - If reset holds the sequencer in track the bootstrap capacitor never charges and the first
        conversion gives mid-scale whatever the input.
      - silent
-     - Reset is the park state with SAMPLE low, RST_TOP high and the drivers on.
+     - Reset is the park state with SAMPLE low and the drivers on. RST_TOP is low in reset, so the top-plate booster charges (design notes).
      - eight_fast and eight_slow start from zero node voltages with ramped supplies and count the
-       first conversion. The Icarus reset test: later.
+       first conversion. logic_reset (Icarus) requires every output known, SAMPLE and RST_TOP low,
+       the drivers on and every plate at VREF in reset, also when reset is asserted mid-conversion.
    * - DR-7
      - Drivers releasing as SAMPLE rises put up to 2.29 V across a sampling switch, and an overlap
        shorts VIN to a driver.
