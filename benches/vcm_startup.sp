@@ -12,7 +12,7 @@ RINN innsource vinn 100
 
 * reset is the park state; conversions start at 20 us and 21 us
 VSAMPLE samplein 0 PULSE(0 {vdd} 20.06225u 0.5n 0.5n 124.5n 1000n)
-VRESET resetin 0 PWL(0 0 1u {vdd} 20.21850u {vdd} 20.21900u 0 21.00025u 0 21.00075u {vdd} 21.21850u {vdd} 21.21900u 0)
+VRESET resetin 0 PWL(0 0 20.00000u 0 20.00050u {vdd} 20.21850u {vdd} 20.21900u 0 21.00025u 0 21.00075u {vdd} 21.21850u {vdd} 21.21900u 0)
 VENABLE enablein 0 PWL(0 0 1u {vdd} 20.03100u {vdd} 20.03150u 0 20.18725u 0 20.18775u {vdd} 21.03100u {vdd} 21.03150u 0
 + 21.18725u 0 21.18775u {vdd})
 VADATA adatain 0 PWL(0 0 1u {vdd} 20.18725u {vdd} 20.18775u 0 21.00025u 0 21.00075u {vdd} 21.18725u {vdd} 21.18775u 0)

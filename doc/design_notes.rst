@@ -88,3 +88,53 @@ Held-charge and floating-step sums disagreed by 0.12 fF
 Driver make delay of 2.7 to 3.3 ns
    The long-channel delay stages carried too much load. Halved (0.5 by 1 um per stage), the delay is
    1.9 to 2.3 ns over the corners, after the sampling switches are off (0.3 to 0.5 ns).
+
+Simulation time
+---------------
+
+The plan gave eight_fast 8 minutes a corner. The whole converter has about 680 PSP transistors (the
+40 kit buffers between the logic and the macro alone hold 160) and 1,224 capacitor units, and
+ngspice spends 3 to 4 ms an iteration on it. A one-conversion cut of eight_fast at tt took 8,828
+accepted and 2,930 rejected timepoints (40,531 iterations) for 1.7 us, 166 s on one core; KLU cut
+that by 11% only, so the decks keep the default solver. The runs below are ``signoff sim`` on one
+core each, with the eight-point benches holding RST_N low for 3 us after the supply ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU time
+   * - eight_fast
+     - tt
+     - 22.6 min
+   * - eight_fast
+     - slow_cold and fast_hot, side by side
+     - 21.6 min wall, 42 min CPU
+   * - eight_slow
+     - tt
+     - 20.5 min
+   * - cmp_noise
+     - each corner
+     - about 5 s
+   * - cmp_offset
+     - tt, each sample
+     - about 10 s
+   * - swap_levels
+     - tt, slow_cold, fast_hot
+     - 21 s, 31 s, 20 s
+   * - hold
+     - tt, each code and mode
+     - 50 s (fast), 90 s (slow)
+
+Both eight-point decks therefore carry ``minutes`` of 60 and 90 in the configuration, above the
+30-minute default. ngspice's iteration and timepoint counts of the eight-point decks are printed into
+each run's log by ``rusage``.
+
+Open risks
+----------
+
+The comparator's latch can rest at its metastable point when the time step is far longer than the
+latch time constant (seen with TMAX 3 ns in a comparator deck). eight_slow runs with TMAX 5 ns and
+converted every code exactly at tt, but a wrong code at another corner should first be checked
+against a run with a shorter TMAX.

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 through it by calculation. A second reading of the plan and the specification added the cases R2-1 to
-R2-3. Every finding below held for the plan and was fixed there or in the circuits. The last column
+R2-3. The changes made while building the first cut (the reset state, the VCM divider, the reset
+switches, the make delay of the drivers and the comparator clock) went to a fresh reviewer, who
+added R3-1 to R3-7, working them by calculation and two block benches at fast_hot. Every finding
+below held. The fix column says what was changed, or that nothing is changed yet. The last column
 says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
 
@@ -103,3 +106,51 @@ says what covers it today; "later" means the part that covers it is not built ye
      - A minimum reset time after VDD and VREF are valid, derived from the VCM time constant, in
        addition to the two cycles.
      - eight_fast and eight_slow hold RST_N low for exactly that minimum after the supply ramp.
+   * - R3-1
+     - A reset with every plate driven to VREF leaves each floating top plate at VCM + 0.96 (VREF -
+       VIN), 1.61 V for VINP = 0.1 V, as a DC level across the off reset switch and the comparator
+       input pair, 36 mV under the 1.65 V limit.
+     - margin
+     - The reset pattern is the start pattern (bank A at VSS, bank B at VREF), so the plates float
+       within 0.17 to 1.13 V. The first park still drives every plate to VREF before tracking.
+     - logic_reset checks the start pattern in reset. A fast_hot bench that asserts reset
+       mid-conversion and prints the peak plate voltage: later.
+   * - R3-2
+     - vcm_startup held RST_TOP high through reset, the state that the first cut had dropped, so its
+       first-conversion figures showed a failure that the design no longer has.
+     - silent
+     - The bench now holds RST_TOP low until the first park.
+     - vcm_startup at slow_cold and fast_hot (design notes).
+   * - R3-3
+     - The bottom plates fall 0.9 V within tens of ps at track start while the reset switch holds the
+       top plate through about 3 ns, so a plate dips to -0.06 V under a gate at VCM + VDD: 1.92 V gate
+       to plate at fast_hot (track_stress).
+     - reliability
+     - None yet. A booster per plate, or a slower fall of the bottom plates, are the candidates.
+     - track_stress; listed as reset_switch_stress in the pending list.
+   * - R3-4
+     - The sampling switches, their booster and the reset switches see 2.18, 2.18 and 1.91 V from gate
+       to bulk at fast_hot, above the plan's 1.65 V across any two terminals.
+     - minor
+     - None to the circuit: with a channel formed, the oxide sees about VDD. The limit is read as gate
+       to channel, gate to source and drain, and junction voltages, and the gate-to-bulk figures are
+       recorded here.
+     - track_stress prints them.
+   * - R3-5
+     - VREF applied before VDD forward-biases the p+ to n-well junctions of the 36 driver PMOS, about
+       30 mA from a 10 ohm reference.
+     - minor
+     - Power-up rule in the README (VDD first, VREF at most VDD + 0.3 V).
+     - A start-up bench with VREF ahead of VDD: later.
+   * - R3-6
+     - A glitch on RST_N aborts the conversion and clears DOUT, which then reads as code 0.
+     - minor
+     - The README requires a glitch-free RST_N and reads results only with EOC.
+     - logic_reset asserts reset mid-conversion and checks the park state.
+   * - R3-7
+     - FAST raised with the clock mid-conversion leaves the slow-mode comparator running at 16 MHz for
+       the rest of that conversion, undecided at slow_cold.
+     - minor
+     - The README allows FAST and clock changes only while RST_N is low.
+     - none beyond the rule
+

@@ -134,7 +134,8 @@ module sar_ctrl (
             armed <= 1'b0;
             cycle <= CYCLE_PARK;
             code <= '0;
-            {P_A, P_B, N_A, N_B} <= '1;
+            // start pattern, so floating top plates stay within the conversion's range
+            {P_A, P_B, N_A, N_B} <= {9'h000, 9'h1ff, 9'h000, 9'h1ff};
             SAMPLE <= 1'b0;
             CMP_FAST <= 1'b0;
             swap_q <= 1'b0;

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test: every output known, parked and not sampling while RST_N is low,
+// Reset test: every output known, not sampling, drivers on at the start pattern while RST_N is low,
 // from an unknown start and again when reset is asserted mid-conversion.
 module tb_reset;
 
@@ -32,7 +32,7 @@ module tb_reset;
         checks++;
         for (int k = 0; k < 53; k++)
             if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown++;
-        if (sample !== 1'b0 || rst_top !== 1'b0 || drv_en !== 1'b1 || {p_a, p_b, n_a, n_b} !== '1
+        if (sample !== 1'b0 || rst_top !== 1'b0 || drv_en !== 1'b1 || p_a !== '0 || n_a !== '0 || p_b !== '1 || n_b !== '1
                 || eoc !== 1'b0) begin
             wrong_park++;
             $display("not parked %s: sample %b rst_top %b drv_en %b eoc %b", when, sample, rst_top, drv_en, eoc);

@@ -44,9 +44,17 @@ real-number model, the logic bench and flow, the drawn array, the planted faults
 | EOC | out | high for one cycle when DOUT, DHALF and FLAG are new |
 
 RST_N must stay low for at least 3 us after VDD and VREF are valid, and for at least 2 clock cycles.
-The VCM divider needs that time to come within 20 mV of its level (2.0 us at slow_cold, bench
-vcm_startup). During reset SAMPLE and RST_TOP are low and every bottom plate is driven to VREF, so
-both boosters charge. The first conversion after reset is valid.
+The VCM divider needs that time to come within 20 mV of its level (2.0 us at slow_cold, block bench
+vcm_startup). During reset SAMPLE and RST_TOP are low and the drivers hold the start pattern (bank A
+at VSS, bank B at VREF), so both boosters charge and the floating top plates stay within the range of
+a conversion. The first conversion after reset is valid.
+
+VDD must come up no later than VREF, and VREF must never exceed VDD by more than 0.3 V, because the
+wells of the DAC drivers' PMOS sit on VDD. RST_N must be free of glitches: an assertion of any length
+aborts the conversion and clears DOUT, DHALF and FLAG. DOUT, DHALF and FLAG are valid from the cycle
+in which EOC is high. FAST and the clock frequency may change only while RST_N is low, because the
+comparator's mode is taken at the park cycle and a slow-mode comparator cannot decide within a
+16 MHz clock's low phase.
 
 ## Conversion
 
