@@ -42,7 +42,10 @@ VCM slow and low
    75 kohm held VCM 37 mV low at fast_hot. The divider is now four 25 kohm meanders, about 10 uW. Its
    time constant is 0.65 us at tt and 0.72 us at slow_cold, and VCM comes within 20 mV in 1.8 us (tt)
    and 2.0 us (slow_cold) from the end of the supply ramp (vcm_startup). The minimum reset time of
-   3 us follows from the slow_cold figure. The budget of the plan gave the divider 3 uW, which the
+   3 us follows from the slow_cold figure. With RST_TOP low through reset, the first park drives the
+   reset gates to 0.96 V above VCM at slow_cold and 1.12 V at fast_hot, as in every later conversion.
+   At slow_cold the top plates still sit 55 mV above VCM when they open, in both the first and later
+   conversions; the offset is common to both plates and is not understood yet (vcm_startup). The budget of the plan gave the divider 3 uW, which the
    power rows (300 and 60 uW) leave ample room for.
 
 Sampling switch and reset switch
@@ -94,42 +97,64 @@ Simulation time
 
 The plan gave eight_fast 8 minutes a corner. The whole converter has about 680 PSP transistors (the
 40 kit buffers between the logic and the macro alone hold 160) and 1,224 capacitor units, and
-ngspice spends 3 to 4 ms an iteration on it. A one-conversion cut of eight_fast at tt took 8,828
-accepted and 2,930 rejected timepoints (40,531 iterations) for 1.7 us, 166 s on one core; KLU cut
-that by 11% only, so the decks keep the default solver. The runs below are ``signoff sim`` on one
-core each, with the eight-point benches holding RST_N low for 3 us after the supply ramp.
+ngspice spends 3 to 5 ms an iteration on it. KLU cut a one-conversion cut of eight_fast by 11% only,
+so the decks keep the default solver. The eight-point figures below are from ``signoff run`` in
+``.ci/run`` on a clean clone of commit 23f736b, each deck on one core, holding RST_N low for 3 us
+after the supply ramp. The block figures are from ``signoff sim`` on one core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - CPU time
+     - Timepoints
+     - Iterations
+     - Analysis time
    * - eight_fast
      - tt
-     - 22.6 min
+     - 82,150
+     - 284,817
+     - 1,296 s
    * - eight_fast
-     - slow_cold and fast_hot, side by side
-     - 21.6 min wall, 42 min CPU
+     - slow_cold
+     - 80,842
+     - 280,810
+     - 1,302 s
+   * - eight_fast
+     - fast_hot
+     - 82,085
+     - 280,342
+     - 1,274 s
    * - eight_slow
      - tt
-     - 20.5 min
+     - 83,275
+     - 277,910
+     - 1,273 s
    * - cmp_noise
      - each corner
+     -
+     -
      - about 5 s
    * - cmp_offset
-     - tt, each sample
+     - tt, each of 30 samples
+     -
+     -
      - about 10 s
    * - swap_levels
      - tt, slow_cold, fast_hot
+     -
+     -
      - 21 s, 31 s, 20 s
    * - hold
      - tt, each code and mode
-     - 50 s (fast), 90 s (slow)
+     -
+     -
+     - about 50 s fast, 90 s slow
 
-Both eight-point decks therefore carry ``minutes`` of 60 and 90 in the configuration, above the
-30-minute default. ngspice's iteration and timepoint counts of the eight-point decks are printed into
-each run's log by ``rusage``.
+eight_slow at fast_hot was not run. The eight-point decks carry ``minutes`` of 60 and 90 in the
+configuration, above the 30-minute default. The whole of ``.ci/run`` on the 8-core machine took
+1,448 s (24 minutes): 2 minutes of tests, then ``signoff run`` with the four eight-point decks side by
+side.
 
 Open risks
 ----------

@@ -18,11 +18,30 @@ mismatch of the MSB transition.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from
-the run named beside it. Runs named `signoff sim` were made with
-`signoff sim signoff/sar_adc.toml BENCH --corner CORNER`, the others with the make target of the
-same name and `CORNER=...`.
+the run named with it. Make targets of block benches take `CORNER=...`.
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| eight_fast: largest code error, fast mode (convert_typ, eight_fast_all, eight_fast_typ) | 2 LSB every corner, 1 LSB at tt | 0 LSB | 0 LSB | 0 LSB |
+| eight_slow: largest code error, slow mode (eight_slow_typ) | 1 LSB at tt | 0 LSB | | |
+| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 16.5 uW | | |
+| power from VDD and VREF, slow mode (power_slow) | 60 uW at tt | 10.5 uW | | |
+| comparator noise, fast mode, estimate from .noise (cmp_noise_fast) | 1.0 mV | 0.161 mV | 0.117 mV | 0.231 mV |
+| comparator noise, slow mode, estimate from .noise (cmp_noise_slow) | 0.6 mV | 0.103 mV | 0.072 mV | 0.161 mV |
+| comparator offset sigma, 30 fixed-seed samples, fast mode (cmp_offset_fast) | 5 mV | 2.08 mV | | |
+| comparator offset sigma, 30 fixed-seed samples, slow mode (cmp_offset_slow) | 5 mV | 2.03 mV | | |
+| controller outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | |
+
+The rows above come from `signoff run signoff/sar_adc.toml` in `.ci/run` on a clean clone of commit
+23f736b, all on the schematic. Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819,
+972) converted to its own code with FLAG low, in both modes and at every corner run, counting the
+first conversion after a power-up from zero.
+
+| Block figure | Result | Run |
+|---|---|---|
+| MSB transition, normal against swapped roles (swap_levels) | 2.6e-5 LSB, bank sums 602.29 fF each | `make swap_levels`, tt, schematic; the row is judged on the extracted array, not drawn yet |
+| droop of the top plates over the 13-cycle hold, codes 51, 511, 512, 972 | at most 0.0093 LSB (fast), 0.0097 LSB (slow) | `make hold`, tt, schematic |
+| VCM within 20 mV after the supply ramp | 1.99 us (slow_cold), 1.69 us (fast_hot) | `make vcm_startup`, schematic |
 
 The rows of the specification that are not met yet, and the parts that are not built yet (the
 real-number model, the logic bench and flow, the drawn array, the planted faults), are listed in
