@@ -48,6 +48,43 @@ VCM slow and low
    conversions; the offset is common to both plates and is not understood yet (vcm_startup). The budget of the plan gave the divider 3 uW, which the
    power rows (300 and 60 uW) leave ample room for.
 
+Comparator
+----------
+
+Latch resting at its metastable point for a whole slow phase
+   In a deck with TMAX of 3 ns the latch drew 32 uA and never set its output, because ngspice's
+   implicit integration damps the regeneration when the step is far longer than the latch time
+   constant. Comparator decks keep TMAX at 0.1 ns around the decision (see open risks).
+
+Offset from the SR latch
+   A NOR SR latch driven straight from the StrongARM outputs loaded them with its state and gave
+   -0.8 mV of systematic offset in slow mode. Inverters now sit between the latch and a NAND SR latch.
+
+Offset hysteresis of 2.2 mV
+   With a 32 uA fast tail the integration lasted 1.6 ns and the preamplifier gain at the moment the
+   latch fired was only about 3.6, so kicks on the latch side counted. The tails are about four times
+   smaller and the inverters are skewed high; the hysteresis is under 8 uV.
+
+Gate tunnelling of the input pair after the decision
+   The pair rested in deep triode with its drains at 0 V and drew 2.7 nA (tt) and 18 nA (fast_hot)
+   from a top plate at 1.15 V. Stop devices gated by the SR-latch inputs now cut the tail once the
+   decision is made. Two legs in opposite series order keep the two SR inputs equally loaded, which
+   removed a further -0.055 mV of offset.
+
+Fast-mode offset sigma of 3.05 mV
+   The slow-mode integration capacitors were switched at their ground side, and the floating plate
+   swung below ground and turned its switch on; 1.78 mV of the sigma did not come from the input pair.
+   Transmission gates on the integration-node side replaced them, parked at VDD in fast mode so that
+   the operating point converges at slow_cold. The part not from the pair is now 0.48 mV.
+
+Aborted offset samples
+   One of 30 cmp_offset samples stopped with "timestep too small" at the clock buffer with an ideal
+   VDD, and another started with the SR latch metastable. The deck feeds VDD through 1 ohm and presets
+   the SR latch with .ic.
+
+No noise data
+   A save list in .control dropped the outputs of the noise analysis. The noise deck saves everything.
+
 Sampling switch and reset switch
 --------------------------------
 
