@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. Figures name the bench and
-corner that gave them; all come from the schematic with estimated wire loads.
+Failures met while building the first cut, each with its cause and fix. All figures come from the
+schematic with estimated wire loads. Where a figure names a bench of the project, it comes from that
+bench at the corner given. The others (the driver's make and release delays, the comparator's leakage,
+offset and hysteresis figures) come from single-block decks that were used only while designing
+and were not kept in the project.
 
 Conversion logic in ngspice
 ---------------------------

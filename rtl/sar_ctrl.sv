@@ -170,19 +170,13 @@ module sar_ctrl (
     // top-plate reset ends at the falling edge of cycle 3, drivers are off from the
     // falling edge of cycle 1 to the rising edge of cycle 4. RST_TOP stays low in reset, so the
     // top-plate booster charges before the first park.
-    logic reset_window;
+    logic early_window;
     logic reset_cut;
-    logic release_window;
     logic release_late;
 
     always_ff @(posedge CLK or negedge rst_n_sync)
-        if (!rst_n_sync) begin
-            reset_window <= 1'b0;
-            release_window <= 1'b0;
-        end else begin
-            reset_window <= cycle_next <= 4'd2;
-            release_window <= cycle_next <= 4'd2;
-        end
+        if (!rst_n_sync) early_window <= 1'b0;
+        else early_window <= cycle_next <= 4'd2;
 
     always_ff @(negedge CLK or negedge rst_n_sync)
         if (!rst_n_sync) begin
@@ -193,7 +187,7 @@ module sar_ctrl (
             release_late <= armed && (cycle <= 4'd2);
         end
 
-    assign RST_TOP = reset_window & ~reset_cut;
-    assign DRV_EN = ~(release_window & release_late);
+    assign RST_TOP = early_window & ~reset_cut;
+    assign DRV_EN = ~(early_window & release_late);
 
 endmodule
