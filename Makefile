@@ -1,6 +1,7 @@
 SIGNOFF_CONFIG := signoff/sar_adc.toml
 BLOCK_CONFIG := benches/block_benches.toml
 CORNER ?= tt
+PYTHON ?= python3
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
@@ -26,7 +27,7 @@ circuits/cdac_half.spice: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py $@
 
 test: cosim
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
