@@ -47,6 +47,13 @@ The rows of the specification that are not met yet, and the parts that are not b
 real-number model, the logic bench and flow, the drawn array, the planted faults), are listed in
 `signoff/pending`, which CI prints.
 
+The specification also asks the project to measure two of the kit's rules with a script of its own
+(LU.b, and the wide-line spacing of Metal1 to Metal5 and TopMetal2). That is not done, and will not be:
+the DRC that `signoff` runs on a drawn block is the kit's own KLayout deck, whose latch-up section holds
+LU.b, whose Metal1 and Metal(n) sections hold the wide-line rules M1.e and Mn.e, and whose recommended
+rules include the TopMetal2 rule TM2.bR. The project writes no second check of what the sign-off
+command checks.
+
 ## Pins
 
 | Pin | Direction | Description |
