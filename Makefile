@@ -2,13 +2,15 @@ SIGNOFF_CONFIG := signoff/sar_adc.toml
 BLOCK_CONFIG := benches/block_benches.toml
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT ?= klayout
+GDS := build/gds/cdac_half.gds
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim netlists test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        swap_levels track vcm_startup reset_leak hold clean
+.PHONY: all cosim netlists gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
+        swap_levels bank_sums track vcm_startup reset_leak hold clean
 
-all: cosim netlists
+all: cosim netlists gds
 
 cosim: $(COSIM)
 
@@ -26,16 +28,28 @@ netlists: circuits/cdac_half.spice
 circuits/cdac_half.spice: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py $@
 
-test: cosim
+gds: $(GDS)
+
+$(GDS): scripts/draw_cdac_half.py scripts/gen_cdac_half.py
+	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$@
+
+# the datasheet's picture, committed; remade only on request
+layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
+	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$(GDS) -rd png=doc/cdac_half_layout.png
+
+test: cosim gds
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-eight_fast eight_slow cmp_noise cmp_offset: all
+eight_fast eight_slow cmp_noise cmp_offset swap_levels: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-swap_levels track track_distortion track_stress vcm_startup reset_leak hold: all
+bank_sums: all
+	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
+
+track track_distortion track_stress vcm_startup reset_leak hold: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 clean:

@@ -203,3 +203,197 @@ The comparator's latch can rest at its metastable point when the time step is fa
 latch time constant (seen with TMAX 3 ns in a comparator deck). eight_slow runs with TMAX 5 ns and
 converted every code exactly at tt, but a wrong code at another corner should first be checked
 against a run with a shorter TMAX.
+
+Capacitor array layout
+----------------------
+
+``scripts/draw_cdac_half.py`` draws ``cdac_half`` with KLayout (``make gds`` writes
+``build/gds/cdac_half.gds``, ``make layout_png`` remakes ``doc/cdac_half_layout.png``). The cell is
+153.1 by 89.1 um.
+
+.. image:: cdac_half_layout.png
+
+The 512 units sit in a core of 32 columns by 16 rows at a pitch of 3.5 um in both directions, inside
+one ring of 100 dummy units whose plates are both on VSS. Each unit is a 1.2 um MIM square on its
+own metal5 plate of 2.4 um. The bottom-plate via sits in a tab at a corner of the plate, 0.81 um from
+the MIM (lower right for bank A, upper left for bank B), and a metal4 stub takes it down to a metal3
+track of its group in the same row. The top plate is one topmetal1 strip of 1.64 um along each row,
+the strips joined at both ends, so no topmetal1 lies over the gaps between rows. The dummies share
+one metal5 band and one topmetal1 ring, tied together by topvia1 and through via stacks to a
+substrate tie ring (ptap) that runs around the array, its trunks and joins.
+
+The lower half is drawn from a table of rows, and the upper half is the lower half turned by 180
+degrees about the array centre with banks A and B exchanged, units and feeds alike. Every group of
+four units or more sits in pairs about the vertical axis with as many A as B units in each row, so
+its centroid is the array centre. The groups of one and two units hold columns 3, 4, 27 and 28 of
+rows 5 and 10, placed so that the centroid of each whole bank is also the array centre. A and B
+sums therefore match under linear gradients, and under quadratic ones because each B unit is the
+turned image of an A unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (upper row is its image)
+     - Groups
+     - Tracks
+   * - 0 (15), 1 (14), 4 (11), 6 (9)
+     - A8, A7, A7, A6 with their B groups
+     - 2
+   * - 2 (13), 3 (12)
+     - A8 with A4 or A3 near the row ends
+     - 4
+   * - 5 (10)
+     - A8 with A2, A1 and A0 near the row ends
+     - 6
+   * - 7 (8)
+     - A8 at the row ends, A5 between
+     - 4
+
+A row holds one big group with its two tracks 2.1 um apart, and the few other groups of a row sit
+near its ends with short tracks, so long feeds of different groups never run side by side. Every
+track lies under the plates. Units in the left half feed a trunk left of the array, those in the
+right half one on the right, and the two trunks of a group are joined below the array (bank A) or
+above it (bank B). The joins carry the port labels A8 to A0 and B8 to B0 on metal3, TOP is on
+topmetal1 and VSS on the metal1 of the tie ring. The script refuses a pattern that breaks these rules
+and a B feed that is not the turned A feed, and ``tests/test_layout.py`` checks that the whole
+drawing is its own turned image and holds the schematic's 612 units.
+
+DRC and LVS
+   ``signoff run signoff/cdac_half.toml`` finds no violation in the kit's KLayout decks (density
+   rules are not run on this cell), and LVS matches 612 devices and 20 ports. Magic extracts the
+   array in under a second.
+
+Extracted bank sums
+   From ``benches/bank_sums.sp`` at tt on the extracted array. Each group is driven alone with the
+   top plate held at ac ground, and the unit is the mean of all 512 (2.634 fF, of which the MIM
+   model gives 2.353 fF and the wiring the rest).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - A to TOP (fF)
+        - B to TOP (fF)
+        - A - B (unit)
+        - Weight error (unit)
+      * - 8
+        - 336.756
+        - 336.756
+        - 6e-14
+        - -0.135 (-0.11%)
+      * - 7
+        - 168.593
+        - 168.593
+        - -4e-14
+        - +0.014 (+0.02%)
+      * - 6
+        - 84.292
+        - 84.292
+        - 1e-14
+        - +0.005 (+0.02%)
+      * - 5
+        - 42.248
+        - 42.248
+        - 1e-14
+        - +0.042 (+0.26%)
+      * - 4
+        - 21.141
+        - 21.141
+        - -4e-15
+        - +0.027 (+0.34%)
+      * - 3
+        - 10.596
+        - 10.596
+        - 0
+        - +0.023 (+0.58%)
+      * - 2
+        - 5.297
+        - 5.297
+        - 0
+        - +0.011 (+0.56%)
+      * - 1
+        - 2.647
+        - 2.647
+        - -5e-16
+        - +0.005 (+0.50%)
+      * - 0
+        - 2.656
+        - 2.656
+        - 0
+        - +0.008 (+0.83%)
+
+   Both bank sums are 674.226 fF, and |sum A - sum B| is 4e-14 unit against the 0.2 unit of the
+   review (row bank_sum_difference). Because the two banks are drawn as exact turned images, Magic
+   gives them equal capacitances to rounding. ``make swap_levels`` on the extracted array at tt
+   gives msb_delta_lsb = 1.5e-13 LSB, bank sums of 674.36 fF each from the held charge, and no pair
+   difference above 3e-5 unit. The weight errors are the array's own systematic error: units in the
+   edge rows couple less to the top plate and units under the ends of the strips more, by 0.4 to
+   0.9% of a unit. A7 and A6 are within the plan's 0.1% of weight and A8 is just over (0.11%). The
+   smaller groups are off by 0.005 to 0.042 unit, 0.26 to 0.83% of their weight, which stays open.
+
+Bottom-plate coupling
+   The extraction also gives each group's coupling to the other bottom plates, which loads its
+   driver: 150 fF for A8 (1.2 fF a unit), 77 fF for A7 and 44 to 50 fF for A6, A5 and A4, and 9 to
+   42 fF for the smaller groups. In ``make swap_levels CORNER=slow_cold`` on the extracted array
+   every single-group step settles on the top plate to within 0.0004 unit 15 ns after its edge
+   (0.0002 unit with the schematic), read from the saved top-plate waveform of a copy of the deck.
+
+Checks that move the figures
+   ``tests/test_bank_sums.py`` adds 0.47 fF from TOP to A8, then to B8, on the extracted netlist and
+   on the schematic. The sum difference moves by +0.178 and -0.178 unit on the extracted array
+   (0.47 fF over its 2.634 fF unit) and by +0.2 and -0.2 unit on the schematic, and unequal extra
+   capacitors on A8 and B3 in both orders give the larger pair as the worst. ``tests/test_swap_levels.py``
+   does the same for swap_levels on the schematic, pair by pair. The planted layout fault
+   ``tests/cases/faults/b8_centre_feed.patch`` gives B8 a second feed on metal5 down the centre gap
+   under the top-plate strips, with no A8 feed to match. B8 gains 0.82 fF and A8 loses 0.12 fF to
+   the top plate, and the fault is caught by
+   bank_sum_difference (0.355 unit at tt) and by swap_levels (0.710 LSB at tt), each run by
+   ``signoff run ... --only spec,faults`` on a scratch configuration holding only that row, its
+   bench and the fault.
+
+Simulation time
+   bank_sums takes about 1 s at a corner, swap_levels 76 s at tt (it was 21 s before it stepped each
+   group alone), the KLayout DRC decks 6 s and the extraction with LVS 1 s.
+
+Design failures met while drawing the array:
+
+Bottom plates coupled more than they loaded the top plate
+   The first drawing interleaved all groups in every row with eight tracks at minimum pitch and the
+   metal5 plates 0.26 um apart. Magic gave 529 fF between A8 and B8 and 7 to 33 fF a unit between
+   bottom plates, against 0.3 fF a unit to VSS in the schematic's estimate, and 9 ns after the two
+   banks exchanged levels in swap_levels the top plate was still 1.7 mV off (tt). The plates are now the
+   minimum 2.4 um at a 3.5 um pitch, each big group fills whole rows with two tracks far apart, and
+   the smaller groups sit at the row ends, which cut the coupling by 2.6 (A4) to 12 (A6) times.
+
+Exposed tracks made A5 heavy
+   With eight tracks in a 3.5 um row the outer two ran in the gaps between rows, and A5, which had
+   them, came out 0.13 unit heavy. No row now holds more than six tracks, all under the plates.
+
+Short metal4 stubs and metal3 joins
+   A stub from the bottom-plate via to a track beside it is under the kit's least metal4 area
+   (M4.d), and so is the metal3 join of a group with one trunk (M3.d). Both are lengthened.
+
+Drawing grid
+   A via centre 1.268 um from the unit centre put vias and metals off the 5 nm grid. The corner is
+   at 1.27 um, 0.813 um from the MIM.
+
+Via-stack enclosure on the right side
+   The metal5 strap of the right tie stack stopped at the via centre (M5.c1). It now reaches past it
+   as on the left.
+
+Pair differences from the top-plate voltage
+   Stepping bank A's groups with the top between 0.50 and 0.75 V and bank B's between 0.25 and
+   0.50 V gave pair differences of up to 0.004 unit on the schematic, from the top plate's
+   voltage-dependent junction capacitance. Both banks now step their groups over the same span of
+   the top.
+
+Bank B stepped before the exchange had settled
+   With 10 ns between the exchange of the banks and the first B step, pair 8 read 0.44 unit on the
+   extracted array. The exchange now comes 25 ns before.
+
+``>`` in a ``let`` of ngspice
+   ``let start = ... * (count > 8)`` was taken as output redirection. The deck uses ``gt``.
+
+Summary line cut short
+   ``signoff sim`` prints only the first thirty figures on its summary line, so the tests read the
+   figures from the run's log.

@@ -52,8 +52,11 @@ says what covers it today; "later" means the part that covers it is not built ye
      - blocks swap_levels
      - Budget the bank sums (0.2 unit) and each group pair (0.1 unit); route A and B feeds as mirror
        images.
-     - ``benches/swap_levels.sp`` prints the bank sums beside msb_delta_lsb, with tests that add
-       0.2 unit to either bank. On the drawn array with its planted layout fault: later.
+     - ``benches/swap_levels.sp`` prints the bank sums and each pair's difference beside
+       msb_delta_lsb, with tests that add 0.2 unit to either bank, and is judged on the extracted
+       array. ``benches/bank_sums.sp`` (row bank_sum_difference of ``signoff/cdac_half.toml``)
+       gives each group's capacitance to the top plate. The planted layout fault b8_centre_feed
+       fails both rows.
    * - DR-5
      - If reset holds the sequencer in track the bootstrap capacitor never charges and the first
        conversion gives mid-scale whatever the input.

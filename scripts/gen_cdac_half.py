@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 """Write circuits/cdac_half.spice: one half of the two-bank capacitor DAC.
 
-Every unit is its own cap_cmim instance so that each takes its own mismatch draw.
+Every unit is its own cap_cmim instance so that each takes its own mismatch draw. The wiring
+capacitance comes from the extraction of the layout that scripts/draw_cdac_half.py draws.
 """
 import sys
 from pathlib import Path
 
 GROUPS = [128, 64, 32, 16, 8, 4, 2, 1, 1]
 UNIT = "w=1.2u l=1.2u"
-DUMMIES = 100
-TOP_WIRE_FF = 30.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.3
+
+# core of 32 by 16 units inside one ring of dummies
+COLUMNS = 32
+ROWS = 16
+DUMMIES = (COLUMNS + 2) * (ROWS + 2) - COLUMNS * ROWS
 
 
 def group_net(bank, index):
@@ -35,13 +38,6 @@ def netlist():
     lines.append("* dummy ring, both plates on vss")
     for unit in range(DUMMIES):
         lines.append(f"XCDUMMY_{unit} VSS VSS cap_cmim {UNIT}")
-    lines.append("")
-    lines.append("* estimated wire loads until the half is drawn")
-    lines.append(f"CWIRE_TOP TOP VSS {TOP_WIRE_FF:g}f")
-    for bank in "AB":
-        for index, units in enumerate(GROUPS):
-            net = group_net(bank, index)
-            lines.append(f"CWIRE_{net} {net} VSS {BOTTOM_WIRE_FF_PER_UNIT * units:.4g}f")
     lines.append(".ends cdac_half")
     return "\n".join(lines) + "\n"
 

@@ -48,11 +48,12 @@ def run_bench(half, folder):
          "--out", str(folder / "out")],
         cwd=ROOT, capture_output=True, text=True, timeout=600,
     )
+    # the summary line on stdout is cut short, so the figures come from the run's log
+    log = folder / "out" / "spec" / "swap_levels" / "tt" / "run.log"
     figures = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("swap_levels tt:"):
-            for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line):
-                figures[name] = float(value)
+    if log.exists():
+        for name, value in re.findall(r"^(\w+) += ([-+0-9.eE]+)$", log.read_text(), re.M):
+            figures[name] = float(value)
     return result.returncode, figures
 
 
@@ -74,6 +75,8 @@ def test_clean_half_is_balanced(runs):
     assert code == 0
     assert abs(figures["sum_diff_units"]) < 0.01
     assert figures["msb_delta_lsb"] < 0.02
+    for group in range(9):
+        assert abs(figures[f"pair_{group}_units"]) < 0.005
     assert figures["sum_a_ff"] == pytest.approx(602, rel=0.05)
     assert figures["sum_b_ff"] == pytest.approx(602, rel=0.05)
 
@@ -86,6 +89,9 @@ def test_known_extra_capacitor(runs, case):
     assert figures["sum_diff_units"] == pytest.approx(sum_diff, abs=TOLERANCE)
     assert figures["msb_delta_signed_lsb"] == pytest.approx(msb, abs=TOLERANCE)
     assert figures["msb_delta_lsb"] == pytest.approx(abs(msb), abs=TOLERANCE)
+    group = int(case[-1])
+    for other in range(9):
+        assert figures[f"pair_{other}_units"] == pytest.approx(sum_diff if other == group else 0, abs=TOLERANCE)
 
 
 def test_bank_sums_follow_the_extra_capacitor(runs):

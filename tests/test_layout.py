@@ -1,0 +1,52 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "cases" / "faults" / "b8_centre_feed.patch"
+
+
+def klayout(script, **values):
+    command = ["klayout", "-zz", "-r", str(script)]
+    for name, value in values.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def draw(scripts, target):
+    done = klayout(scripts / "draw_cdac_half.py", gds=target)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return target
+
+
+def turned(gds):
+    return klayout(ROOT / "tests" / "turned_layout.py", gds=gds)
+
+
+def test_drawn_half_is_its_own_turned_image(tmp_path):
+    done = turned(draw(ROOT / "scripts", tmp_path / "cdac_half.gds"))
+    assert done.returncode == 0
+    lines = done.stdout.splitlines()
+    assert not [line for line in lines if line.startswith(("asymmetric", "labels"))]
+    assert int(re.search(r"^checked (\d+) shapes$", done.stdout, re.M)[1]) > 5000
+
+
+def test_drawn_units_are_the_schematic_units(tmp_path):
+    done = turned(draw(ROOT / "scripts", tmp_path / "cdac_half.gds"))
+    units = int(re.search(r"^mim units (\d+)$", done.stdout, re.M)[1])
+    schematic = (ROOT / "circuits" / "cdac_half.spice").read_text()
+    assert units == len(re.findall(r"^XC\w+ .* cap_cmim ", schematic, re.M)) == 612
+
+
+def test_planted_feed_is_found(tmp_path):
+    shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
+    done = turned(draw(tmp_path / "scripts", tmp_path / "cdac_half.gds"))
+    assert "asymmetric 50/0" in done.stdout.splitlines()
+
+
+def test_missing_layout_fails(tmp_path):
+    done = turned(tmp_path / "absent.gds")
+    assert done.returncode != 0
+    assert "checked" not in done.stdout
