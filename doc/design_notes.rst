@@ -338,6 +338,13 @@ Bottom-plate coupling
    every single-group step settles on the top plate to within 0.0004 unit 15 ns after its edge
    (0.0002 unit with the schematic), read from the saved top-plate waveform of a copy of the deck.
 
+The converter on the extracted array
+   With the layout key of ``cdac_half`` in ``signoff/sar_adc.toml`` every bench of that
+   configuration takes the extracted array, the other blocks staying schematics. ``make eight_fast``
+   converted all eight code centres to their own codes with FLAG low at tt and at slow_cold. Power
+   from VDD and VREF is 18.4 uW at tt (16.5 uW with the estimated wire loads) and 17.0 uW at
+   slow_cold. eight_fast at fast_hot and eight_slow were not run on the extracted array.
+
 Checks that move the figures
    ``tests/test_bank_sums.py`` adds 0.47 fF from TOP to A8, then to B8, on the extracted netlist and
    on the schematic. The sum difference moves by +0.178 and -0.178 unit on the extracted array
@@ -353,7 +360,9 @@ Checks that move the figures
 
 Simulation time
    bank_sums takes about 1 s at a corner, swap_levels 76 s at tt (it was 21 s before it stepped each
-   group alone), the KLayout DRC decks 6 s and the extraction with LVS 1 s.
+   group alone), the KLayout DRC decks 6 s and the extraction with LVS 1 s. On the extracted array
+   eight_fast took 961 s of analysis at tt and 1,012 s at slow_cold, one core each. The whole of
+   ``signoff run signoff/cdac_half.toml`` takes 9 s.
 
 Design failures met while drawing the array:
 
