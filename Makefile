@@ -5,8 +5,8 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim netlists test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        swap_levels track vcm_startup reset_leak hold clean
+.PHONY: all cosim netlists test signoff eight_fast eight_slow cmp_noise cmp_offset dac_weights swap_acts \
+        swap_levels track vcm_startup reset_leak hold eight_split clean
 
 all: cosim netlists
 
@@ -32,10 +32,10 @@ test: cosim
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-eight_fast eight_slow cmp_noise cmp_offset: all
+eight_fast eight_slow cmp_noise cmp_offset dac_weights swap_acts: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-swap_levels track track_distortion track_stress vcm_startup reset_leak hold: all
+swap_levels track track_distortion track_stress vcm_startup reset_leak hold eight_split: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 clean:

@@ -203,3 +203,123 @@ The comparator's latch can rest at its metastable point when the time step is fa
 latch time constant (seen with TMAX 3 ns in a comparator deck). eight_slow runs with TMAX 5 ns and
 converted every code exactly at tt, but a wrong code at another corner should first be checked
 against a run with a shorter TMAX.
+
+Capacitor weights and the role swap
+-----------------------------------
+
+``dac_weights`` measures every group of both banks in both halves on the ``sar_adc`` top level, its
+controls from sources through kit buffers. The supplies ramp from zero, the top plates are parked,
+tracked and released on the edges of ``benches/controller_timing.inc``, and then each group rises by
+one step in its own clock period and falls in the next, one half after the other. Bank A is stepped
+from the start pattern and bank B from the exchanged start pattern (bank A at VREF, bank B at VSS), so
+the two groups of a pair move the top plate over the same range. Each step is read before the rise,
+after the rise and after the fall, which cancels a linear droop. ``benches/dac_weights.py`` scales each
+half's steps to 512 units. The clock is held high, so the comparator stays precharged and never kicks
+the floating top plates. The deck runs with reltol = 1e-5, because a hundredth of a unit is 19 uV on the
+top plate.
+
+.. list-table:: dac_weights, tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - largest deviation of a group from its weight (row dac_weights, at most 0.1 unit)
+     - 0.0091 unit (group nb8)
+   * - largest difference within a pair
+     - 0.0007 unit (pa8 against pb8)
+   * - bank sum A less bank sum B, p half and n half
+     - -0.0013 and 0.0000 unit
+   * - CPU time, one core
+     - 104 to 109 s
+
+The 128-unit groups read about 0.009 unit heavy and the smaller groups up to 0.003 unit light. The
+top plate's parasitic (comparator input pair, reset switch junctions) is not linear, and the large
+steps see a little less of it. A pair moves over the same range, so its two groups agree within
+0.001 unit.
+
+Known capacitors added by bench elements (one ``cap_cmim`` unit from ``xadc.topp`` to
+``xadc.plate_pa5``, and an ideal 0.47 fF from ``xadc.topn`` to ``xadc.plate_nb0``) moved the weights as
+expected. The prediction takes the clean run, adds the capacitor (0.47 fF is 0.1998 of a 2.3527 fF unit,
+from the bank sums of swap_levels at tt) and scales each half back to 512 units.
+
+.. list-table:: dac_weights with known capacitors added, tt, schematic
+   :header-rows: 1
+
+   * - Group
+     - Change
+     - Predicted
+   * - pa5
+     - +0.9667
+     - +0.9669
+   * - pa8, pb8
+     - -0.2498, -0.2493
+     - -0.2495
+   * - pa4
+     - -0.0156
+     - -0.0156
+   * - nb0
+     - +0.1994
+     - +0.1993
+   * - na8, nb8
+     - -0.0499, -0.0501
+     - -0.0499
+
+The planted fault ``tests/cases/faults/reversed_bank_a.patch`` wires bank A of the p half to the DAC in
+reversed order. From a scratch configuration holding only the dac_weights row and the fault,
+``signoff run --only faults`` reported it caught at 127.0086 unit (244 s). ``--only faults`` on
+``signoff/sar_adc.toml`` first reruns every row on the clean copy, the eight-point decks included.
+
+``swap_acts`` runs two fast conversions of the whole converter with the logic (``benches/converter.inc``,
+the harness that ``benches/eight_point.inc`` now includes) and one ``cap_cmim`` unit added from
+``xadc.topp`` to ``xadc.plate_pa8``. ``benches/swap_acts.py`` is a charge model of both halves with the
+added unit, a top-plate parasitic of 18.5 units (the 128-unit step of dac_weights is 0.965 of ideal),
+and the input common mode. It converts each input independently in each role, finds the D0-unit check,
+and expects DOUT and DHALF from C + C' with FLAG low. It refuses an input within 0.25 LSB of any
+threshold compared in either role, of the check, or of the swapped edges of the code, and a bench whose
+inputs do not move C' both up and down. The inputs (-106.9 and +56.94 LSB) lie 0.50 LSB from every
+such threshold, and the margin changes by under 0.005 LSB for a parasitic from 0 to 40 units or a
+common mode from 0.5 to 0.7 V.
+
+.. list-table:: swap_acts, tt, schematic
+   :header-rows: 1
+
+   * - Run
+     - Conversion 1 (C, C', got)
+     - Conversion 2 (C, C', got)
+     - mismatches
+     - CPU time
+   * - one unit on pa8 (the row)
+     - 405, 404, DOUT 404 DHALF 1 FLAG 0
+     - 568, 569, DOUT 568 DHALF 1 FLAG 0
+     - 0
+     - 373 s
+   * - same inputs without the unit
+     - DOUT 405 DHALF 0 FLAG 0
+     - DOUT 568 DHALF 0 FLAG 0
+     - 2
+     - 380 s
+
+Without the added unit both conversions give C' = C, so the row depends on the swapped comparisons.
+The first conversion after reset counts. One kit unit is used because it is exactly one unit at every
+corner, and because a bank error of one unit gives the widest input window in which both roles are
+0.5 LSB from their thresholds. The model also shows that with one unit on bank A's MSB group an input
+within half an LSB of mid-scale raises FLAG, because the D0-unit check lands on the far side of the
+shifted MSB transition, as the check is specified.
+
+Operating point of the weight bench failed
+   With the supplies at their levels from the start, the operating point failed in gmin and source
+   stepping, and the transient operating point stopped with "timestep too small". The floating top
+   plates and booster nodes have no DC path. The deck now ramps the supplies from zero with ``uic``
+   and parks after the 3 us reset that the VCM divider needs, as the converter decks do.
+
+First step of each half read 0.07 unit heavy
+   With the clock held high the comparator's tail floats. The first rise of a top plate turned the
+   input pair on and charged the tail, which did not discharge when the plate fell, so the plate
+   came back 135 uV higher and pa8 read 128.03. Both A banks now rise together for one period before
+   the first step, which charges the tail above every later level. pa8 then reads 128.008 and its
+   excess over a flat droop fell from 131 uV to 6 uV.
+
+Code centres left 0.12 LSB with the added unit
+   With one unit added to group a8 the p half samples 513 units, and every threshold of both roles
+   moves by up to 0.4 LSB. At the centres of codes 319 and 640 the model gave only 0.12 LSB of margin.
+   The inputs are now placed by the model at the middle of the window of each role.

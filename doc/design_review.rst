@@ -98,7 +98,8 @@ says what covers it today; "later" means the part that covers it is not built ye
      - costs the technique, silent
      - Transistor conversions with a known capacitor added to bank A, then to bank B, at inputs where
        C' must differ from C, requiring FLAG low and the calculated S.
-     - later
+     - Bank A: the row swap_acts (one unit on group a8, C' one above and one below C) and the row
+       dac_weights with the planted fault ``reversed_bank_a``. Bank B: later.
    * - R2-3
      - A two-cycle reset leaves VCM near 0.2 V after power-up, because the divider and its decoupling
        have a time constant of microseconds, and plates then go below VSS.
