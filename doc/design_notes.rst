@@ -230,7 +230,7 @@ top plate.
    * - bank sum A less bank sum B, p half and n half
      - -0.0013 and 0.0000 unit
    * - CPU time, one core
-     - 104 to 109 s
+     - 104 to 121 s
 
 The 128-unit groups read about 0.009 unit heavy and the smaller groups up to 0.003 unit light. The
 top plate's parasitic (comparator input pair, reset switch junctions) is not linear, and the large
@@ -292,7 +292,7 @@ common mode from 0.5 to 0.7 V.
      - 405, 404, DOUT 404 DHALF 1 FLAG 0
      - 568, 569, DOUT 568 DHALF 1 FLAG 0
      - 0
-     - 373 s
+     - 373 to 398 s
    * - same inputs without the unit
      - DOUT 405 DHALF 0 FLAG 0
      - DOUT 568 DHALF 0 FLAG 0
@@ -323,3 +323,16 @@ Code centres left 0.12 LSB with the added unit
    With one unit added to group a8 the p half samples 513 units, and every threshold of both roles
    moves by up to 0.4 LSB. At the centres of codes 319 and 640 the model gave only 0.12 LSB of margin.
    The inputs are now placed by the model at the middle of the window of each role.
+
+Logic supply below the analog supply
+   The harness takes the logic supply from the parameter ``vddd`` (default ``vdd``), which feeds the
+   logic-side sources, bridges and kit buffers. ``benches/eight_split.sp`` runs the eight points in
+   fast mode at fast_hot with VDD at 1.32 V from the corner and VDDD at 1.08 V (``make eight_split
+   CORNER=fast_hot``, 970 s). Every code converted exactly (51 to 972) with FLAG low. Over the last
+   microsecond of reset the VDD current was 18.27 uA, against 3.97 uA with both supplies at 1.32 V
+   (the same deck cut to one conversion with ``vddd`` at ``vdd``, 343 s, not kept), so the 0.24 V
+   difference costs about 14.3 uA from VDD at fast_hot. The VDDD current fell from 1.83 to 1.35 uA.
+   The analog gates driven from VDDD (driver slices, enable gates, the comparator's clock inverter)
+   see a high level 0.24 V under their supply, and the path of the extra current was not isolated.
+   Power from VDD and VREF over the eight conversions was 40.0 uW. The run at VDDD above VDD was not
+   made.
