@@ -270,7 +270,8 @@ reversed order. From a scratch configuration holding only the dac_weights row an
 ``signoff/sar_adc.toml`` first reruns every row on the clean copy, the eight-point decks included.
 
 ``swap_acts`` runs two fast conversions of the whole converter with the logic (``benches/converter.inc``,
-the harness that ``benches/eight_point.inc`` now includes) and one ``cap_cmim`` unit added from
+the harness that ``benches/eight_point.inc`` now includes; after the split, eight_fast at tt converted the
+same eight codes with FLAG low and 16.485 uW in 1,135 s) and one ``cap_cmim`` unit added from
 ``xadc.topp`` to ``xadc.plate_pa8``. ``benches/swap_acts.py`` is a charge model of both halves with the
 added unit, a top-plate parasitic of 18.5 units (the 128-unit step of dac_weights is 0.965 of ideal),
 and the input common mode. It converts each input independently in each role, finds the D0-unit check,
