@@ -8,7 +8,7 @@ COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 .PHONY: all cosim netlists gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        swap_levels bank_sums track vcm_startup reset_leak hold clean
+        dac_weights swap_acts swap_levels bank_sums track vcm_startup reset_leak hold eight_split clean
 
 all: cosim netlists gds
 
@@ -43,13 +43,13 @@ test: cosim gds
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-eight_fast eight_slow cmp_noise cmp_offset swap_levels: all
+eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
 
-track track_distortion track_stress vcm_startup reset_leak hold: all
+track track_distortion track_stress vcm_startup reset_leak hold eight_split: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 clean:
