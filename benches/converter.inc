@@ -38,49 +38,51 @@ ABRIDGE_IN [cmp_n_logic cmp_p_logic swap_en fast rst_n clk] [digital_cmp_n digit
 ACONTROL [digital_cmp_n digital_cmp_p digital_swap digital_fast digital_rst_n digital_clk] [logic_eoc logic_flag logic_dhalf logic_dout9 logic_dout8 logic_dout7 logic_dout6 logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1 logic_dout0 logic_cmp_fast logic_drv_en logic_rst_top logic_sample logic_pb8 logic_pb7 logic_pb6 logic_pb5 logic_pb4 logic_pb3 logic_pb2 logic_pb1 logic_pb0 logic_pa8 logic_pa7 logic_pa6 logic_pa5 logic_pa4 logic_pa3 logic_pa2 logic_pa1 logic_pa0 logic_nb8 logic_nb7 logic_nb6 logic_nb5 logic_nb4 logic_nb3 logic_nb2 logic_nb1 logic_nb0 logic_na8 logic_na7 logic_na6 logic_na5 logic_na4 logic_na3 logic_na2 logic_na1 logic_na0] controller
 .model controller d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
 
-* logic outputs through bridges and kit buffers
+* logic outputs through inverting bridges and kit inverters
+* An inverter has the output stage of sg13g2_buf_1 with half its devices, and
+* forty buffers would be a quarter of the transistors that every time step evaluates.
 ABRIDGE_OUT [logic_sample logic_rst_top logic_drv_en logic_cmp_fast logic_pa0 logic_pa1 logic_pa2 logic_pa3 logic_pa4 logic_pa5 logic_pa6 logic_pa7 logic_pa8 logic_pb0 logic_pb1 logic_pb2 logic_pb3 logic_pb4 logic_pb5 logic_pb6 logic_pb7 logic_pb8 logic_na0 logic_na1 logic_na2 logic_na3 logic_na4 logic_na5 logic_na6 logic_na7 logic_na8 logic_nb0 logic_nb1 logic_nb2 logic_nb3 logic_nb4 logic_nb5 logic_nb6 logic_nb7 logic_nb8] [bridge_sample bridge_rst_top bridge_drv_en bridge_cmp_fast bridge_pa0 bridge_pa1 bridge_pa2 bridge_pa3 bridge_pa4 bridge_pa5 bridge_pa6 bridge_pa7 bridge_pa8 bridge_pb0 bridge_pb1 bridge_pb2 bridge_pb3 bridge_pb4 bridge_pb5 bridge_pb6 bridge_pb7 bridge_pb8 bridge_na0 bridge_na1 bridge_na2 bridge_na3 bridge_na4 bridge_na5 bridge_na6 bridge_na7 bridge_na8 bridge_nb0 bridge_nb1 bridge_nb2 bridge_nb3 bridge_nb4 bridge_nb5 bridge_nb6 bridge_nb7 bridge_nb8] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=0.1n t_fall=0.1n
-XBUF_SAMPLE sample bridge_sample vddd 0 sg13g2_buf_1
-XBUF_RST_TOP rst_top bridge_rst_top vddd 0 sg13g2_buf_1
-XBUF_DRV_EN drv_en bridge_drv_en vddd 0 sg13g2_buf_1
-XBUF_CMP_FAST cmp_fast bridge_cmp_fast vddd 0 sg13g2_buf_1
-XBUF_PA0 pa0 bridge_pa0 vddd 0 sg13g2_buf_1
-XBUF_PA1 pa1 bridge_pa1 vddd 0 sg13g2_buf_1
-XBUF_PA2 pa2 bridge_pa2 vddd 0 sg13g2_buf_1
-XBUF_PA3 pa3 bridge_pa3 vddd 0 sg13g2_buf_1
-XBUF_PA4 pa4 bridge_pa4 vddd 0 sg13g2_buf_1
-XBUF_PA5 pa5 bridge_pa5 vddd 0 sg13g2_buf_1
-XBUF_PA6 pa6 bridge_pa6 vddd 0 sg13g2_buf_1
-XBUF_PA7 pa7 bridge_pa7 vddd 0 sg13g2_buf_1
-XBUF_PA8 pa8 bridge_pa8 vddd 0 sg13g2_buf_1
-XBUF_PB0 pb0 bridge_pb0 vddd 0 sg13g2_buf_1
-XBUF_PB1 pb1 bridge_pb1 vddd 0 sg13g2_buf_1
-XBUF_PB2 pb2 bridge_pb2 vddd 0 sg13g2_buf_1
-XBUF_PB3 pb3 bridge_pb3 vddd 0 sg13g2_buf_1
-XBUF_PB4 pb4 bridge_pb4 vddd 0 sg13g2_buf_1
-XBUF_PB5 pb5 bridge_pb5 vddd 0 sg13g2_buf_1
-XBUF_PB6 pb6 bridge_pb6 vddd 0 sg13g2_buf_1
-XBUF_PB7 pb7 bridge_pb7 vddd 0 sg13g2_buf_1
-XBUF_PB8 pb8 bridge_pb8 vddd 0 sg13g2_buf_1
-XBUF_NA0 na0 bridge_na0 vddd 0 sg13g2_buf_1
-XBUF_NA1 na1 bridge_na1 vddd 0 sg13g2_buf_1
-XBUF_NA2 na2 bridge_na2 vddd 0 sg13g2_buf_1
-XBUF_NA3 na3 bridge_na3 vddd 0 sg13g2_buf_1
-XBUF_NA4 na4 bridge_na4 vddd 0 sg13g2_buf_1
-XBUF_NA5 na5 bridge_na5 vddd 0 sg13g2_buf_1
-XBUF_NA6 na6 bridge_na6 vddd 0 sg13g2_buf_1
-XBUF_NA7 na7 bridge_na7 vddd 0 sg13g2_buf_1
-XBUF_NA8 na8 bridge_na8 vddd 0 sg13g2_buf_1
-XBUF_NB0 nb0 bridge_nb0 vddd 0 sg13g2_buf_1
-XBUF_NB1 nb1 bridge_nb1 vddd 0 sg13g2_buf_1
-XBUF_NB2 nb2 bridge_nb2 vddd 0 sg13g2_buf_1
-XBUF_NB3 nb3 bridge_nb3 vddd 0 sg13g2_buf_1
-XBUF_NB4 nb4 bridge_nb4 vddd 0 sg13g2_buf_1
-XBUF_NB5 nb5 bridge_nb5 vddd 0 sg13g2_buf_1
-XBUF_NB6 nb6 bridge_nb6 vddd 0 sg13g2_buf_1
-XBUF_NB7 nb7 bridge_nb7 vddd 0 sg13g2_buf_1
-XBUF_NB8 nb8 bridge_nb8 vddd 0 sg13g2_buf_1
+.model bridge_out dac_bridge out_low={vddd} out_high=0 t_rise=0.1n t_fall=0.1n
+XINV_SAMPLE sample bridge_sample vddd 0 sg13g2_inv_1
+XINV_RST_TOP rst_top bridge_rst_top vddd 0 sg13g2_inv_1
+XINV_DRV_EN drv_en bridge_drv_en vddd 0 sg13g2_inv_1
+XINV_CMP_FAST cmp_fast bridge_cmp_fast vddd 0 sg13g2_inv_1
+XINV_PA0 pa0 bridge_pa0 vddd 0 sg13g2_inv_1
+XINV_PA1 pa1 bridge_pa1 vddd 0 sg13g2_inv_1
+XINV_PA2 pa2 bridge_pa2 vddd 0 sg13g2_inv_1
+XINV_PA3 pa3 bridge_pa3 vddd 0 sg13g2_inv_1
+XINV_PA4 pa4 bridge_pa4 vddd 0 sg13g2_inv_1
+XINV_PA5 pa5 bridge_pa5 vddd 0 sg13g2_inv_1
+XINV_PA6 pa6 bridge_pa6 vddd 0 sg13g2_inv_1
+XINV_PA7 pa7 bridge_pa7 vddd 0 sg13g2_inv_1
+XINV_PA8 pa8 bridge_pa8 vddd 0 sg13g2_inv_1
+XINV_PB0 pb0 bridge_pb0 vddd 0 sg13g2_inv_1
+XINV_PB1 pb1 bridge_pb1 vddd 0 sg13g2_inv_1
+XINV_PB2 pb2 bridge_pb2 vddd 0 sg13g2_inv_1
+XINV_PB3 pb3 bridge_pb3 vddd 0 sg13g2_inv_1
+XINV_PB4 pb4 bridge_pb4 vddd 0 sg13g2_inv_1
+XINV_PB5 pb5 bridge_pb5 vddd 0 sg13g2_inv_1
+XINV_PB6 pb6 bridge_pb6 vddd 0 sg13g2_inv_1
+XINV_PB7 pb7 bridge_pb7 vddd 0 sg13g2_inv_1
+XINV_PB8 pb8 bridge_pb8 vddd 0 sg13g2_inv_1
+XINV_NA0 na0 bridge_na0 vddd 0 sg13g2_inv_1
+XINV_NA1 na1 bridge_na1 vddd 0 sg13g2_inv_1
+XINV_NA2 na2 bridge_na2 vddd 0 sg13g2_inv_1
+XINV_NA3 na3 bridge_na3 vddd 0 sg13g2_inv_1
+XINV_NA4 na4 bridge_na4 vddd 0 sg13g2_inv_1
+XINV_NA5 na5 bridge_na5 vddd 0 sg13g2_inv_1
+XINV_NA6 na6 bridge_na6 vddd 0 sg13g2_inv_1
+XINV_NA7 na7 bridge_na7 vddd 0 sg13g2_inv_1
+XINV_NA8 na8 bridge_na8 vddd 0 sg13g2_inv_1
+XINV_NB0 nb0 bridge_nb0 vddd 0 sg13g2_inv_1
+XINV_NB1 nb1 bridge_nb1 vddd 0 sg13g2_inv_1
+XINV_NB2 nb2 bridge_nb2 vddd 0 sg13g2_inv_1
+XINV_NB3 nb3 bridge_nb3 vddd 0 sg13g2_inv_1
+XINV_NB4 nb4 bridge_nb4 vddd 0 sg13g2_inv_1
+XINV_NB5 nb5 bridge_nb5 vddd 0 sg13g2_inv_1
+XINV_NB6 nb6 bridge_nb6 vddd 0 sg13g2_inv_1
+XINV_NB7 nb7 bridge_nb7 vddd 0 sg13g2_inv_1
+XINV_NB8 nb8 bridge_nb8 vddd 0 sg13g2_inv_1
 
 * result read-out, 0 and 1 V
 ABRIDGE_READ [logic_dout0 logic_dout1 logic_dout2 logic_dout3 logic_dout4 logic_dout5 logic_dout6 logic_dout7 logic_dout8 logic_dout9 logic_dhalf logic_flag logic_eoc] [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dhalf flag eoc] bridge_read

@@ -82,6 +82,12 @@ in which EOC is high. FAST and the clock frequency may change only while RST_N i
 comparator's mode is taken at the park cycle and a slow-mode comparator cannot decide within a
 16 MHz clock's low phase.
 
+VDDD may lie at most 0.24 V below VDD and never above it. The controller drives gates inside the macro
+from VDDD, so with VDDD 0.24 V below VDD (1.08 against 1.32 V at fast_hot) all eight code centres still
+convert exactly with FLAG low, but VDD draws about 14 uA more in reset through gates held 0.24 V short
+of their supply (eight_split, schematic with estimated wire loads). Both pins are best fed from one
+supply. VDDD above VDD was not simulated.
+
 ## Conversion
 
 A conversion takes sixteen clock cycles. Cycle 1 parks every bottom plate at VREF and resets the top
