@@ -5,10 +5,12 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim netlists test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        swap_levels track vcm_startup reset_leak hold clean
+DRIVE := benches/controller_drive.py benches/controller_timing.inc
 
-all: cosim netlists
+.PHONY: all cosim netlists drives test signoff eight_fast eight_slow cmp_noise cmp_offset \
+        swap_levels track track_distortion track_stress vcm_startup reset_leak hold hold_leak_check clean
+
+all: cosim netlists drives
 
 cosim: $(COSIM)
 
@@ -26,6 +28,18 @@ netlists: circuits/cdac_half.spice
 circuits/cdac_half.spice: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py $@
 
+# controller stand-ins of the block benches
+drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc
+
+benches/track_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+benches/track_stress_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0 1023 0 0
+
+benches/vcm_startup_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0 0
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -35,8 +49,19 @@ signoff: all
 eight_fast eight_slow cmp_noise cmp_offset: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-swap_levels track track_distortion track_stress vcm_startup reset_leak hold: all
+swap_levels track track_distortion track_stress vcm_startup reset_leak: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+hold: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,512,972 --at fast_mode=0,1 -j 2
+
+# the hold bench on a copy with a known 10 Gohm leak on TOPP, slow mode at code 511
+hold_leak_check: all
+	rm -rf build/leak_check && mkdir -p build/leak_check
+	cp -r benches circuits signoff tests build/leak_check/
+	cd build/leak_check && patch -p1 < tests/cases/hold_known_leak.patch
+	cd build/leak_check && signoff sim $(BLOCK_CONFIG) hold --corner $(CORNER) --at code=511 --at fast_mode=0 \
+		--out ../leak_check_run
 
 clean:
 	rm -rf build

@@ -1,4 +1,9 @@
 track: settling of the sampling switches from the vref park level, fast mode
+.param period=62.5n t_park={2 * period}
+.include controller_timing.inc
+.include track_drive.inc
+
+.param t_stop={t_park + edge_next_park * period}
 
 * supplies and sources
 VSUPPLY supply 0 {vdd}
@@ -12,42 +17,46 @@ RINP inpsource vinp 100
 VINNSOURCE innsource 0 {vicm+0.5}
 RINN innsource vinn 100
 
-* controls: the last cycle of a conversion, then cycle 1 park from 62.5 ns, track from 125 ns,
-* sampling instant at 218.75 ns and the start pattern from 250 ns
-VSAMPLE samplein 0 PWL(0 0 124.75n 0 125.25n {vdd} 249.75n {vdd} 250.25n 0)
-VRESET resetin 0 PWL(0 0 62.25n 0 62.75n {vdd} 218.5n {vdd} 219n 0)
-VENABLE enablein 0 PWL(0 {vdd} 93.5n {vdd} 94n 0 249.75n 0 250.25n {vdd})
-VADATA adatain 0 PWL(0 0 62.25n 0 62.75n {vdd} 249.75n {vdd} 250.25n 0)
-XBUFSAMPLE sample samplein vdd 0 sg13g2_buf_2
-XBUFRESET rst_top resetin vdd 0 sg13g2_buf_2
-XBUFENABLE enable enablein vdd 0 sg13g2_buf_2
-XBUFADATA adata adatain vdd 0 sg13g2_buf_2
-XBUFBDATA bdata vdd vdd 0 sg13g2_buf_2
-
 * positive half
-XSWITCHP vinp sample pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vddswitch 0 bootstrap_switch
-XDRIVERP adata adata adata adata adata adata adata adata adata bdata bdata bdata bdata bdata bdata bdata bdata bdata enable
-+ pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vref vdd 0 cdac_driver
-XDACP topp pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 0 cdac_half
+XSWITCHP vinp sample plate_pa8 plate_pa7 plate_pa6 plate_pa5 plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0
++ plate_pb8 plate_pb7 plate_pb6 plate_pb5 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 vddswitch 0 bootstrap_switch
+XDRIVERP pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 drv_en
++ plate_pa8 plate_pa7 plate_pa6 plate_pa5 plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0
++ plate_pb8 plate_pb7 plate_pb6 plate_pb5 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 vref vdd 0 cdac_driver
+XDACP topp plate_pa8 plate_pa7 plate_pa6 plate_pa5 plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0
++ plate_pb8 plate_pb7 plate_pb6 plate_pb5 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 0 cdac_half
 
 * negative half
-XSWITCHN vinn sample na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 vddswitch 0 bootstrap_switch
-XDRIVERN adata adata adata adata adata adata adata adata adata bdata bdata bdata bdata bdata bdata bdata bdata bdata enable
-+ na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 vref vdd 0 cdac_driver
-XDACN topn na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 0 cdac_half
+XSWITCHN vinn sample plate_na8 plate_na7 plate_na6 plate_na5 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0
++ plate_nb8 plate_nb7 plate_nb6 plate_nb5 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0 vddswitch 0 bootstrap_switch
+XDRIVERN na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 drv_en
++ plate_na8 plate_na7 plate_na6 plate_na5 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0
++ plate_nb8 plate_nb7 plate_nb6 plate_nb5 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0 vref vdd 0 cdac_driver
+XDACN topn plate_na8 plate_na7 plate_na6 plate_na5 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0
++ plate_nb8 plate_nb7 plate_nb6 plate_nb5 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0 0 cdac_half
 
 * top-plate reset
 XRESET vref rst_top topp topn vcm vdd 0 vcm_reset
 
-* the released top plates have no dc path, so they start from a held level
+* the top plates float in reset, so they start from the level of a conversion
 .ic v(topp)=0.75 v(topn)=0.75
 
+* times for the measures in .control
+VTIME_PARK time_park 0 {t_park}
+VTIME_STOP time_stop 0 {t_stop}
+RTIME_PARK time_park 0 1meg
+RTIME_STOP time_stop 0 1meg
+
+.tran 0.1n {t_stop} 0 0.5n
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(supply) v(inpsource) v(innsource) v(sample) v(rst_top) v(pa8) v(pb0) v(na8) v(nb0) v(topp) v(topn) v(vcm)
-+ v(xswitchp.gate) v(vinp) i(vswitchsupply)
-tran 0.1n 1062.5n 0 0.5n
+save v(supply) v(inpsource) v(innsource) v(sample) v(rst_top) v(plate_pa8) v(plate_pb0) v(plate_na8) v(plate_nb0)
++ v(topp) v(topn) v(vcm) v(xswitchp.gate) v(vinp) i(vswitchsupply) time_park time_stop
+run
+rusage traniter tranpoints
+let t_park = v(time_park)[0]
+let t_stop = v(time_stop)[0]
 
 let half = v(supply)[0]/2
 meas tran track_start WHEN v(sample)=$&half RISE=1
@@ -57,13 +66,13 @@ meas tran hold_start WHEN v(sample)=$&half FALL=1
 * sampled value: bottom plate less top plate, each half, against the ideal source
 let inp = v(inpsource)
 let inn = v(innsource)
-let sampled_a8 = (v(pa8)-v(topp)) - (v(na8)-v(topn))
-let sampled_b0 = (v(pb0)-v(topp)) - (v(nb0)-v(topn))
+let sampled_a8 = (v(plate_pa8)-v(topp)) - (v(plate_na8)-v(topn))
+let sampled_b0 = (v(plate_pb0)-v(topp)) - (v(plate_nb0)-v(topn))
 let ideal_vec = inp - inn
 let error_a8 = abs(sampled_a8 - ideal_vec)
 let error_b0 = abs(sampled_b0 - ideal_vec)
-let plate_a8 = abs(v(pa8) - inp)
-let plate_b0 = abs(v(pb0) - inp)
+let plate_a8 = abs(v(plate_pa8) - inp)
+let plate_b0 = abs(v(plate_pb0) - inp)
 
 meas tran error_a8_v FIND error_a8 AT=$&sampling
 meas tran error_b0_v FIND error_b0 AT=$&sampling
@@ -97,7 +106,7 @@ meas tran gate_drive FIND gate_over AT=$&tmid
 let tenth = v(supply)[0]/10
 meas tran gate_off_t WHEN v(xswitchp.gate)=$&tenth FALL=LAST
 meas tran gate_peak MAX v(xswitchp.gate)
-meas tran switch_current AVG i(vswitchsupply) FROM=62.5n TO=1062.5n
+meas tran switch_current AVG i(vswitchsupply) FROM=$&t_park TO=$&t_stop
 
 let track_window_ns = (sampling - track_start)*1e9
 let a8_error_mv = error_a8_v*1e3

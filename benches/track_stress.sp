@@ -1,156 +1,55 @@
-track_stress: peak voltage across the terminals of every sampling and reset device, input stepping over the span
+track_stress: gate voltages of every sampling and reset device over fast conversions at the ends of the span
+.param period=62.5n t_park={4 * period}
+.include ../circuits/sar_adc.spice
+.include controller_timing.inc
+.include track_stress_drive.inc
 
-* supplies and sources
-VGROUND vss 0 0
-VSUPPLY supply vss {vdd}
-RSUPPLY supply vdd 1
-VREFSOURCE refsource vss {vref}
-RREF refsource vref 10
-VINPSOURCE inpsource vss PWL(0 {vicm-0.5} 1150n {vicm-0.5} 1151n {vicm+0.5} 2500n {vicm+0.5} 2501n {vicm-0.5})
-RINP inpsource vinp 100
-VINNSOURCE innsource vss PWL(0 {vicm+0.5} 1150n {vicm+0.5} 1151n {vicm-0.5} 2500n {vicm-0.5} 2501n {vicm+0.5})
-RINN innsource vinn 100
+.param t_stop={t_park + (3 * edge_next_park + edge_d9_step) * period}
 
-* three fast conversions from 62.5 ns: the input steps while tracking in the second and while holding in the third
-VSAMPLE samplein vss PULSE(0 {vdd} 124.75n 0.5n 0.5n 124.5n 1000n)
-VRESET resetin vss PULSE(0 {vdd} 62.25n 0.5n 0.5n 218.25n 1000n)
-VENABLE enablein vss PULSE({vdd} 0 93.5n 0.5n 0.5n 155.75n 1000n)
-VADATA adatain vss PULSE(0 {vdd} 62.25n 0.5n 0.5n 187n 1000n)
-XBUFSAMPLE sample samplein vdd vss sg13g2_buf_2
-XBUFRESET rst_top resetin vdd vss sg13g2_buf_2
-XBUFENABLE enable enablein vdd vss sg13g2_buf_2
-XBUFADATA adata adatain vdd vss sg13g2_buf_2
-XBUFBDATA bdata vdd vdd vss sg13g2_buf_2
+* supplies
+VSUPPLY vdd_source 0 {vdd}
+RSUPPLY vdd_source vdd 1
+VREFERENCE vref_source 0 {vref}
+RREFERENCE vref_source vref 10
 
-XSWITCHP vinp sample pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vdd vss bootstrap_switch
-XDRIVERP adata adata adata adata adata adata adata adata adata bdata bdata bdata bdata bdata bdata bdata bdata bdata enable
-+ pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vref vdd vss cdac_driver
-XDACP topp pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vss cdac_half
-XSWITCHN vinn sample na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 vdd vss bootstrap_switch
-XDRIVERN adata adata adata adata adata adata adata adata adata bdata bdata bdata bdata bdata bdata bdata bdata bdata enable
-+ na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 vref vdd vss cdac_driver
-XDACN topn na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 vss cdac_half
-XRESET vref rst_top topp topn vcm vdd vss vcm_reset
+* clock, 0.5 ns edges into a kit buffer
+VCLOCK clock_source 0 PULSE(0 {vdd} 0 0.5n 0.5n {period / 2 - 0.5n} {period})
+XCLOCK clk clock_source vdd 0 sg13g2_buf_4
+VFAST fast_in 0 {vdd}
+XBUF_FAST fast fast_in vdd 0 sg13g2_buf_1
 
-* the released top plates have no dc path, so they start from a held level
-.ic v(topp)=0.75 v(topn)=0.75
+* input at the ends of the span: codes 0, 1023, 0 and the park and track of a fourth conversion
+* it steps up while the second conversion tracks, and down while it holds
+.param t_up={t_park + (edge_next_park + edge_sample_rise + 0.5) * period}
+.param t_down={t_park + (edge_next_park + edge_d9_step + 4) * period}
+VINP vinp_source 0 PWL(0 {vicm - 0.5} {t_up} {vicm - 0.5} {t_up + 1n} {vicm + 0.5} {t_down} {vicm + 0.5} {t_down + 1n} {vicm - 0.5})
+RINP vinp_source vinp 100
+VINN vinn_source 0 PWL(0 {vicm + 0.5} {t_up} {vicm + 0.5} {t_up + 1n} {vicm - 0.5} {t_down} {vicm - 0.5} {t_down + 1n} {vicm + 0.5})
+RINN vinn_source vinn 100
 
+XADC vinp vinn vref vdd vdd 0 clk sample rst_top drv_en fast pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 cmp_p cmp_n sar_adc
+XLOAD_P cmp_p_load cmp_p vdd 0 sg13g2_buf_1
+XLOAD_N cmp_n_load cmp_n vdd 0 sg13g2_buf_1
+
+* the top plates float in reset, so they start from the level of a conversion
+.ic v(xadc.topp)=0.75 v(xadc.topn)=0.75
+
+.tran 0.1n {t_stop} 0 1n
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.1n 3062.5n 0 0.5n
-
-* drain gate source bulk of each device; the capacitors are listed as drain and source
-set drain = ( xswitchp.cap_bottom xswitchp.discharge xswitchp.hold xswitchp.hold xswitchp.cap_top xswitchp.cap_bottom xswitchp.gate xswitchp.cap_bottom xswitchp.top_gate xswitchp.top_gate xswitchp.top_gate xswitchp.gate xswitchp.discharge xswitchp.cap_top )
-set gate = ( sample xswitchp.hold sample sample xswitchp.gate xswitchp.hold xswitchp.top_gate xswitchp.gate sample xswitchp.gate sample vdd xswitchp.hold xswitchp.cap_top )
-set source = ( vinp vdd vdd vss vdd vss xswitchp.cap_top vinp xswitchp.cap_bottom xswitchp.cap_bottom vdd xswitchp.discharge vss xswitchp.cap_bottom )
-set bulk = ( vss vdd vdd vss xswitchp.cap_top vss xswitchp.cap_top vss vss vss vdd vss vss xswitchp.cap_bottom )
-let booster_peak_v = 0
-let booster_bulk_peak_v = 0
-let k = 1
-repeat 14
-  let across = vecmax(abs(v($drain[$&k]) - v($gate[$&k])))
-  if across > booster_peak_v
-    let booster_peak_v = across
-  end
-  let across = vecmax(abs(v($drain[$&k]) - v($source[$&k])))
-  if across > booster_peak_v
-    let booster_peak_v = across
-  end
-  let across = vecmax(abs(v($gate[$&k]) - v($source[$&k])))
-  if across > booster_peak_v
-    let booster_peak_v = across
-  end
-  let across = vecmax(abs(v($drain[$&k]) - v($bulk[$&k])))
-  if across > booster_bulk_peak_v
-    let booster_bulk_peak_v = across
-  end
-  let across = vecmax(abs(v($gate[$&k]) - v($bulk[$&k])))
-  if across > booster_bulk_peak_v
-    let booster_bulk_peak_v = across
-  end
-  let across = vecmax(abs(v($source[$&k]) - v($bulk[$&k])))
-  if across > booster_bulk_peak_v
-    let booster_bulk_peak_v = across
-  end
-  let k = k + 1
-end
-
-* sampling switches: plate, gate and input of both halves
-let switch_peak_v = 0
-let switch_bulk_peak_v = 0
-foreach plate pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0
-  let across = vecmax(abs(v($plate) - v(xswitchp.gate)))
-  if across > switch_peak_v
-    let switch_peak_v = across
-  end
-  let across = vecmax(abs(v($plate) - v(vinp)))
-  if across > switch_peak_v
-    let switch_peak_v = across
-  end
-end
-foreach plate na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
-  let across = vecmax(abs(v($plate) - v(xswitchn.gate)))
-  if across > switch_peak_v
-    let switch_peak_v = across
-  end
-  let across = vecmax(abs(v($plate) - v(vinn)))
-  if across > switch_peak_v
-    let switch_peak_v = across
-  end
-end
-let across = vecmax(abs(v(xswitchp.gate) - v(vinp)))
-if across > switch_peak_v
-  let switch_peak_v = across
-end
-let across = vecmax(abs(v(xswitchn.gate) - v(vinn)))
-if across > switch_peak_v
-  let switch_peak_v = across
-end
-let switch_bulk_peak_v = vecmax(v(xswitchp.gate))
-if vecmax(v(xswitchn.gate)) > switch_bulk_peak_v
-  let switch_bulk_peak_v = vecmax(v(xswitchn.gate))
-end
-
-* top-plate reset: booster, stacked switches and decoupling
-set drain = ( xreset.cap_bottom xreset.discharge xreset.off xreset.off xreset.cap_top xreset.cap_bottom xreset.gate xreset.cap_bottom xreset.top_gate xreset.top_gate xreset.top_gate xreset.gate xreset.discharge xreset.cap_top topp xreset.middlep topn xreset.middlen vss )
-set gate = ( rst_top xreset.off rst_top rst_top xreset.gate xreset.off xreset.top_gate xreset.gate rst_top xreset.gate rst_top vdd xreset.off xreset.cap_top xreset.gate xreset.gate xreset.gate xreset.gate vcm )
-set source = ( vcm vdd vdd vss vdd vss xreset.cap_top vcm xreset.cap_bottom xreset.cap_bottom vdd xreset.discharge vss xreset.cap_bottom xreset.middlep vcm xreset.middlen vcm vss )
-set bulk = ( vss vdd vdd vss xreset.cap_top vss xreset.cap_top vss vss vss vdd vss vss xreset.cap_bottom vss vss vss vss vss )
-let reset_peak_v = 0
-let reset_bulk_peak_v = 0
-let k = 1
-repeat 19
-  let across = vecmax(abs(v($drain[$&k]) - v($gate[$&k])))
-  if across > reset_peak_v
-    let reset_peak_v = across
-  end
-  let across = vecmax(abs(v($drain[$&k]) - v($source[$&k])))
-  if across > reset_peak_v
-    let reset_peak_v = across
-  end
-  let across = vecmax(abs(v($gate[$&k]) - v($source[$&k])))
-  if across > reset_peak_v
-    let reset_peak_v = across
-  end
-  let across = vecmax(abs(v($drain[$&k]) - v($bulk[$&k])))
-  if across > reset_bulk_peak_v
-    let reset_bulk_peak_v = across
-  end
-  let across = vecmax(abs(v($gate[$&k]) - v($bulk[$&k])))
-  if across > reset_bulk_peak_v
-    let reset_bulk_peak_v = across
-  end
-  let across = vecmax(abs(v($source[$&k]) - v($bulk[$&k])))
-  if across > reset_bulk_peak_v
-    let reset_bulk_peak_v = across
-  end
-  let k = k + 1
-end
-let top_plate_lowest_v = vecmin(v(topp))
-if vecmin(v(topn)) < top_plate_lowest_v
-  let top_plate_lowest_v = vecmin(v(topn))
-end
-print booster_peak_v booster_bulk_peak_v switch_peak_v switch_bulk_peak_v reset_peak_v reset_bulk_peak_v top_plate_lowest_v
+set wr_singlescale
+set wr_vecnames
+save vinp vinn vref vdd sample rst_top xadc.topp xadc.topn xadc.vcm
++ xadc.xsample_p.hold xadc.xsample_p.cap_top xadc.xsample_p.cap_bottom xadc.xsample_p.gate xadc.xsample_p.top_gate xadc.xsample_p.discharge
++ xadc.xsample_n.hold xadc.xsample_n.cap_top xadc.xsample_n.cap_bottom xadc.xsample_n.gate xadc.xsample_n.top_gate xadc.xsample_n.discharge
++ xadc.xvcm.off xadc.xvcm.cap_top xadc.xvcm.cap_bottom xadc.xvcm.gate xadc.xvcm.top_gate xadc.xvcm.discharge xadc.xvcm.middlep xadc.xvcm.middlen
++ xadc.plate_pa8 xadc.plate_pa7 xadc.plate_pa6 xadc.plate_pa5 xadc.plate_pa4 xadc.plate_pa3 xadc.plate_pa2 xadc.plate_pa1 xadc.plate_pa0
++ xadc.plate_pb8 xadc.plate_pb7 xadc.plate_pb6 xadc.plate_pb5 xadc.plate_pb4 xadc.plate_pb3 xadc.plate_pb2 xadc.plate_pb1 xadc.plate_pb0
++ xadc.plate_na8 xadc.plate_na7 xadc.plate_na6 xadc.plate_na5 xadc.plate_na4 xadc.plate_na3 xadc.plate_na2 xadc.plate_na1 xadc.plate_na0
++ xadc.plate_nb8 xadc.plate_nb7 xadc.plate_nb6 xadc.plate_nb5 xadc.plate_nb4 xadc.plate_nb3 xadc.plate_nb2 xadc.plate_nb1 xadc.plate_nb0
+run
+rusage traniter tranpoints
+wrdata stress.dat all
 .endc
 .end

@@ -17,9 +17,12 @@ XDECOUPLE5 VSS VCM VSS VSS sg13_lv_nmos w=60u l=10u ng=6
 XOFFP OFF RST_TOP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XOFFN OFF RST_TOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* gate booster referred to vcm
-XBOOST CAP_TOP CAP_BOTTOM cap_cmim w=7u l=7u
-XCHARGE CAP_TOP GATE VDD CAP_TOP sg13_lv_pmos w=0.3u l=0.13u
+* gate booster referred to vcm, charged from vref
+* A plate falls up to 0.86 V below vcm within a nanosecond at track start, faster than the switch can
+* hold it, so the gate may stand no more than about 0.8 V above vcm. A vdd-charged booster gave 1.9 V
+* gate to plate at fast_hot; vref sets the boost at every supply.
+XBOOST CAP_TOP CAP_BOTTOM cap_cmim w=7u l=7u $ 0.77 V boost at fast_hot, 0.83 V at slow_cold
+XCHARGE CAP_TOP GATE VREF CAP_TOP sg13_lv_pmos w=0.3u l=0.13u
 XGROUND CAP_BOTTOM OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCONNECT GATE TOP_GATE CAP_TOP CAP_TOP sg13_lv_pmos w=0.5u l=0.13u
 XINPUT CAP_BOTTOM GATE VCM VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -32,8 +35,8 @@ XDISCHARGE DISCHARGE OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPRESET DISCHARGE OFF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * reset switches, stacked: one device leaks 3x more at fast_hot with a plate at 0.15 v
-XRESETP1 TOPP GATE MIDDLEP VSS sg13_lv_nmos w=0.6u l=0.13u
-XRESETP2 MIDDLEP GATE VCM VSS sg13_lv_nmos w=0.6u l=0.13u
-XRESETN1 TOPN GATE MIDDLEN VSS sg13_lv_nmos w=0.6u l=0.13u
-XRESETN2 MIDDLEN GATE VCM VSS sg13_lv_nmos w=0.6u l=0.13u
+XRESETP1 TOPP GATE MIDDLEP VSS sg13_lv_nmos w=1.6u l=0.13u $ 4 kohm stack at slow_cold with the low boost
+XRESETP2 MIDDLEP GATE VCM VSS sg13_lv_nmos w=1.6u l=0.13u
+XRESETN1 TOPN GATE MIDDLEN VSS sg13_lv_nmos w=1.6u l=0.13u
+XRESETN2 MIDDLEN GATE VCM VSS sg13_lv_nmos w=1.6u l=0.13u
 .ends vcm_reset

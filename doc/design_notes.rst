@@ -46,10 +46,16 @@ VCM slow and low
    time constant is 0.65 us at tt and 0.72 us at slow_cold, and VCM comes within 20 mV in 1.8 us (tt)
    and 2.0 us (slow_cold) from the end of the supply ramp (vcm_startup). The minimum reset time of
    3 us follows from the slow_cold figure. With RST_TOP low through reset, the first park drives the
-   reset gates to 0.96 V above VCM at slow_cold and 1.12 V at fast_hot, as in every later conversion.
-   At slow_cold the top plates still sit 55 mV above VCM when they open, in both the first and later
-   conversions; the offset is common to both plates and is not understood yet (vcm_startup). The budget of the plan gave the divider 3 uW, which the
-   power rows (300 and 60 uW) leave ample room for.
+   reset gates to 0.83 V above VCM at slow_cold and 0.77 V at fast_hot, as in every later
+   conversion (vcm_startup, with the booster charged from VREF, below). An earlier vcm_startup showed
+   the top plates 55 mV above VCM at slow_cold when they opened. That offset came from the bench, which
+   opened the plates a cycle late, after the drivers had made the start pattern under the closed reset
+   switches. On the controller's order the plates sit 0.07 mV below VCM at the sampling instant at
+   slow_cold, and 0.05 mV at fast_hot (vcm_startup, first conversion after reset). VCM itself is then
+   15.2 mV (tt), 12.6 mV (slow_cold) and 10.9 mV (fast_hot) below its settled level, and 5 to 6 mV in
+   the second conversion, because each park and track start draws charge from the decoupling. This
+   moves the common mode of both plates alike. The budget of the plan gave the divider 3 uW, which
+   the power rows (300 and 60 uW) leave ample room for.
 
 Comparator
 ----------
@@ -98,8 +104,9 @@ Booster capacitor's lower plate fell to -0.55 V at track start
 
 Cascode saw 1.71 V at turn-off
    Its source node sat low while the gate was still at VIN + VDD. A PMOS presets that node to VDD
-   while tracking, and the cascode is 2 um wide. The booster peak is 1.51 V at fast_hot
-   (track_stress).
+   while tracking, and the cascode is 2 um wide. The largest gate voltage in the booster is now
+   1.50 V at fast_hot, gate to drain of the assist device at track start (track_stress on the
+   controller's order, schematic).
 
 Narrow switches are not equal in RC
    A 0.3 um NMOS has only 11% less resistance than a 0.15 um one, so the 1, 2 and 4-unit groups are
@@ -130,7 +137,9 @@ Held-charge and floating-step sums disagreed by 0.12 fF
 
 Driver make delay of 2.7 to 3.3 ns
    The long-channel delay stages carried too much load. Halved (0.5 by 1 um per stage), the delay is
-   1.9 to 2.3 ns over the corners, after the sampling switches are off (0.3 to 0.5 ns).
+   1.9 to 2.3 ns over the corners, after the sampling switches are off. The sampling gate falls to a
+   tenth of VDD 0.50 ns after SAMPLE at fast_hot, 0.56 ns at tt and 0.81 ns at slow_cold (track,
+   schematic), so the make edge follows it by at least 1.1 ns.
 
 Simulation time
 ---------------
@@ -186,15 +195,189 @@ after the supply ramp. The block figures are from ``signoff sim`` on one core.
      -
      - 21 s, 31 s, 20 s
    * - hold
-     - tt, each code and mode
+     - each code, mode and corner
      -
      -
-     - about 50 s fast, 90 s slow
+     - about 200 s
+   * - track_stress
+     - tt, slow_cold, fast_hot
+     -
+     -
+     - about 190 s, 520 s, 165 s
+   * - vcm_startup
+     - tt, fast_hot, slow_cold (1 ns steps)
+     -
+     -
+     - about 180 s, 200 s, 1,500 s
+   * - track
+     - each corner
+     -
+     -
+     - about 30 s
+   * - reset_leak
+     - each corner
+     -
+     -
+     - about 1 s
 
 eight_slow at fast_hot was not run. The eight-point decks carry ``minutes`` of 60 and 90 in the
 configuration, above the 30-minute default. The whole of ``.ci/run`` on the 8-core machine took
 1,448 s (24 minutes): 2 minutes of tests, then ``signoff run`` with the four eight-point decks side by
 side.
+
+Block benches on the controller's order
+---------------------------------------
+
+The block benches that stand in for the controller (track, track_stress, vcm_startup and hold) take
+their edges from ``benches/controller_timing.inc``. Their bank patterns come from
+``benches/controller_drive.py``, which follows the controller's pattern of every cycle and is held to
+it in Icarus for twelve codes (``tests/test_controller_drive.py``).
+
+Reset switches at 1.90 V gate to plate at track start
+   On the controller's order track_stress still gave 1.90 V from gate to drain of XRESETP1 at
+   fast_hot, at every SAMPLE rise with an input at 0.1 V, and 1.92 V when the input stepped by 1 V
+   while tracking. The review traced the 1.92 V of the first track_stress to its late opening of the
+   top plates, but the cause is the track start itself. The bottom plates fall from the VREF park
+   level to the input within 0.5 ns, faster than the reset switches can hold the top plate, which
+   dipped to 0.03 V under a gate at VCM + 1.13 V. A slower turn-on of the sampling switches (XCONNECT
+   0.15 by 0.5 um) still left 1.85 V at fast_hot, because the switches conduct fully once their gate
+   passes threshold. The reset booster is now charged from VREF instead of VDD, so the gate stands
+   0.77 V (fast_hot) to 0.83 V (slow_cold) above VCM whatever the supply (vcm_startup), and the reset switches are
+   1.6 um wide, which keeps a stack near 4 kohm at slow_cold. Their larger gates also pull the boosted
+   gate down with a falling plate by about 0.1 V. track_stress now gives 1.46 V (tt), 1.49 V
+   (slow_cold) and 1.50 V (fast_hot); the last is the assist device of the sampling booster at track
+   start, and the reset switches see at most 1.49 V (slow_cold), at the input step while tracking. The
+   track bench settles A8 to 0.5 mV in 28 ns at tt (36 ns before) and 39 ns at slow_cold.
+
+Wider reset switches leak more
+   reset_leak at fast_hot gives -58.7 pA from the off reset switches into a plate at 0.15 V, against
+   -20.5 pA with the 0.6 um switches, and 14.7 pA out of a plate at 1.15 V. The comparator's inputs,
+   precharged, add -50.0 pA at 0.15 V. A plate held at 0.15 V for the whole 8.1 us hold would move by
+   0.41 LSB, but a plate sits there only in the D9 cycle at the ends of the span, and both plates
+   leak alike. The hold bench at fast_hot in slow mode gives at most 0.012 LSB of differential droop
+   (code 972).
+
+reset_leak's sign followed the time step
+   The old bench let a released plate float for 8.3 us and read its droop, which changed sign with the
+   time step and integration method. reset_leak is now a .dc sweep of the current into the off reset
+   switches and into the precharged comparator inputs, plate from 0.15 to 1.15 V, and
+   ``benches/leak_droop.py`` turns the largest current into droop over the longest hold with the DAC
+   capacitance that the deck measures by .ac. The droop in LSB is I t / (C VREF / 512), C being the
+   capacitance from the bottom plates of a half to its top plate, so the top plate's parasitics need
+   not be known. The comparator's current is taken in its precharge phase only; its integrating and
+   decided phases have no DC state and are in the hold bench.
+
+hold read the comparator's state, not droop
+   The old bench read the start of the hold at a falling edge and the end at a rising edge, and its
+   park was not on a clock edge in slow mode. It now parks on a rising edge, holds the start pattern
+   (in which D9 is decided) until the D9 step, applies the final pattern of the code, and at the next
+   park edge returns to the start pattern instead of parking. Both reads are 1 ns before a rising
+   edge, 13 cycles apart, on the same pattern and after the same comparator decision, so the window
+   holds one cycle at the extreme plate levels of the D9 cycle and 12 on the final pattern. The bench
+   also prints the drift on the final pattern per microsecond, read between rising edges with no
+   pattern step, and the droop over the longest hold: in slow mode the measured one, in fast mode the
+   measured one extended on the final pattern to 8.125 us. The differential droop over the 13-cycle
+   hold is below, in microvolts at the top plates, with the largest droop over the longest hold in
+   input LSB; every figure is within the plan's budget of 0.15 LSB (hold, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and mode
+        - 51
+        - 511
+        - 512
+        - 972
+        - Longest hold
+      * - tt, fast
+        - -74.2
+        - 0.4
+        - -0.3
+        - 45.3
+        - 0.045 LSB
+      * - tt, slow
+        - 38.6
+        - -0.2
+        - 0.2
+        - -38.9
+        - 0.021 LSB
+      * - fast_hot, fast
+        - 28.8
+        - -0.4
+        - 0.3
+        - -29.0
+        - 0.042 LSB
+      * - fast_hot, slow (ff, 125 C, 1.32 V)
+        - 19.0
+        - -0.4
+        - 0.5
+        - -22.4
+        - 0.012 LSB
+      * - ff, 125 C, 1.08 V, slow
+        - 16.9
+        - -1.1
+        - 1.0
+        - -17.2
+        - 0.0093 LSB
+
+The pattern steps leave a few tens of microvolts
+   With both reads on the same pattern, code 51 at tt in fast mode still gave -74 uV of differential
+   droop, almost all of it across the two pattern steps and none of it from the 0.2 pA that reset_leak
+   finds at tt. With reltol 1e-6 and 0.2 ns steps, and again with chgtol 1e-18 and abstol 1e-14, the
+   same case gave -35 uV, so about 40 uV of the default run is numerical and about 35 uV (0.02 LSB)
+   stays at the steps. These runs take four to six times longer, so the hold bench keeps the default
+   tolerances, and its figures carry about 40 uV (0.02 LSB) of uncertainty.
+
+Both plates rise by 0.35 to 0.45 mV in slow mode
+   In slow mode at every code both top plates rise by about 350 uV (tt) and 430 uV (fast_hot) over the
+   hold, equally, so the differential droop is not affected. The DC currents of reset_leak account for
+   less than 30 uV of it, and fast mode shows no such rise. Its source, which is only in slow mode,
+   is not found yet.
+
+meas keeps seven digits
+   A meas result is rounded to seven significant digits, 1 uV on a plate near 1 V, and the first hold
+   figures moved in steps of 1 uV. The hold bench reads each plate against its coarse start level.
+
+A comparison in .control was read as a redirection
+   ``let same = a < b`` wrote a file named after b. The decks use ``lt``.
+
+Timestep too small in hold and vcm_startup
+   hold at tt, code 511, fast mode stopped at 4.10 us with 1 ns steps ("timestep too small", node
+   vdd) and ran with 0.5 ns (``--at tmax=0.5n``); its figures are from that run. vcm_startup at
+   slow_cold stopped at 21.2 us with 2 ns steps and ran with 1 ns (``--at tmax=1n``). Both decks take
+   ``tmax`` as a parameter for this.
+
+Checks of the new figures
+   Each new figure was moved by its cause before it was counted.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Change
+        - Expected
+        - Seen
+      * - hold, tt, slow mode, code 511
+        - 10 Gohm from TOPP to VSS (``tests/cases/hold_known_leak.patch``, ``make hold_leak_check``)
+        - TOPP -410 uV: 0.644 V for 8.125 us through 10 Gohm on 1276 fF (1204 fF of DAC over an
+          attenuation of 0.944)
+        - TOPP -417 uV, differential droop -411 uV against the run without the leak
+      * - reset_leak, fast_hot
+        - 10 Gohm from the swept TOPP to VSS
+        - 15, 65 and 115 pA more at 0.15, 0.65 and 1.15 V; reset_droop_lsb 0.493 from 129.7 pA
+        - 15.0, 65.0 and 115.0 pA; reset_droop_lsb from 0.223 to 0.493
+      * - track_stress, tt
+        - VDD from 1.2 to 1.3 V
+        - the sampling booster (gate at VIN + VDD) and the reset booster's connect device (gate at
+          VDD in the hold) up by about 0.1 V; the reset switches, whose gate is charged from VREF,
+          unchanged
+        - sampling booster 1.371 to 1.471 V, reset booster 1.309 to 1.403 V, reset switches 1.457 to
+          1.460 V
+
+   With the leak the attenuation that hold takes from the 1 mV start differential of code 511 reads
+   0.893 instead of 0.944, so the check compares microvolts. The measurement scripts have tests with
+   known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
+   ``tests/test_controller_drive.py``).
 
 Open risks
 ----------

@@ -26,8 +26,8 @@ says what covers it today; "later" means the part that covers it is not built ye
      - blocks eight_fast_all
      - The MSB step raises bank A of the lower half, VCM = 0.75 VREF, NMOS comparator inputs, and a
        bootstrapped NMOS reset switch, so every plate stays within 0.15 to 1.15 V.
-     - ``make hold`` at tt in both modes (codes 51, 511, 512, 972); ``make reset_leak`` at fast_hot.
-       The fast_hot hold and eight_slow at fast_hot: later.
+     - ``make hold`` at tt and fast_hot in both modes (codes 51, 511, 512, 972); ``make reset_leak`` at
+       fast_hot. eight_slow at fast_hot: later.
    * - DR-2
      - The bench's LSB was 1.95 mV against the converter's VREF/512, so a perfect converter erred by
        1 LSB at 0.9 of full scale.
@@ -91,7 +91,7 @@ says what covers it today; "later" means the part that covers it is not built ye
        sits at 1.13 V in slow mode at ff and 125 C, where no row looks: 2 to 6 LSB in one cycle.
      - blocks eight_slow at corners
      - The reset switch is a bootstrapped NMOS, whose off state does not depend on VDD.
-     - ``make reset_leak`` at fast_hot. Slow-mode droop at ff, 125 C and both supply limits: later.
+     - ``make reset_leak`` at fast_hot; ``make hold`` in slow mode at ff, 125 C, 1.08 and 1.32 V.
    * - R2-2
      - With bank A wired in reversed order the swapped comparisons use wrong weights, yet the eight
        points, agree and the logic bench can all pass, because C' is only C-1, C or C+1.
@@ -126,8 +126,10 @@ says what covers it today; "later" means the part that covers it is not built ye
        top plate through about 3 ns, so a plate dips to -0.06 V under a gate at VCM + VDD: 1.92 V gate
        to plate at fast_hot (track_stress).
      - reliability
-     - None yet. A booster per plate, or a slower fall of the bottom plates, are the candidates.
-     - track_stress; listed as reset_switch_stress in the pending list.
+     - The reset booster is charged from VREF, so the gate stands about 0.8 V above VCM, and the
+       switches are 1.6 um wide. On the controller's order the fall at track start gave 1.90 V before
+       the fix and gives at most 1.49 V now (design notes).
+     - track_stress as the row switch_stress, at every corner.
    * - R3-4
      - The sampling switches, their booster and the reset switches see 2.18, 2.18 and 1.91 V from gate
        to bulk at fast_hot, above the plan's 1.65 V across any two terminals.
@@ -135,7 +137,7 @@ says what covers it today; "later" means the part that covers it is not built ye
      - None to the circuit: with a channel formed, the oxide sees about VDD. The limit is read as gate
        to channel, gate to source and drain, and junction voltages, and the gate-to-bulk figures are
        recorded here.
-     - track_stress prints them.
+     - The first track_stress printed them; the row switch_stress holds gate to source and drain.
    * - R3-5
      - VREF applied before VDD forward-biases the p+ to n-well junctions of the 36 driver PMOS, about
        30 mA from a 10 ohm reference.
@@ -153,4 +155,19 @@ says what covers it today; "later" means the part that covers it is not built ye
      - minor
      - The README allows FAST and clock changes only while RST_N is low.
      - none beyond the rule
+   * - R4-1
+     - vcm_startup and track_stress opened the top plates a cycle late, after the drivers had made the
+       start pattern, and vcm_startup held bank A at VREF in reset.
+     - silent
+     - The block benches take their edges from ``benches/controller_timing.inc`` and their bank
+       patterns from ``benches/controller_drive.py``, both held to the controller in Icarus.
+     - ``tests/test_controller_timing.py``, ``tests/test_controller_drive.py``; vcm_startup prints both
+       plates at the sampling instant.
+   * - R4-2
+     - The hold bench read the comparator's state, not droop, and never held the D9 levels.
+     - silent
+     - Both reads just before a rising edge on the start pattern, 13 cycles apart, with the D9 cycle
+       in the window; droop per microsecond and over the longest hold.
+     - ``make hold`` at tt and fast_hot in both modes, slow mode at ff, 125 C, 1.08 and 1.32 V; a
+       known leak checks it (design notes).
 
