@@ -7,10 +7,13 @@ GDS := build/gds/cdac_half.gds
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-.PHONY: all cosim netlists gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        dac_weights swap_acts swap_levels bank_sums track vcm_startup reset_leak hold eight_split clean
+DRIVE := benches/controller_drive.py benches/controller_timing.inc
 
-all: cosim netlists gds
+.PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
+        dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
+        reset_leak hold hold_leak_check eight_split clean
+
+all: cosim netlists drives gds
 
 cosim: $(COSIM)
 
@@ -37,6 +40,18 @@ $(GDS): scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$(GDS) -rd png=doc/cdac_half_layout.png
 
+# controller stand-ins of the block benches
+drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc
+
+benches/track_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+benches/track_stress_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0 1023 0 0
+
+benches/vcm_startup_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0 0
+
 test: cosim gds
 	$(PYTHON) -m pytest -q tests
 
@@ -49,8 +64,20 @@ eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts: al
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
 
-track track_distortion track_stress vcm_startup reset_leak hold eight_split: all
+track track_distortion track_stress vcm_startup reset_leak eight_split: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+hold: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,512,972 --at fast_mode=0,1 -j 2
+
+# the hold bench on a copy with a known 10 Gohm leak on TOPP, slow mode at code 511
+hold_leak_check: all
+	rm -rf build/leak_check && mkdir -p build/leak_check
+	cp -r benches circuits signoff tests build/leak_check/
+	mkdir -p build/leak_check/build && cp -r build/gds build/cosim build/leak_check/build/
+	cd build/leak_check && patch -p1 < tests/cases/hold_known_leak.patch
+	cd build/leak_check && signoff sim $(BLOCK_CONFIG) hold --corner $(CORNER) --at code=511 --at fast_mode=0 \
+		--out ../leak_check_run
 
 clean:
 	rm -rf build
