@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
 through it by calculation. A second reading of the plan and the specification added the cases R2-1 to
 R2-3. The changes made while building the first cut (the reset state, the VCM divider, the reset
 switches, the make delay of the drivers and the comparator clock) went to a fresh reviewer, who
-added R3-1 to R3-7, working them by calculation and two block benches at fast_hot. Every finding
+added R3-1 to R3-7, working them by calculation and two block benches at fast_hot. The first cut
+itself was then reviewed, by reading it, driving the controller against an independent behavioural
+reference, and converting inputs that its benches never used, which added R4-1 to R4-5. Every finding
 below held. The fix column says what was changed, or that nothing is changed yet. The last column
 says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
@@ -102,7 +104,8 @@ says what covers it today; "later" means the part that covers it is not built ye
      - Transistor conversions with a known capacitor added to bank A, then to bank B, at inputs where
        C' must differ from C, requiring FLAG low and the calculated S.
      - Bank A: the row swap_acts (one unit on group a8, C' one above and one below C) and the row
-       dac_weights with the planted fault ``reversed_bank_a``. Bank B: later.
+       dac_weights with the planted fault ``reversed_bank_a``. Bank B's wiring: dac_weights, which
+       weighs every group of both banks of both halves through its own control line.
    * - R2-3
      - A two-cycle reset leaves VCM near 0.2 V after power-up, because the divider and its decoupling
        have a time constant of microseconds, and plates then go below VSS.
@@ -174,4 +177,24 @@ says what covers it today; "later" means the part that covers it is not built ye
        in the window; droop per microsecond and over the longest hold.
      - ``make hold`` at tt and fast_hot in both modes, slow mode at ff, 125 C, 1.08 and 1.32 V; a
        known leak checks it (design notes).
-
+   * - R4-3
+     - Every transistor bench converted code centres with ideal capacitors, where C' = C, so bank A
+       wired in reversed order at the top level passed them all.
+     - costs the technique, silent
+     - The row dac_weights weighs every group of each bank of each half on the top level; the row
+       swap_acts converts with one kit unit added to group a8 of the p half, at inputs where C' is
+       C - 1 and C + 1.
+     - dac_weights and swap_acts at tt; the planted fault ``reversed_bank_a`` fails dac_weights.
+   * - R4-4
+     - The logic drives gates inside the macro from VDDD while they run from VDD, with no level
+       shifting.
+     - minor
+     - README rule: VDDD at most 0.24 V below VDD and never above it. With VDDD at 1.08 V and VDD at
+       1.32 V all eight codes convert exactly at fast_hot, but VDD draws about 14 uA more in reset.
+     - ``make eight_split CORNER=fast_hot`` (design notes).
+   * - R4-5
+     - ``.ci/run`` called pip on the interpreter first on PATH, which a distribution refuses.
+     - minor, set-up
+     - ``.ci/run`` installs python3-venv where it is missing and puts pytest and numpy into a virtual
+       environment under ``build/``.
+     - The clean-clone run of ``.ci/run`` with an empty HOME.
