@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -64,8 +65,8 @@ def runs(tmp_path_factory):
         folder = tmp_path_factory.mktemp(case)
         half = HALF if case == "clean" else with_extra(case, folder)
         jobs[case] = (half, folder)
-    # two simulations at a time on the shared machine
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # two simulations at a time unless SIM_WORKERS says otherwise
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("SIM_WORKERS", "2"))) as pool:
         futures = {case: pool.submit(run_bench, *job) for case, job in jobs.items()}
         return {case: future.result() for case, future in futures.items()}
 
