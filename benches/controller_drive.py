@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Write the controller's outputs for a block bench: PWL sources into kit buffers.
-
-The DAC pattern of each cycle follows rtl/sar_ctrl.sv, and every edge is written in terms of the
-parameters of benches/controller_timing.inc, which the deck includes and which is held to the
-controller in Icarus.
-"""
 import argparse
 import re
 import sys

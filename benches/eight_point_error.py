@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Code error of the eight-point conversion bench, from the waveform table that the deck writes.
-
-Each conversion is read at EOC's rising edge. Its error is |DOUT + DHALF/2 - ideal| with
-ideal = floor(Vd * 512 / VREF + 512), Vd being the differential source value of that conversion.
-"""
 import argparse
 import math
 import os
@@ -76,6 +71,7 @@ def conversions(table):
     return results
 
 
+# converter's lsb is vref/512, so a perfect quantiser of the code centres gives 0
 def ideal_code(vd, vref):
     return math.floor(vd * 512.0 / vref + 512.0)
 

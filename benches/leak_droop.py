@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Top-plate droop over the longest hold from the DC leakage sweep of the reset_leak deck.
-
-A current I leaving a top plate for a time t moves the sampled input by I t / C, C being the
-capacitance from the bottom plates of a half to its top plate, so the droop in LSB is
-I t / (C VREF / 512) whatever the top plate's parasitic capacitance. The sweep table holds the
-plate voltage and the currents, through zero-volt sources, from the plate into the reset switches
-and into the comparator input; a positive current discharges the plate.
-"""
 import argparse
 import os
 import sys
@@ -71,6 +63,8 @@ def read_capacitance(path):
     return value
 
 
+# I t over the bottom-plate capacitance of a half, so the top plate's parasitic drops out;
+# a positive current discharges the plate
 def droop(current, capacitance, vref, hold_us):
     return abs(current) * hold_us * 1e-6 / (capacitance * vref / 512.0)
 

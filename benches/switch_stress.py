@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Largest gate-to-source and gate-to-drain voltage of every device of the named blocks.
-
-The devices are found in the netlist that was simulated, the deck with its included blocks and the
-cells file of the run, under every instance of the blocks (bootstrap_switch and vcm_reset unless
-told). Their node voltages come from the waveform table that the deck writes with wrdata
-(wr_singlescale, wr_vecnames).
-"""
 import argparse
 import os
 import sys

@@ -1,10 +1,3 @@
-"""Draw cdac_half, one half of the two-bank capacitor DAC, as a GDS file and optionally a PNG.
-
-    klayout -zz -r scripts/draw_cdac_half.py -rd gds=build/gds/cdac_half.gds [-rd png=doc/cdac_half_layout.png]
-
-Every B group and its feed is the A group and its feed turned by 180 degrees about the array
-centre, so both banks see the same wiring to the top plate and the same gradients.
-"""
 import os
 import sys
 from collections import defaultdict
@@ -342,6 +335,8 @@ def draw_ties(drawing, band):
     drawing.label(METAL1, "VSS", 0, -middle_y)
 
 
+# every B group and its feed is the A group and its feed turned by 180 degrees about the
+# array centre, so both banks see the same wiring to the top plate and the same gradients
 def check_mirror(drawing):
     """Each B feed must be its A feed turned by 180 degrees."""
     turn = db.Trans(db.Trans.R180)

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Write circuits/cdac_half.spice: one half of the two-bank capacitor DAC.
-
-Every unit is its own cap_cmim instance so that each takes its own mismatch draw. The wiring
-capacitance comes from the extraction of the layout that scripts/draw_cdac_half.py draws.
-"""
 import sys
 from pathlib import Path
 

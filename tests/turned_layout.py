@@ -1,10 +1,3 @@
-"""Print each layer of a GDS file that differs from itself turned by 180 degrees about the origin,
-and the number of MIM units.
-
-    klayout -zz -r tests/turned_layout.py -rd gds=build/gds/cdac_half.gds
-
-Labels must turn too, with the bank letter of A and B ports exchanged.
-"""
 import klayout.db as db
 
 TEXT = 25
