@@ -8,7 +8,8 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 DRIVE := benches/controller_drive.py benches/controller_timing.inc
 
 .PHONY: all cosim netlists drives test signoff eight_fast eight_slow cmp_noise cmp_offset \
-        swap_levels track track_distortion track_stress vcm_startup reset_leak hold hold_leak_check clean
+        swap_levels track track_distortion track_stress vcm_startup reset_leak hold hold_leak_check \
+        reset_midconversion vref_first_startup sampling_kick sampled_distortion clean
 
 all: cosim netlists drives
 
@@ -29,7 +30,9 @@ circuits/cdac_half.spice: scripts/gen_cdac_half.py
 	python3 scripts/gen_cdac_half.py $@
 
 # controller stand-ins of the block benches
-drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc
+drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc \
+        benches/reset_midconversion_drive.inc benches/vref_first_drive.inc benches/sampling_kick_drive.inc \
+        benches/sampled_distortion_drive.inc
 
 benches/track_drive.inc: $(DRIVE)
 	python3 benches/controller_drive.py $@ --codes 0
@@ -40,6 +43,19 @@ benches/track_stress_drive.inc: $(DRIVE)
 benches/vcm_startup_drive.inc: $(DRIVE)
 	python3 benches/controller_drive.py $@ --codes 0 0
 
+benches/reset_midconversion_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 51 51 972 972 --reset 0:8.25:3 --reset 2:14.25:3 --fast 1
+
+benches/vref_first_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+benches/sampling_kick_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+# the codes of the sine's samples in sampled_distortion.sp
+benches/sampled_distortion_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -49,8 +65,15 @@ signoff: all
 eight_fast eight_slow cmp_noise cmp_offset: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-swap_levels track track_distortion track_stress vcm_startup reset_leak: all
+swap_levels track track_distortion track_stress vcm_startup reset_leak vref_first_startup: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+reset_midconversion sampled_distortion: CORNER = fast_hot
+reset_midconversion sampled_distortion: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+sampling_kick: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,972
 
 hold: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,512,972 --at fast_mode=0,1 -j 2

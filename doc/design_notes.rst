@@ -208,12 +208,37 @@ after the supply ramp. The block figures are from ``signoff sim`` on one core.
      - tt, fast_hot, slow_cold (1 ns steps)
      -
      -
-     - about 180 s, 200 s, 1,500 s
+     - about 210 s, 270 s, 1,060 s
    * - track
-     - each corner
+     - tt, slow_cold, fast_hot
      -
      -
-     - about 30 s
+     - about 30 s, 70 s, 30 s
+   * - reset_midconversion
+     - fast_hot
+     -
+     -
+     - about 260 s
+   * - vref_first_startup
+     - tt, fast_hot
+     -
+     -
+     - about 20 s
+   * - sampling_kick
+     - tt, fast_hot, each code
+     -
+     -
+     - about 100 s
+   * - sampled_distortion
+     - fast_hot
+     -
+     -
+     - about 1,360 s
+   * - track_distortion
+     - fast_hot
+     -
+     -
+     - about 60 s
    * - reset_leak
      - each corner
      -
@@ -247,7 +272,9 @@ Reset switches at 1.90 V gate to plate at track start
    gate down with a falling plate by about 0.1 V. track_stress now gives 1.46 V (tt), 1.49 V
    (slow_cold) and 1.50 V (fast_hot); the last is the assist device of the sampling booster at track
    start, and the reset switches see at most 1.49 V (slow_cold), at the input step while tracking. The
-   track bench settles A8 to 0.5 mV in 28 ns at tt (36 ns before) and 39 ns at slow_cold.
+   track bench settles A8 to 0.5 mV in 28 ns at tt (36 ns before) and 39 ns at slow_cold. With this
+   reset, eight_fast at tt still converts the eight codes exactly with FLAG low, at 16.5 uW (1,549 s);
+   its other corners and eight_slow were not run again.
 
 Wider reset switches leak more
    reset_leak at fast_hot gives -58.7 pA from the off reset switches into a plate at 0.15 V, against
@@ -379,6 +406,66 @@ Checks of the new figures
    known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
    ``tests/test_controller_drive.py``).
 
+Reset, power-up and sampling on the controller's order
+------------------------------------------------------
+
+Reset in mid-conversion
+   reset_midconversion runs at fast_hot in fast mode. RST_N falls in cycle 8.25 of a conversion at
+   code 51 and in cycle 14.25 (the swap cycles) of one at code 972, for three cycles each, and the
+   controller's asynchronous reset state follows (start pattern, SAMPLE and RST_TOP low, drivers on,
+   CMP_FAST low), with the next park at the third rising edge after the release. In reset the top
+   plates float at their start levels, 0.21 and 1.07 V. The highest plate voltage, and so the highest
+   comparator input, is 1.51 V, at the park after the full conversion of code 51; the park after the
+   reset at code 972 lifts TOPN to 1.48 V. The lowest is 0.06 V, for about a nanosecond at track
+   start while the reset switches hold the plate. The comparator's input pair sees at most 1.15 V from
+   gate to source or drain, the reset switches 1.38 V, the sampling switches 1.27 V and the boosters
+   1.48 V (reset_midconversion, fast_hot, schematic).
+
+The comparator's tail node jumps at every clock edge
+   The same run, taken over every device of the comparator, shows the tail node TAILLOW at 3.2 to
+   5.1 V for about 50 ps at each rising edge of the comparator's clock, in reset and in conversion
+   alike, so 3.9 V from gate to drain across XTAILSLOW. The two tail devices are 4 and 3 um long, and
+   as their channels form the quasi-static model takes part of the channel charge from TAILLOW, a node
+   of a few femtofarads. A lone 0.15 by 4 um device with 3 fF on its drain at 1.0 V jumps to 1.63 V
+   when its gate rises by 1.32 V in 0.3 ns (ff, 125 C). Whether the jump is physical or an effect of the
+   quasi-static charge model is not settled, and the comparator is not changed here.
+
+VREF ahead of VDD
+   vref_first_startup holds VDD at 0 V through its 1 ohm source while VREF ramps to 1.0 V in 1 us,
+   then ramps VDD over 3 us from 3 us, in reset. With VDD at 0 V, VREF drives 4.9 mA (tt) and
+   12.8 mA (fast_hot) through the drivers' p+ to n-well junctions into the VDD supply, and sags to
+   0.95 and 0.87 V behind its 10 ohm source. When VREF is 0.3 V above VDD, the limit of the README's
+   power-up rule, no current flows into the wells (under 2 uA the other way), and VREF supplies 13 uA
+   (tt) and 68 uA (fast_hot), most of it through drivers that are half on at that supply; powered, it
+   supplies 9.8 and 11.1 uA (vref_first_startup, schematic).
+
+The sampling kick
+   The comparator starts integrating at the sampling instant, so its gate charge lands on the top
+   plates as they open. sampling_kick runs two converters on the same controls and input, one clocked
+   as the controller does and one whose clock stays high through that low phase, and reads both in
+   the precharge before the D9 decision. The kick moves the sampled difference by at most 0.82 uV
+   (0.0004 LSB, tt, codes 51 and 972) and the common mode by at most 0.18 mV (0.09 LSB, tt, code 511);
+   at fast_hot 0.07 uV and 0.12 mV. With both clocks alike the two converters agree to 0.2 nV, the
+   floor of the method (sampling_kick, schematic).
+
+Tracking distortion on the controller's sequence
+   track_distortion tracks a 490 kHz full-scale sine continuously for 4 us with the reset switches on,
+   which the converter never does: there the reset gate sags as its booster leaks at 125 C, and the
+   top plate carries the whole array's signal current through it. It gave -63.4 dB THD at fast_hot
+   with the VDD-charged booster and -54.9 dB with the VREF-charged one, whose lower gate drive sags
+   further. sampled_distortion instead runs 18 fast conversions on the controller's sequence, with the
+   codes of their samples, of a 0.98 V differential sine at 437.5 kHz, seven periods in sixteen
+   conversions. Each sample is the top-plate difference in the start pattern before the D9 step, and
+   ``benches/sampled_thd.py`` takes the harmonics from the DFT of the last sixteen. At fast_hot the
+   THD is -100.7 dBc and the largest spur -101.4 dBc (sampled_distortion, fast_hot, schematic). The
+   check of this figure, a second harmonic of -60 dBc added to VINP in a copy of the deck, did not
+   run to its end: it stopped with "timestep too small" at 15.9 us with 0.5 ns steps and at 13.5 us
+   with 0.4 ns steps. The figure therefore does not count yet, and the -63.8 dBc of the continuous
+   track is shown to come from that bench only as far as this unchecked run goes. The deck runs with
+   0.5 ns steps; with 1 ns it stopped at 1.66 us. Like the failures of hold and vcm_startup, each stop
+   came 0.07 to 0.22 cycles after a falling clock edge, while the comparator integrates, at the node
+   between the two inverters of the SAMPLE buffer.
+
 Open risks
 ----------
 
@@ -386,3 +473,9 @@ The comparator's latch can rest at its metastable point when the time step is fa
 latch time constant (seen with TMAX 3 ns in a comparator deck). eight_slow runs with TMAX 5 ns and
 converted every code exactly at tt, but a wrong code at another corner should first be checked
 against a run with a shorter TMAX.
+
+Block decks that clock the comparator for more than a few microseconds stop now and then with
+"timestep too small" while the comparator integrates (hold, vcm_startup, sampled_distortion). A
+shorter TMAX got hold and vcm_startup through, but not the check run of sampled_distortion. The jump
+of the comparator's tail node at each clock edge and the common-mode rise of both plates in slow
+mode are not explained yet.

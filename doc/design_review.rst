@@ -113,8 +113,8 @@ says what covers it today; "later" means the part that covers it is not built ye
      - margin
      - The reset pattern is the start pattern (bank A at VSS, bank B at VREF), so the plates float
        within 0.17 to 1.13 V. The first park still drives every plate to VREF before tracking.
-     - logic_reset checks the start pattern in reset. A fast_hot bench that asserts reset
-       mid-conversion and prints the peak plate voltage: later.
+     - logic_reset checks the start pattern in reset. reset_midconversion at fast_hot: the plates
+       reach 1.51 V, the comparator's input pair 1.15 V from gate to source or drain.
    * - R3-2
      - vcm_startup held RST_TOP high through reset, the state that the first cut had dropped, so its
        first-conversion figures showed a failure that the design no longer has.
@@ -143,7 +143,8 @@ says what covers it today; "later" means the part that covers it is not built ye
        30 mA from a 10 ohm reference.
      - minor
      - Power-up rule in the README (VDD first, VREF at most VDD + 0.3 V).
-     - A start-up bench with VREF ahead of VDD: later.
+     - vref_first_startup: 4.9 mA (tt) and 12.8 mA (fast_hot) into the wells with VDD at 0 V, none
+       with VREF 0.3 V above VDD.
    * - R3-6
      - A glitch on RST_N aborts the conversion and clears DOUT, which then reads as code 0.
      - minor

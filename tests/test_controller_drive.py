@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -13,9 +14,14 @@ import controller_drive  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 GENERATED = {
-    "track_stress_drive.inc": [0, 1023, 0, 0],
-    "track_drive.inc": [0],
-    "vcm_startup_drive.inc": [0, 0],
+    "track_stress_drive.inc": ["--codes", "0", "1023", "0", "0"],
+    "track_drive.inc": ["--codes", "0"],
+    "vcm_startup_drive.inc": ["--codes", "0", "0"],
+    "reset_midconversion_drive.inc": ["--codes", "51", "51", "972", "972", "--reset", "0:8.25:3", "--reset",
+                                      "2:14.25:3", "--fast", "1"],
+    "vref_first_drive.inc": ["--codes", "0"],
+    "sampling_kick_drive.inc": ["--codes", "0"],
+    "sampled_distortion_drive.inc": ["--codes"] + "962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179".split(),
 }
 ROW = re.compile(r"^code (\d+) cycle (\d+) pa (\w+) pb (\w+) na (\w+) nb (\w+)$")
 
@@ -63,8 +69,7 @@ def test_code_out_of_range_fails():
 @pytest.mark.parametrize("name", sorted(GENERATED))
 def test_committed_drive_is_the_generated_one(name, tmp_path):
     target = tmp_path / name
-    codes = [str(code) for code in GENERATED[name]]
-    subprocess.run([sys.executable, str(ROOT / "benches" / "controller_drive.py"), str(target), "--codes", *codes],
+    subprocess.run([sys.executable, str(ROOT / "benches" / "controller_drive.py"), str(target), *GENERATED[name]],
                    check=True)
     assert target.read_text() == (ROOT / "benches" / name).read_text()
 
@@ -131,3 +136,16 @@ def test_timing_without_an_edge_fails(tmp_path):
     short.write_text(controller_drive.TIMING.read_text().replace(".param edge_check_step=13\n", ""))
     with pytest.raises(controller_drive.DriveError):
         controller_drive.read_timing(short)
+
+
+def test_sampled_distortion_codes_are_those_of_its_samples():
+    # 0.98 V differential sine of 7/16 of the conversion rate, sampled 2.5 cycles after each park at 4 cycles
+    period = 62.5e-9
+    codes = []
+    for conversion in range(18):
+        when = (4 + 16 * conversion + 2.5) * period
+        vd = 0.98 * math.sin(2 * math.pi * (7 / 16e-6) * when)
+        codes.append(min(1023, max(0, math.floor(vd * 512 + 512))))
+    assert GENERATED["sampled_distortion_drive.inc"][1:] == [str(code) for code in codes]
+    deck = (ROOT / "benches" / "sampled_distortion.sp").read_text()
+    assert "SIN({vicm} 0.49 {frequency} 0 0 0)" in deck and ".param period=62.5n t_park={4 * period}" in deck
