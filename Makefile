@@ -11,7 +11,8 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
 
 .PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
-        reset_leak hold hold_leak_check eight_split clean
+        reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
+        sampled_distortion crossings mismatch clean
 
 all: cosim netlists drives gds
 
@@ -41,7 +42,9 @@ layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$(GDS) -rd png=doc/cdac_half_layout.png
 
 # controller stand-ins of the block benches
-drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc
+drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc \
+        benches/reset_midconversion_drive.inc benches/vref_first_drive.inc benches/sampling_kick_drive.inc \
+        benches/sampled_distortion_drive.inc
 
 benches/track_drive.inc: $(DRIVE)
 	python3 benches/controller_drive.py $@ --codes 0
@@ -51,6 +54,19 @@ benches/track_stress_drive.inc: $(DRIVE)
 
 benches/vcm_startup_drive.inc: $(DRIVE)
 	python3 benches/controller_drive.py $@ --codes 0 0
+
+benches/reset_midconversion_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 51 51 972 972 --reset 0:8.25:3 --reset 2:14.25:3 --fast 1
+
+benches/vref_first_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+benches/sampling_kick_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 0
+
+# the codes of the sine's samples in sampled_distortion.sp
+benches/sampled_distortion_drive.inc: $(DRIVE)
+	python3 benches/controller_drive.py $@ --codes 962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179
 
 test: cosim gds
 	$(PYTHON) -m pytest -q tests
@@ -64,8 +80,15 @@ eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts: al
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
 
-track track_distortion track_stress vcm_startup reset_leak eight_split: all
+track track_distortion track_stress vcm_startup reset_leak vref_first_startup eight_split: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+reset_midconversion sampled_distortion: CORNER = fast_hot
+reset_midconversion sampled_distortion: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
+
+sampling_kick: all
+	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,972
 
 hold: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,512,972 --at fast_mode=0,1 -j 2
@@ -78,6 +101,14 @@ hold_leak_check: all
 	cd build/leak_check && patch -p1 < tests/cases/hold_known_leak.patch
 	cd build/leak_check && signoff sim $(BLOCK_CONFIG) hold --corner $(CORNER) --at code=511 --at fast_mode=0 \
 		--out ../leak_check_run
+
+# each block's shortest bench at the crossings of the ranges, and three mismatch seeds, outside CI
+crossings: all
+	signoff sim benches/crossings.toml cmp_noise cmp_offset swap_levels track vcm_startup track_stress reset_leak \
+		--corner slow_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2
+
+mismatch: all
+	signoff sim benches/mismatch.toml eight_fast_mismatch --corner tt --samples 3 -j 3
 
 clean:
 	rm -rf build
