@@ -1,5 +1,5 @@
 hold: top plates over the thirteen-cycle hold, converter parts driven without the logic
-.param fast_mode=1 code=51 tmax=1n
+.param fast_mode=1 code=51 tmax=0.5n
 .param period={fast_mode > 0.5 ? 62.5n : 625n}
 .param slow_period=625n
 .include ../circuits/sar_adc.spice

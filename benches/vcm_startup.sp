@@ -1,5 +1,5 @@
 vcm_startup: vcm from zero with ramped supplies, then the first two fast conversions
-.param period=62.5n t_park=20u tmax=2n
+.param period=62.5n t_park=20u tmax=1n
 .include ../circuits/sar_adc.spice
 .include controller_timing.inc
 .include vcm_startup_drive.inc
