@@ -490,13 +490,14 @@ Capacitor array layout
 .. image:: cdac_half_layout.png
 
 The 512 units sit in a core of 32 columns by 16 rows at a pitch of 3.5 um in both directions, inside
-one ring of 100 dummy units whose plates are both on VSS. Each unit is a 1.2 um MIM square on its
-own metal5 plate of 2.4 um. The bottom-plate via sits in a tab at a corner of the plate, 0.81 um from
-the MIM (lower right for bank A, upper left for bank B), and a metal4 stub takes it down to a metal3
-track of its group in the same row. The top plate is one topmetal1 strip of 1.64 um along each row,
-the strips joined at both ends, so no topmetal1 lies over the gaps between rows. The dummies share
-one metal5 band and one topmetal1 ring, tied together by topvia1 and through via stacks to a
-substrate tie ring (ptap) that runs around the array, its trunks and joins.
+one ring of 100 dummy units whose plates are both on VSS. Each unit is a 1.2 um MIM square on its own
+metal5 plate of 2.4 um. The bottom-plate via sits in a tab at a corner of the plate, 0.81 um from the
+MIM (lower right for bank A, upper left for bank B), and a metal4 stub takes it down to a metal3 track
+of its group in the same row. Each unit of A8, A7 and A6 also has a metal5 trim tab that evens the
+wiring to the top plate per unit (below). The top plate is one topmetal1 strip of 1.64 um along each
+row, the strips joined at both ends, so no topmetal1 lies over the gaps between rows. The dummies share
+one metal5 band and one topmetal1 ring, tied together by topvia1 and through via stacks to a substrate
+tie ring (ptap) that runs around the array, its trunks and joins.
 
 The lower half is drawn from a table of rows, and the upper half is the lower half turned by 180
 degrees about the array centre with banks A and B exchanged, units and feeds alike. Every group of
@@ -540,9 +541,9 @@ DRC and LVS
    array in under a second.
 
 Extracted bank sums
-   From ``benches/bank_sums.sp`` at tt on the extracted array. Each group is driven alone with the
-   top plate held at ac ground, and the unit is the mean of all 512 (2.634 fF, of which the MIM
-   model gives 2.353 fF and the wiring the rest).
+   From ``benches/bank_sums.sp`` at tt on the extracted array with the trim tabs (below). Each group
+   is driven alone with the top plate held at ac ground, and the unit is the mean of all 512
+   (2.637 fF, of which the MIM model gives 2.353 fF and the wiring the rest).
 
    .. list-table::
       :header-rows: 1
@@ -553,92 +554,231 @@ Extracted bank sums
         - A - B (unit)
         - Weight error (unit)
       * - 8
-        - 336.756
-        - 336.756
-        - 6e-14
-        - -0.135 (-0.11%)
+        - 337.537
+        - 337.537
+        - 0
+        - -0.013 (-0.01%)
       * - 7
-        - 168.593
-        - 168.593
-        - -4e-14
-        - +0.014 (+0.02%)
+        - 168.763
+        - 168.763
+        - -3e-14
+        - -0.009 (-0.01%)
       * - 6
-        - 84.292
-        - 84.292
-        - 1e-14
-        - +0.005 (+0.02%)
+        - 84.388
+        - 84.388
+        - 0
+        - -0.002 (-0.01%)
       * - 5
-        - 42.248
-        - 42.248
-        - 1e-14
-        - +0.042 (+0.26%)
+        - 42.221
+        - 42.221
+        - -5e-15
+        - +0.009 (+0.06%)
       * - 4
-        - 21.141
-        - 21.141
-        - -4e-15
-        - +0.027 (+0.34%)
+        - 21.101
+        - 21.101
+        - 1e-15
+        - +0.001 (+0.01%)
       * - 3
-        - 10.596
-        - 10.596
-        - 0
-        - +0.023 (+0.58%)
+        - 10.564
+        - 10.564
+        - -3e-15
+        - +0.005 (+0.14%)
       * - 2
-        - 5.297
-        - 5.297
-        - 0
-        - +0.011 (+0.56%)
+        - 5.290
+        - 5.290
+        - -7e-16
+        - +0.006 (+0.28%)
       * - 1
-        - 2.647
-        - 2.647
-        - -5e-16
-        - +0.005 (+0.50%)
+        - 2.636
+        - 2.636
+        - 5e-16
+        - -0.000 (-0.04%)
       * - 0
-        - 2.656
-        - 2.656
-        - 0
-        - +0.008 (+0.83%)
+        - 2.645
+        - 2.645
+        - -5e-16
+        - +0.003 (+0.28%)
 
-   Both bank sums are 674.226 fF, and |sum A - sum B| is 4e-14 unit against the 0.2 unit of the
+   Both bank sums are 675.144 fF, and |sum A - sum B| is 4e-14 unit against the 0.2 unit of the
    review (row bank_sum_difference). Because the two banks are drawn as exact turned images, Magic
-   gives them equal capacitances to rounding. ``make swap_levels`` on the extracted array at tt
-   gives msb_delta_lsb = 1.5e-13 LSB, bank sums of 674.36 fF each from the held charge, and no pair
-   difference above 3e-5 unit. The weight errors are the array's own systematic error: units in the
-   edge rows couple less to the top plate and units under the ends of the strips more, by 0.4 to
-   0.9% of a unit. A7 and A6 are within the plan's 0.1% of weight and A8 is just over (0.11%). The
-   smaller groups are off by 0.005 to 0.042 unit, 0.26 to 0.83% of their weight, which stays open.
+   gives them equal capacitances to rounding. ``signoff sim signoff/sar_adc.toml swap_levels --corner
+   tt`` on the extracted array gives msb_delta_lsb = 8.8e-14 LSB, bank sums of 675.28 fF each from the
+   held charge, and no pair difference above 6e-5 unit (102 s). Every group of 16 units or more is
+   within 0.06% of its weight. A3, A2 and A0 are 0.14 to 0.28% heavy (0.003 to 0.006 unit), because
+   their wiring to TOP is still 0.004 to 0.008 fF a unit above that of the large groups.
+
+Equal group weights by trim tabs
+   Before the trim tabs, ``signoff sim signoff/sar_adc.toml dac_weights --corner tt`` on the extracted
+   array gave 0.1279 unit against the row's 0.1 unit, with the 128-unit groups at 127.872 units and
+   the smaller groups heavy (table below). In Magic's netlist the wiring capacitance from each group
+   to TOP was 0.2789 fF a unit for A8 and rose to 0.3036 fF for A0, with the MIM unit at 2.353 fF in
+   all. The small groups' near tracks run in the column gaps under the top-plate strips, where no
+   plate covers them, and each of their units carries a larger share of such exposed feed than a unit
+   of A8 does, as the first extraction below shows.
+
+   The one attempt gave each unit of A8, A7 and A6 a metal5 tab on its plate, 1.0 um high and centred
+   on its row under the top-plate strip, reaching into the gap beside the plate (to the right in bank
+   A, to the left in bank B, so that B is still A turned). A tab couples to the strip above it and
+   also lies over the small groups' tracks in that gap. A first extraction with 300 nm tabs on A8 alone
+   raised A8 by 0.0043 fF a unit and lowered A4, A3, A2, A1 and A0 by 0.0025 to 0.0073 fF a unit.
+   The lengths were then set from extractions of the whole array, each about 2 s, reading the
+   weights as each group's wiring to TOP plus 2.353 fF a unit, scaled to 256 units a bank.
+
+   .. list-table:: Tab lengths against the estimated weights, tt, extracted
+      :header-rows: 1
+
+      * - A8, A7, A6 (nm)
+        - Largest estimated deviation (unit)
+      * - none
+        - 0.135 (A8)
+      * - 300, none, none
+        - 0.059 (A7)
+      * - 300, 300, 300
+        - 0.100 (A8)
+      * - 400, 300, 300
+        - 0.030 (A8)
+      * - 400, 400, 400
+        - 0.082 (A8)
+      * - 420, 300, 300
+        - 0.016 (A8)
+      * - 420, 310, 300
+        - 0.020 (A8)
+      * - 430, 310, 300
+        - 0.013 (A8)
+      * - 430, 320, 310
+        - 0.019 (A8)
+      * - 440, 300, 300
+        - 0.016 (A7)
+      * - 440, 320, 300
+        - 0.010 (A8)
+
+   The drawing keeps 430, 310 and 300 nm. Longer A8 tabs were not taken, because where an A8 tab and
+   a B8 tab face each other in one gap they are 0.24 um apart at 430 nm, the kit's spacing for wide
+   metal5. The kit's KLayout DRC finds no violation and LVS matches 612 devices and 20 ports
+   (``signoff run signoff/cdac_half.toml``).
+
+   .. list-table:: Wiring to TOP per unit and dac_weights, tt, extracted
+      :header-rows: 1
+
+      * - Group
+        - Wiring before (fF a unit)
+        - Wiring after (fF a unit)
+        - pa weight before
+        - pa weight after
+        - Estimated change
+        - Measured change
+      * - 8
+        - 0.2789
+        - 0.2850
+        - 127.872
+        - 127.995
+        - +0.1221
+        - +0.1224
+      * - 7
+        - 0.2823
+        - 0.2849
+        - 64.012
+        - 63.989
+        - -0.0225
+        - -0.0225
+      * - 6
+        - 0.2821
+        - 0.2851
+        - 32.003
+        - 31.996
+        - -0.0069
+        - -0.0070
+      * - 5
+        - 0.2885
+        - 0.2868
+        - 16.040
+        - 16.007
+        - -0.0323
+        - -0.0323
+      * - 4
+        - 0.2906
+        - 0.2856
+        - 8.026
+        - 8.000
+        - -0.0263
+        - -0.0263
+      * - 3
+        - 0.2971
+        - 0.2889
+        - 4.023
+        - 4.005
+        - -0.0178
+        - -0.0179
+      * - 2
+        - 0.2964
+        - 0.2928
+        - 2.011
+        - 2.005
+        - -0.0054
+        - -0.0054
+      * - 1
+        - 0.2948
+        - 0.2842
+        - 1.005
+        - 0.999
+        - -0.0054
+        - -0.0054
+      * - 0
+        - 0.3036
+        - 0.2928
+        - 1.008
+        - 1.003
+        - -0.0055
+        - -0.0054
+
+   With the tabs, dac_weights gives 0.0109 unit (group nb7 at 63.989 units; pa8 127.995), the largest
+   pair difference 0.0010 unit (pa8 against pb8), and bank sum differences of -0.0016 unit (p half)
+   and -0.00005 unit (n half) (dac_weights, tt, extracted, 178 s of CPU on one core; the run before the
+   tabs took 149 s). The other groups of both halves agree with the pa groups within 0.001 unit.
+   The change that the extraction predicts for each group, from the wiring capacitances alone, is
+   the change that dac_weights measured, within 0.0004 unit. The 128-unit groups read about 0.008
+   unit above the extraction's estimate in both runs, close to the 0.009 unit that the schematic
+   gives them from the top plate's nonlinear parasitic. The groups of 8 units and more are within
+   0.05% of their weight. A3, A2 and A0 are 0.12 to 0.27% heavy, which is under the bench's
+   0.01-unit resolution.
 
 Bottom-plate coupling
    The extraction also gives each group's coupling to the other bottom plates, which loads its
-   driver: 150 fF for A8 (1.2 fF a unit), 77 fF for A7 and 44 to 50 fF for A6, A5 and A4, and 9 to
-   42 fF for the smaller groups. In ``make swap_levels CORNER=slow_cold`` on the extracted array
-   every single-group step settles on the top plate to within 0.0004 unit 15 ns after its edge
-   (0.0002 unit with the schematic), read from the saved top-plate waveform of a copy of the deck.
+   driver: 161 fF for A8 (1.26 fF a unit), 80 fF for A7 and 45 to 50 fF for A6, A5 and A4, and 9 to
+   42 fF for the smaller groups. Before the trim tabs A8 had 150 fF and A7 77 fF. In ``make
+   swap_levels CORNER=slow_cold`` on the extracted array before the tabs, every single-group step
+   settled on the top plate to within 0.0004 unit 15 ns after its edge (0.0002 unit with the
+   schematic), read from the saved top-plate waveform of a copy of the deck. That check was not
+   repeated with the tabs.
 
 The converter on the extracted array
    With the layout key of ``cdac_half`` in ``signoff/sar_adc.toml`` every bench of that
    configuration takes the extracted array, the other blocks staying schematics. ``make eight_fast``
    converted all eight code centres to their own codes with FLAG low at tt and at slow_cold. Power
    from VDD and VREF is 18.4 uW at tt (16.5 uW with the estimated wire loads) and 17.0 uW at
-   slow_cold. eight_fast at fast_hot and eight_slow were not run on the extracted array.
+   slow_cold. These runs were made on the array before the trim tabs and were not repeated with
+   them. eight_fast at fast_hot and eight_slow were not run on the extracted array.
 
 Checks that move the figures
    ``tests/test_bank_sums.py`` adds 0.47 fF from TOP to A8, then to B8, on the extracted netlist and
    on the schematic. The sum difference moves by +0.178 and -0.178 unit on the extracted array
-   (0.47 fF over its 2.634 fF unit) and by +0.2 and -0.2 unit on the schematic, and unequal extra
+   (0.47 fF over its 2.637 fF unit) and by +0.2 and -0.2 unit on the schematic, and unequal extra
    capacitors on A8 and B3 in both orders give the larger pair as the worst. ``tests/test_swap_levels.py``
    does the same for swap_levels on the schematic, pair by pair. The planted layout fault
    ``tests/cases/faults/b8_centre_feed.patch`` gives B8 a second feed on metal5 down the centre gap
-   under the top-plate strips, with no A8 feed to match. B8 gains 0.82 fF and A8 loses 0.12 fF to
-   the top plate, and the fault is caught by
-   bank_sum_difference (0.355 unit at tt) and by swap_levels (0.710 LSB at tt), each run by
-   ``signoff run ... --only spec,faults`` on a scratch configuration holding only that row, its
-   bench and the fault.
+   under the top-plate strips, with no A8 feed to match. With the trim tabs, B8 gains 0.73 fF and A8
+   loses 0.11 fF to the top plate, and the fault is caught by bank_sum_difference (0.317 unit at tt,
+   ``signoff run signoff/cdac_half.toml``) and by swap_levels (0.634 LSB at tt, ``signoff run ...
+   --only spec,faults`` on a scratch configuration holding only that row, its bench and the fault).
+   Before the tabs the two figures were 0.355 unit and 0.710 LSB. The fault's feed passes 20 nm from
+   the trim tabs that reach into the centre gap, closer than the kit's metal5 spacing, and its run
+   judges only the row.
 
 Simulation time
    bank_sums takes about 1 s at a corner, swap_levels 76 s at tt (it was 21 s before it stepped each
    group alone), the KLayout DRC decks 6 s and the extraction with LVS 1 s. On the extracted array
    eight_fast took 961 s of analysis at tt and 1,012 s at slow_cold, one core each. The whole of
-   ``signoff run signoff/cdac_half.toml`` takes 9 s.
+   ``signoff run signoff/cdac_half.toml`` takes about 12 s.
 
 Design failures met while drawing the array:
 
@@ -816,3 +956,12 @@ Logic supply below the analog supply
    see a high level 0.24 V under their supply, and the path of the extra current was not isolated.
    Power from VDD and VREF over the eight conversions was 40.0 uW. The run at VDDD above VDD was not
    made.
+
+Weights of the drawn array
+--------------------------
+
+dac_weights missed on the extracted array
+   The 128-unit groups read 127.872 units, 0.128 unit from their weight against the row's 0.1 unit
+   (dac_weights, tt, extracted), because the feeds gave the small groups more wiring capacitance to
+   TOP per unit than A8. Metal5 trim tabs on the units of A8, A7 and A6 even it out, and the row now
+   reads 0.0109 unit (Capacitor array layout, Equal group weights by trim tabs).

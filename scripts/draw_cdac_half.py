@@ -69,6 +69,13 @@ TAB_OUTER = VIA_CORNER + VIA // 2 + CAP
 WIDE_TRACK = 1050
 NEAR_TRACK = 330
 
+# The feeds of the small groups cross more exposed gaps per unit than those of the big groups, so
+# each unit of A8, A7 and A6 carries a metal5 tab under its top-plate strip, reaching into the gap
+# beside its plate (right for bank A, left for bank B) by the length that evens the wiring capacitance
+# to TOP per unit. The lengths come from Magic's extraction of the whole array.
+TRIM_HALF = 500
+TRIM_REACH = {8: 430, 7: 310, 6: 300}
+
 CENTRE_COLUMN = (COLUMNS - 1) / 2
 CENTRE_ROW = (ROWS - 1) / 2
 HALF_COLUMNS = COLUMNS // 2
@@ -223,6 +230,10 @@ def draw_core(drawing, cells, tracks):
         drawing.square(METAL5, x, y, PLATE_HALF)
 
         sign = 1 if net[0] == "A" else -1
+        trim = TRIM_REACH.get(int(net[1:]))
+        if trim:
+            drawing.box(METAL5, x + sign * PLATE_HALF, y - TRIM_HALF, x + sign * (PLATE_HALF + trim), y + TRIM_HALF, net)
+
         via_x, via_y = x + sign * VIA_CORNER, y - sign * VIA_CORNER
         drawing.box(METAL5, x + sign * TAB_INNER, y - sign * TAB_INNER, x + sign * TAB_OUTER, y - sign * TAB_OUTER, net)
         drawing.square(VIA4, via_x, via_y, VIA // 2, net)
