@@ -91,7 +91,7 @@ def levels(words):
     return result
 
 
-def read_timing(path=TIMING):
+def read_params(path=TIMING):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -104,6 +104,13 @@ def read_timing(path=TIMING):
         if not match:
             raise DriveError(f"{path}:{number}: not a numeric .param line")
         edges[match.group(1)] = float(match.group(2))
+    if not edges:
+        raise DriveError(f"{path}: no edges")
+    return edges
+
+
+def read_timing(path=TIMING):
+    edges = read_params(path)
     missing = [name for name in NEEDED if name not in edges]
     if missing:
         raise DriveError(f"{path}: no {', '.join(missing)}")

@@ -466,6 +466,114 @@ Tracking distortion on the controller's sequence
    came 0.07 to 0.22 cycles after a falling clock edge, while the comparator integrates, at the node
    between the two inverters of the SAMPLE buffer.
 
+Corners, crossings and mismatch
+-------------------------------
+
+Each block's shortest bench ran once at the crossings that the specification's ranges allow, outside
+CI, from ``benches/crossings.toml`` (``make crossings``): slow and cold (ss, 1.08 V, -40 C),
+fast and hot at low supply (ff, 1.08 V, 125 C), and the passives against the transistors (ss,
+1.08 V, -40 C with bcs resistors and capacitors; ff, 1.32 V, 125 C with wcs). Every block is the
+schematic except ``cdac_half``, which is extracted, as drawn before the trim tabs of its three largest
+groups were added; these runs were not repeated on the trimmed array. vcm_startup at
+slow_cold stopped with "timestep too small" at its former default TMAX of 2 ns and ran with 1 ns.
+
+.. list-table:: block benches at the crossings
+   :header-rows: 1
+
+   * - Figure (bench)
+     - slow_cold
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - comparator noise, fast and slow mode (cmp_noise, .noise estimate)
+     - 0.117, 0.072 mV
+     - 0.228, 0.162 mV
+     - 0.123, 0.077 mV
+     - 0.225, 0.151 mV
+   * - comparator offset sigma, fast and slow mode, 30 samples (cmp_offset)
+     - 2.01, 1.96 mV
+     - 2.26, 2.32 mV
+     - 2.01, 1.97 mV
+     - 2.27, 2.32 mV
+   * - MSB transition, normal against swapped roles (swap_levels)
+     - 2.7e-5 LSB
+     - 2.7e-5 LSB
+     - 2.7e-5 LSB
+     - 2.7e-5 LSB
+   * - A8 tracked to 0.5 mV after SAMPLE rises, window 93.7 ns (track)
+     - 43.8 ns
+     - 26.3 ns
+     - 47.5 ns
+     - 27.0 ns
+   * - B0 error at the sampling instant (track)
+     - 0.002 LSB
+     - 0.024 LSB
+     - 0.002 LSB
+     - 0.007 LSB
+   * - VCM within 20 mV after the supply ramp (vcm_startup)
+     - 1.99 us
+     - 1.69 us
+     - 1.58 us
+     - 2.10 us
+   * - largest gate to source or drain of the sampling and reset devices (track_stress)
+     - 1.495 V
+     - 1.433 V
+     - 1.446 V
+     - 1.499 V
+   * - differential droop over 8.1 us with each plate held at its worst level (reset_leak)
+     - 0.001 LSB
+     - 0.319 LSB
+     - 0.002 LSB
+     - 0.351 LSB
+
+No block stopped working and no row was missed. The reset_leak figures hold a plate at 0.15 V for the
+whole slow-mode hold, which never happens in a conversion; the hold bench, which follows a conversion,
+gives at most 0.012 LSB at fast_hot in slow mode. VCM comes within 20 mV in 2.10 us at fast_hot_wcs,
+the slowest crossing, inside the 3 us reset that the README requires.
+
+The eight-point deck in slow mode, ``make eight_slow CORNER=slow_cold`` and ``CORNER=fast_hot`` on
+the extracted array before its trim tabs, converted every one of the eight code centres exactly with FLAG low at both
+corners. Power from VDD and VREF was 9.81 uW at slow_cold and 16.73 uW at fast_hot. The runs took
+1,362 s and 1,252 s of analysis time, with 82,292 and 80,334 timepoints.
+
+Mismatch
+   ``make mismatch`` runs the eight-point deck in fast mode at tt, on the extracted array (before its
+   trim tabs), with the
+   kit's transistor and capacitor mismatch for three fixed seeds (``benches/mismatch.toml``). After
+   the eighth conversion the same deck forces both top plates through 1 ohm to a slow differential
+   ramp and reads the comparator's flip level, so the offset belongs to the very sample that
+   converted (``benches/comparator_flip.py``). A positive offset makes the comparator call the input
+   high, so every code moves up by the offset over 1.88 mV, one LSB at the top plates.
+
+   .. list-table:: eight_fast_mismatch, tt, extracted array with mismatch
+      :header-rows: 1
+
+      * - Seed
+        - Codes for 51, 204, 358, 511, 512, 665, 819, 972 (DOUT + DHALF/2)
+        - FLAG
+        - Comparator offset
+        - Largest error
+      * - 1
+        - 53, 206, 360, 513, 514, 667, 821, 974
+        - 0
+        - 3.82 mV (2.0 LSB), within 0.37 mV
+        - 2.0 LSB
+      * - 2
+        - 52, 205, 359.5, 512.5, 513.5, 666, 820.5, 974
+        - 0
+        - 2.57 mV (1.4 LSB), within 0.12 mV
+        - 2.0 LSB
+      * - 3
+        - 51, 204, 358, 511, 512, 665, 819, 972
+        - 0
+        - -0.18 mV (-0.1 LSB), within 0.37 mV
+        - 0
+
+   No code is off by more than its seed's comparator offset and 1 LSB. Seed 1 moves every code by
+   the 2.0 LSB of its offset. In seed 2 the codes lie 1.0 to 2.0 LSB high around an offset of
+   1.4 LSB, the spread of half an LSB on either side coming from capacitor mismatch. Each run took
+   about 1,880 s of analysis time for 8 conversions and the 66-cycle ramp.
+
 Open risks
 ----------
 

@@ -1,6 +1,6 @@
-import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,29 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ROOT / "benches" / "controller_timing.inc"
 CASES = ROOT / "tests" / "cases"
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
-
-class IncludeError(Exception):
-    pass
-
-
-def read_include(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise IncludeError(str(error))
-    edges = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = PARAM.match(line)
-        if not match:
-            raise IncludeError(f"{path}:{number}: not a numeric .param line")
-        edges[match.group(1)] = float(match.group(2))
-    if not edges:
-        raise IncludeError(f"{path}: no edges")
-    return edges
+sys.path.insert(0, str(ROOT / "benches"))
+from controller_drive import DriveError, read_params as read_include  # noqa: E402
 
 
 def controller_edges(folder):
@@ -83,10 +63,10 @@ def test_a_dropped_edge_is_found(controller, tmp_path):
 
 
 def test_garbled_include_fails():
-    with pytest.raises(IncludeError):
+    with pytest.raises(DriveError):
         read_include(CASES / "controller_timing_garbled.inc")
 
 
 def test_missing_include_fails(tmp_path):
-    with pytest.raises(IncludeError):
+    with pytest.raises(DriveError):
         read_include(tmp_path / "absent.inc")
