@@ -21,7 +21,7 @@ XOFFN OFF RST_TOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * A plate falls up to 0.86 V below vcm within a nanosecond at track start, faster than the switch can
 * hold it, so the gate may stand no more than about 0.8 V above vcm. A vdd-charged booster gave 1.9 V
 * gate to plate at fast_hot; vref sets the boost at every supply.
-XBOOST CAP_TOP CAP_BOTTOM cap_cmim w=7u l=7u $ 0.77 V boost at fast_hot, 0.83 V at slow_cold
+XBOOST CAP_TOP CAP_BOTTOM cap_cmim w=7u l=7u $ boost 0.71 to 0.77 V at fast_hot, 0.83 V at slow_cold
 XCHARGE CAP_TOP GATE VREF CAP_TOP sg13_lv_pmos w=0.3u l=0.13u
 XGROUND CAP_BOTTOM OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCONNECT GATE TOP_GATE CAP_TOP CAP_TOP sg13_lv_pmos w=0.5u l=0.13u

@@ -1,11 +1,12 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. All figures come from the
-schematic with estimated wire loads. Where a figure names a bench of the project, it comes from that
-bench at the corner given. The others (the driver's make and release delays, the comparator's leakage,
-offset and hysteresis figures) come from single-block decks that were used only while designing
-and were not kept in the project.
+Failures met while building the converter, each with its cause and fix. Figures of the first cut
+come from the schematic with estimated wire loads; once ``cdac_half`` was drawn, each section says
+whether a figure comes from the schematic with wire loads or with the extracted half. Where a figure
+names a bench of the project, it comes from that bench at the corner given. The others (the
+driver's make and release delays, the comparator's leakage, offset and hysteresis figures) come from
+single-block decks that were used only while designing and were not kept in the project.
 
 Conversion logic in ngspice
 ---------------------------
@@ -144,111 +145,134 @@ Driver make delay of 2.7 to 3.3 ns
 Simulation time
 ---------------
 
-The plan gave eight_fast 8 minutes a corner. The whole converter has about 680 PSP transistors (the
-40 kit buffers between the logic and the macro alone hold 160) and 1,224 capacitor units, and
-ngspice spends 3 to 5 ms an iteration on it. KLU cut a one-conversion cut of eight_fast by 11% only,
-so the decks keep the default solver. The eight-point figures below are from ``signoff run`` in
-``.ci/run`` on a clean clone of commit 23f736b, each deck on one core, holding RST_N low for 3 us
-after the supply ramp. The block figures are from ``signoff sim`` on one core.
+The plan gave eight_fast 8 minutes a corner; the first cut took 1,296 s of analysis at tt (clean-clone
+CI run of commit 23f736b), and the cut asked for next was 12 CPU-minutes a corner on the extracted
+half. That aim is not reached. With the extracted half eight_fast takes 899 s of analysis at tt
+with one other run beside it and 1,168 to 1,195 s in CI, where eight runs share the machine. It stays
+on ``signoff/pending`` (``eight_point_cpu_time``).
 
-.. list-table::
-   :header-rows: 1
+Where the eight-point deck's time goes
+   A one-conversion cut of eight_fast at tt (schematic with wire loads, 4.4 us) took 367 s of
+   analysis on one core: 85,825 iterations over 18,913 accepted and 6,035 rejected timepoints, on
+   3,769 equations. Of that, 316 s went to loading the matrix (evaluating the devices), 28 s to
+   factoring it and 7 s to solving, so the time follows the number of transistors and of timepoints,
+   not the size of the matrix. A faster solver can win at most the tenth spent in factoring and
+   solving.
 
-   * - Bench
-     - Corner
-     - Timepoints
-     - Iterations
-     - Analysis time
-   * - eight_fast
-     - tt
-     - 82,150
-     - 284,817
-     - 1,296 s
-   * - eight_fast
-     - slow_cold
-     - 80,842
-     - 280,810
-     - 1,302 s
-   * - eight_fast
-     - fast_hot
-     - 82,085
-     - 280,342
-     - 1,274 s
-   * - eight_slow
-     - tt
-     - 83,275
-     - 277,910
-     - 1,273 s
-   * - cmp_noise
-     - each corner
-     -
-     -
-     - about 5 s
-   * - cmp_offset
-     - tt, each of 30 samples
-     -
-     -
-     - about 10 s
-   * - swap_levels
-     - tt, slow_cold, fast_hot
-     -
-     -
-     - 21 s, 31 s, 20 s
-   * - hold
-     - each code, mode and corner
-     -
-     -
-     - about 200 s
-   * - track_stress
-     - tt, slow_cold, fast_hot
-     -
-     -
-     - about 190 s, 520 s, 165 s
-   * - vcm_startup
-     - tt, fast_hot, slow_cold (1 ns steps)
-     -
-     -
-     - about 210 s, 270 s, 1,060 s
-   * - track
-     - tt, slow_cold, fast_hot
-     -
-     -
-     - about 30 s, 70 s, 30 s
-   * - reset_midconversion
-     - fast_hot
-     -
-     -
-     - about 260 s
-   * - vref_first_startup
-     - tt, fast_hot
-     -
-     -
-     - about 20 s
-   * - sampling_kick
-     - tt, fast_hot, each code
-     -
-     -
-     - about 100 s
-   * - sampled_distortion
-     - fast_hot
-     -
-     -
-     - about 1,360 s
-   * - track_distortion
-     - fast_hot
-     -
-     -
-     - about 60 s
-   * - reset_leak
-     - each corner
-     -
-     -
-     - about 1 s
+   The timepoints gather at the clock edges. In reset the deck takes about 233 points a clock period
+   though no plate moves, about 57 at each edge of the clock buffer and the rest in the comparator,
+   which is clocked with equal inputs and resolves slowly; with its clock held the count falls to
+   170. A converting period takes about 380. Between edges the step is TMAX (1 ns). XSPICE devices
+   make ngspice lower TRTOL from 7 to 1 for the whole circuit. Set back to 7 (``set xtrtol=7``) the cut
+   ran in 199 s, but its power figure moved from 16.41 to 17.48 uW, so TRTOL stays at 1, and TMAX
+   and RELTOL are not touched either.
 
-eight_slow at fast_hot was not run. The eight-point decks carry ``minutes`` of 60 and 90 in the
-configuration, above the 30-minute default. The whole of ``.ci/run`` on the 8-core machine took
-1,448 s (24 minutes): 2 minutes of tests, then ``signoff run`` with the four eight-point decks side by
-side.
+   The 1,224 ``cap_cmim`` units bring one inner node each, through the kit's 55 mohm series
+   resistor, which is a third of the equations. Replaced by plain capacitors for the measurement only,
+   in a run beside the same deck with the kit's units, they saved 2.5% (391 against 401 s), so they
+   stay as they are. The 40 kit buffers that stand for the logic's output cells were a quarter of
+   the transistors. They are now kit inverters (``sg13g2_inv_1``, the output stage of
+   ``sg13g2_buf_1``) behind inverting bridges, which cut the one-conversion cut from 409 to 346 s in
+   runs side by side, with the same power (16.785 against 16.788 uW) and the same code.
+
+   KLU, tried on the whole eight_fast deck at tt with the extracted half, in a run beside the same
+   deck with ngspice's default solver, was slower: 977 against 899 s of analysis, because it took
+   338,660 iterations over 83,907 timepoints against 285,918 over 82,563. The codes were the same
+   and the power agreed to 0.7 nW, so the decks keep the default solver.
+
+   Analysis times on this machine depend on its load by up to half: the same eight-point deck at tt
+   took 961 s with two other runs beside it and 1,549 s with eight. Counts (timepoints, iterations)
+   do not, and are given with every time below.
+
+CPU time per bench
+   From the clean-clone run of ``.ci/run`` on commit e7408b9 (8 cores, one ngspice thread a run, up
+   to eight runs side by side), with the extracted half. For the transient decks whose log gives it,
+   the time is ngspice's analysis time; for the others it is the time from the run's deck to its
+   last file, which on a core of its own is its CPU time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Timepoints
+        - Iterations
+        - Time
+      * - eight_fast
+        - tt, slow_cold, fast_hot
+        - 82,563; 81,196; 82,552
+        - 285,918; 282,221; 281,323
+        - 1,195 s; 1,168 s; 1,168 s (analysis)
+      * - eight_slow
+        - tt
+        - 83,404
+        - 277,701
+        - 1,166 s (analysis)
+      * - swap_acts
+        - tt
+        - 32,927
+        - 114,033
+        - 505 s (analysis)
+      * - dac_weights
+        - tt
+        - 11,797
+        - 34,911
+        - 170 s (analysis)
+      * - track_stress
+        - tt, slow_cold, fast_hot
+        - 13,589; 13,776; 13,194
+        - 50,411; 52,234; 47,322
+        - 269 s; 652 s; 234 s
+      * - swap_levels
+        - tt
+        -
+        -
+        - 122 s
+      * - cmp_noise
+        - tt, slow_cold, fast_hot
+        -
+        -
+        - 208 s; 9 s; 161 s
+      * - cmp_offset
+        - tt, 30 samples
+        -
+        -
+        - 423 s (12 to 20 s a sample)
+      * - fault reversed_bank_a (dac_weights)
+        - tt
+        - 11,945
+        - 35,560
+        - 148 s (analysis)
+      * - fault b8_centre_feed (swap_levels)
+        - tt
+        -
+        -
+        - 96 s
+
+   The signoff runs add up to 7,464 s for the rows and 247 s for the faults, 129 core-minutes in
+   all. cmp_noise's transient at tt and fast_hot takes ten times the timepoints of slow_cold (8,375
+   against 858 rows) around the comparator's tail-node jumps (``comparator_tail_spike`` on
+   ``signoff/pending``). track_stress at slow_cold takes 12 ms an iteration against 5 ms at the other
+   corners.
+
+CI wall time
+   The whole of ``.ci/run`` on that clean clone took 1,530 s (25.5 minutes) on 8 cores: the build, 173
+   tests in 146 s, ``signoff run signoff/cdac_half.toml`` in about 15 s, the rows of
+   ``signoff/sar_adc.toml`` in 1,199 s (the longest eight-point deck) and its two faults in 153 s.
+   On 2 cores the signoff runs would take about 64 minutes (7,711 core-seconds, the four
+   eight-point decks two at a time), and the build and the tests (146 s on 8 cores, at most four
+   times that on two) about 12 more, so about 76 minutes in all. That is an estimate from the sums
+   above; ``.ci/run`` was not run on 2 cores.
+
+Block benches outside CI
+   From ``signoff sim`` on one core while designing, on the schematic with wire loads unless said:
+   hold about 200 s a code, mode and corner; vcm_startup about 210 s at tt, 270 s at fast_hot and
+   1,060 s at slow_cold (1 ns steps); track about 30 s at tt and fast_hot and 70 s at slow_cold;
+   reset_midconversion about 260 s at fast_hot; vref_first_startup about 20 s a corner;
+   sampling_kick about 100 s a code; sampled_distortion about 1,360 s at fast_hot;
+   track_distortion about 60 s; reset_leak about 1 s a corner. The three mismatch runs of the
+   eight-point deck took about 1,880 s each and eight_slow took 1,362 s at slow_cold and 1,252 s at
+   fast_hot, on the extracted half before its trim tabs.
 
 Block benches on the controller's order
 ---------------------------------------
@@ -267,7 +291,9 @@ Reset switches at 1.90 V gate to plate at track start
    dipped to 0.03 V under a gate at VCM + 1.13 V. A slower turn-on of the sampling switches (XCONNECT
    0.15 by 0.5 um) still left 1.85 V at fast_hot, because the switches conduct fully once their gate
    passes threshold. The reset booster is now charged from VREF instead of VDD, so the gate stands
-   0.77 V (fast_hot) to 0.83 V (slow_cold) above VCM whatever the supply (vcm_startup), and the reset switches are
+   0.77 V (fast_hot) to 0.83 V (slow_cold) above VCM at the park whatever the supply (vcm_startup),
+   sagging to 0.71 V at fast_hot over the 1.56 us reset of slow mode (a deck of ``vcm_reset`` with
+   ideal plates, made for review R5-2 and not kept), and the reset switches are
    1.6 um wide, which keeps a stack near 4 kohm at slow_cold. Their larger gates also pull the boosted
    gate down with a falling plate by about 0.1 V. track_stress now gives 1.46 V (tt), 1.49 V
    (slow_cold) and 1.50 V (fast_hot); the last is the assist device of the sampling booster at track
@@ -438,6 +464,15 @@ VREF ahead of VDD
    power-up rule, no current flows into the wells (under 2 uA the other way), and VREF supplies 13 uA
    (tt) and 68 uA (fast_hot), most of it through drivers that are half on at that supply; powered, it
    supplies 9.8 and 11.1 uA (vref_first_startup, schematic).
+
+VREF below its nominal value
+   The reset switches' gate booster is charged from VREF, so their drive falls with it. vcm_startup at
+   slow_cold, run with VREF at 1.0, 0.9 and 0.8 V (``signoff sim benches/block_benches.toml
+   vcm_startup --corner slow_cold --at vref=1.0,0.9,0.8``), gives a boost of 0.827, 0.751 and 0.677 V
+   above VCM at the first sampling instant, and leaves the two top plates 0.2 uV, 83 uV and 87 mV
+   apart there (0.2 uV, 44 uV and 25 mV at the second). At 0.8 V the stack no longer resets the plates
+   within the park cycle. The README therefore limits VREF to 0.9 to 1.0 V (schematic with the
+   extracted half; each run took about 900 s with three side by side).
 
 The sampling kick
    The comparator starts integrating at the sampling instant, so its gate charge lands on the top

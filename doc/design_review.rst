@@ -7,8 +7,12 @@ R2-3. The changes made while building the first cut (the reset state, the VCM di
 switches, the make delay of the drivers and the comparator clock) went to a fresh reviewer, who
 added R3-1 to R3-7, working them by calculation and two block benches at fast_hot. The first cut
 itself was then reviewed, by reading it, driving the controller against an independent behavioural
-reference, and converting inputs that its benches never used, which added R4-1 to R4-5. Every finding
-below held. The fix column says what was changed, or that nothing is changed yet. The last column
+reference, and converting inputs that its benches never used, which added R4-1 to R4-5. The changes
+made while repairing those findings and drawing the array (the reset booster charged from VREF with
+wider reset switches, the drawn ``cdac_half`` with its trim tabs, and the kit inverters of the bench
+harness) went to a fresh reviewer, who worked them by calculation, Magic extractions of the drawn
+array with one layer moved, and three block decks of ``vcm_reset``, and added R5-1 and R5-2. Every
+finding below held. The fix column says what was changed, or that nothing is changed yet. The last column
 says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
 
@@ -199,3 +203,26 @@ says what covers it today; "later" means the part that covers it is not built ye
      - ``.ci/run`` installs python3-venv where it is missing and puts pytest and numpy into a virtual
        environment under ``build/``.
      - The clean-clone run of ``.ci/run`` with an empty HOME.
+   * - R5-1
+     - In every row of ``cdac_half`` the feeds of bank A lie below the row's centre line and those of
+       bank B above it, and the turn of the upper half maps one onto the other, so the turn cancels
+       gradients but not a shift of one mask. With TopMetal1 drawn 50 nm higher, Magic gives
+       sum A - sum B = -0.093 unit (-0.182 unit at 100 nm, +0.093 unit at 50 nm lower, 0.0007 unit
+       for 50 nm in x). The 0.2-unit bank-sum budget is spent at about 0.11 um of misalignment, and the
+       rows read only the nominal drawing.
+     - minor (the swap averages it away; FLAG-marked codes and SWAP_EN low carry it)
+     - None yet. Each bank should get as much feed above its row centres as below them, for example
+       by mirroring one row of each pair about its own centre line before the turn, with that balance
+       added to the script's pattern check.
+     - later: an extraction with TopMetal1 moved by 50 nm each way in y, within 0.01 unit
+       (``array_mask_shift`` on ``signoff/pending``).
+   * - R5-2
+     - The reset switches' gate drive now follows VREF. At slow_cold the stack is 3.6 kohm at the
+       0.83 V boost of VREF 1.0 V, but 12 kohm at 0.69 V and 33 kohm at 0.63 V, and a deck of
+       ``vcm_reset`` with ideal bottom plates left the two top plates 834 uV (0.55 LSB) apart at
+       VREF 0.8 V, against 2.2 uV at 0.9 V. The README gave no VREF range.
+     - set-up
+     - README rule: VREF from 0.9 to 1.0 V. vcm_startup at slow_cold leaves the top plates 0.2 uV,
+       83 uV and 87 mV apart at the first sampling instant with VREF at 1.0, 0.9 and 0.8 V.
+     - ``vcm_startup`` at slow_cold with VREF 1.0, 0.9 and 0.8 V (design notes).
+

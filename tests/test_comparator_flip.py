@@ -1,8 +1,8 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "comparator_flip.py"
@@ -29,12 +29,8 @@ def write_table(path, offset, sense=1, cycles=64, span=8e-3, reset_every=16):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    code, figures, _ = run_script(SCRIPT, path)
+    return code, figures
 
 
 @pytest.mark.parametrize("offset", [1.3e-3, -2.1e-3, 6.4e-3])

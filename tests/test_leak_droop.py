@@ -1,8 +1,8 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "leak_droop.py"
@@ -27,14 +27,8 @@ def write_capacitance(path, value=CAPACITANCE):
 
 
 def run(sweep, capacitance, *extra):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--sweep", str(sweep), "--capacitance", str(capacitance),
-                             "--vref", str(VREF), *extra], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures
+    code, figures, _ = run_script(SCRIPT, "--sweep", sweep, "--capacitance", capacitance, "--vref", VREF, *extra)
+    return code, figures
 
 
 def test_one_lsb_of_current(tmp_path):

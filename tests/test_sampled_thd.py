@@ -1,9 +1,9 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "sampled_thd.py"
@@ -25,14 +25,7 @@ def write_samples(path, harmonics, count=COUNT, amplitude=0.9, offset=0.02):
 
 
 def run(table, *extra):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--table", str(table), *extra],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, "--table", table, *extra)
 
 
 def test_known_second_harmonic(tmp_path):

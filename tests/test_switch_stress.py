@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "switch_stress.py"
 CASES = ROOT / "tests" / "cases" / "switch_stress"
@@ -23,14 +25,7 @@ def write_table(path, events, order=NODES):
 
 
 def run(table, netlist=CASES / "netlist.spice"):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--table", str(table), "--netlist", str(netlist)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, "--table", table, "--netlist", netlist)
 
 
 def test_known_voltages(tmp_path):

@@ -1,0 +1,13 @@
+import subprocess
+import sys
+
+
+def run_script(script, *args):
+    """Return the exit code, the printed figures by name and the whole output."""
+    result = subprocess.run([sys.executable, str(script), *map(str, args)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout

@@ -17,35 +17,50 @@ mismatch of the MSB transition.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from
-the run named with it. Make targets of block benches take `CORNER=...`.
+The converter is simulated on transistors: every block from its schematic, except the capacitor array
+`cdac_half`, which is drawn and simulated from its extracted netlist. The rows below come from
+`signoff run signoff/sar_adc.toml` and `signoff run signoff/cdac_half.toml` in `.ci/run` on a clean
+clone of commit e7408b9 (schematic with the extracted half, unless said).
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | eight_fast: largest code error, fast mode (convert_typ, eight_fast_all, eight_fast_typ) | 2 LSB every corner, 1 LSB at tt | 0 LSB | 0 LSB | 0 LSB |
 | eight_slow: largest code error, slow mode (eight_slow_typ) | 1 LSB at tt | 0 LSB | | |
-| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 16.5 uW | | |
-| power from VDD and VREF, slow mode (power_slow) | 60 uW at tt | 10.5 uW | | |
+| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 18.53 uW | | |
+| power from VDD and VREF, slow mode (power_slow) | 60 uW at tt | 10.87 uW | | |
 | comparator noise, fast mode, estimate from .noise (cmp_noise_fast) | 1.0 mV | 0.161 mV | 0.117 mV | 0.231 mV |
 | comparator noise, slow mode, estimate from .noise (cmp_noise_slow) | 0.6 mV | 0.103 mV | 0.072 mV | 0.161 mV |
 | comparator offset sigma, 30 fixed-seed samples, fast mode (cmp_offset_fast) | 5 mV | 2.08 mV | | |
 | comparator offset sigma, 30 fixed-seed samples, slow mode (cmp_offset_slow) | 5 mV | 2.03 mV | | |
+| MSB transition, normal against swapped roles, extracted array (swap_levels) | 0.499 LSB at tt | 8.8e-14 LSB | | |
 | controller outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | |
+| largest gate-to-source or gate-to-drain voltage of the sampling and reset devices and boosters (switch_stress) | 1.65 V | 1.469 V | 1.495 V | 1.496 V |
+| largest deviation of a DAC group from its nominal weight, extracted array with its drivers (dac_weights) | 0.1 unit at tt | 0.011 unit | | |
+| conversions with one unit added to bank A's MSB group that differ from the charge model of both roles (swap_acts) | 0 at tt | 0 | | |
+| cdac_half alone, extracted: \|sum A - sum B\| (bank_sum_difference) | 0.2 unit | 4.3e-14 unit | | |
 
-The rows above come from `signoff run signoff/sar_adc.toml` in `.ci/run` on a clean clone of commit
-23f736b, all on the schematic. Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819,
-972) converted to its own code with FLAG low, in both modes and at every corner run, counting the
-first conversion after a power-up from zero.
+Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819, 972) converted to its own code
+with FLAG low, in both modes and at every corner run, counting the first conversion after a power-up
+from zero. `cdac_half` has zero errors in the kit's KLayout DRC deck, matches its schematic in LVS
+(612 devices, 20 ports) and covers 153.1 by 89.1 um. swap_levels prints both bank sums (675.28 fF
+each) and every pair's difference; dac_weights prints every group's weight. The planted circuit fault
+(bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
+planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.634 LSB) and by
+bank_sum_difference (0.317 unit).
 
 | Block figure | Result | Run |
 |---|---|---|
-| MSB transition, normal against swapped roles (swap_levels) | 2.6e-5 LSB, bank sums 602.29 fF each | `make swap_levels`, tt, schematic; the row is judged on the extracted array, not drawn yet |
-| droop of the top plates over the 13-cycle hold, codes 51, 511, 512, 972 | at most 0.0093 LSB (fast), 0.0097 LSB (slow) | `make hold`, tt, schematic |
-| VCM within 20 mV after the supply ramp | 1.99 us (slow_cold), 1.69 us (fast_hot) | `make vcm_startup`, schematic |
+| droop of the top plates over the longest hold, codes 51, 511, 512, 972 | at most 0.045 LSB (fast), 0.021 LSB (slow) at tt; 0.042 and 0.012 LSB at fast_hot | `make hold`, schematic with wire loads |
+| VCM within 20 mV after the supply ramp | 1.58 to 2.10 us over the four crossings | `make crossings`, schematic with the extracted half before its trim tabs |
+| eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.81 and 16.73 uW | `make eight_slow CORNER=...`, extracted half before its trim tabs |
+| eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, extracted half before its trim tabs |
+| VDDD at 1.08 V with VDD at 1.32 V, fast_hot | every code exact, FLAG low | `make eight_split`, schematic with wire loads |
+| reset asserted in mid-conversion (cycles 8 and 14), fast_hot | plates held in the start pattern at once; largest gate-to-terminal voltage 1.48 V (boosters), 1.38 V (reset switches) | `make reset_midconversion`, schematic |
 
-The rows of the specification that are not met yet, and the parts that are not built yet (the
-real-number model, the logic bench and flow, the drawn array, the planted faults), are listed in
-`signoff/pending`, which CI prints.
+Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The rows of
+the specification that are not met yet and the parts that are not built yet (the real-number model,
+the logic bench and flow, two planted faults, the datasheet), with the open questions of the design
+and the eight-point deck's CPU time, are listed in `signoff/pending`, which CI prints.
 
 The specification also asks the project to measure two of the kit's rules with a script of its own
 (LU.b, and the wide-line spacing of Metal1 to Metal5 and TopMetal2). That is not done, and will not be:
@@ -54,12 +69,25 @@ LU.b, whose Metal1 and Metal(n) sections hold the wide-line rules M1.e and Mn.e,
 rules include the TopMetal2 rule TM2.bR. The project writes no second check of what the sign-off
 command checks.
 
+## Layout of the capacitor array
+
+![cdac_half layout](doc/cdac_half_layout.png)
+
+`scripts/draw_cdac_half.py` draws one half of the DAC with KLayout: 512 units of 1.2 um cap_cmim in 32
+columns by 16 rows at a 3.5 um pitch, a full ring of 100 dummy units, and a substrate tie ring. The
+upper half of the array is the lower half turned by 180 degrees with banks A and B exchanged, so B_i
+is the turned image of A_i and every pair of groups (A_i, B_i) has its centroid at the array's centre,
+as has each bank. Each group of four units and more (A3 to A8, B3 to B8) is centred there on its own,
+while the three smallest groups of each bank sit apart from it (A1 and B1 at 43.75 um to either side).
+The feeds of A_i and B_i are turned images too. Every port is labelled on metal. `make gds` writes
+`build/gds/cdac_half.gds` (never committed); `make layout_png` remakes the picture.
+
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VINP, VINN | in | differential input, 2.0 V span around 0.6 V |
-| VREF | in | 1.0 V reference |
+| VREF | in | 1.0 V reference (0.9 to 1.0 V) |
 | VDD, VDDD, VSS | supply | 1.08 to 1.32 V analog supply, logic supply, ground |
 | CLK | in | 16 MHz (FAST = 1) or 1.6 MHz (FAST = 0) |
 | RST_N | in | asynchronous reset, active low |
@@ -70,10 +98,17 @@ command checks.
 | EOC | out | high for one cycle when DOUT, DHALF and FLAG are new |
 
 RST_N must stay low for at least 3 us after VDD and VREF are valid, and for at least 2 clock cycles.
-The VCM divider needs that time to come within 20 mV of its level (2.0 us at slow_cold, block bench
-vcm_startup). During reset SAMPLE and RST_TOP are low and the drivers hold the start pattern (bank A
-at VSS, bank B at VREF), so both boosters charge and the floating top plates stay within the range of
-a conversion. The first conversion after reset is valid.
+The VCM divider needs that time to come within 20 mV of its level (2.10 us at the slowest crossing, ff
+at 1.32 V and 125 C with wcs passives, block bench vcm_startup). During reset SAMPLE and RST_TOP are
+low and the drivers hold the start pattern (bank A at VSS, bank B at VREF), so both boosters charge
+and the floating top plates stay within the range of a conversion. The first conversion after reset is
+valid.
+
+VREF also charges the gate booster of the top-plate reset switches, so their drive follows it, and
+VREF must stay within 0.9 to 1.0 V. At slow_cold the reset leaves the two top plates 0.2 uV apart at
+the first sampling instant with VREF at 1.0 V, 83 uV (0.05 LSB) at 0.9 V and 87 mV at 0.8 V, where the
+reset no longer works (vcm_startup, schematic with the extracted half). VREF above 1.0 V was not
+simulated.
 
 VDD must come up no later than VREF, and VREF must never exceed VDD by more than 0.3 V, because the
 wells of the DAC drivers' PMOS sit on VDD. RST_N must be free of glitches: an assertion of any length
@@ -108,6 +143,14 @@ on the pending list.
 
     make eight_fast      # builds the logic, converts the eight code centres at tt, prints the codes
     make test            # the project's own tests
+    make signoff         # signoff run on signoff/sar_adc.toml
+
+Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make dac_weights`, ...),
+at `CORNER=tt` unless given. The block benches outside CI are targets too: `track`, `track_stress`,
+`track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `hold`, `hold_leak_check`
+(the hold bench with a known leak added), `sampling_kick`, `reset_midconversion`,
+`vref_first_startup`, `eight_split`, `bank_sums`, `crossings` (each block's shortest bench at the
+four crossings of the ranges) and `mismatch` (eight_fast with three mismatch seeds).
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
@@ -116,8 +159,8 @@ on the pending list.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level `sar_adc` |
 | rtl/ | `sar_ctrl.sv`, and the d_cosim wrapper |
-| benches/ | ngspice decks; `eight_point_error.py` reads the eight-point result |
-| scripts/ | the generator of `circuits/cdac_half.spice` |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and of the role-swap logic |
-| doc/ | design review and design notes |
+| benches/ | ngspice decks, the controller's timing include, and the scripts that read their results |
+| scripts/ | the generator of `circuits/cdac_half.spice` and the KLayout script that draws `cdac_half` |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | tests of the measurements, the drawn array and the role-swap logic; cases and planted faults in `tests/cases/` |
+| doc/ | design review, design notes and the layout picture |
