@@ -12,7 +12,7 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
 .PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
-        sampled_distortion crossings mismatch clean
+        sampled_distortion distortion_check crossings mismatch clean
 
 all: cosim netlists drives gds
 
@@ -101,6 +101,17 @@ hold_leak_check: all
 	cd build/leak_check && patch -p1 < tests/cases/hold_known_leak.patch
 	cd build/leak_check && signoff sim $(BLOCK_CONFIG) hold --corner $(CORNER) --at code=511 --at fast_mode=0 \
 		--out ../leak_check_run
+
+# sampled_distortion on a copy with a known -60 dBc second harmonic on the inputs; with 0.5 ns steps
+# this copy stops with timestep too small
+distortion_check: CORNER = fast_hot
+distortion_check: all
+	rm -rf build/distortion_check && mkdir -p build/distortion_check
+	cp -r benches circuits signoff tests build/distortion_check/
+	mkdir -p build/distortion_check/build && cp -r build/gds build/cosim build/distortion_check/build/
+	cd build/distortion_check && patch -p1 < tests/cases/sampled_known_harmonic.patch
+	cd build/distortion_check && signoff sim $(BLOCK_CONFIG) sampled_distortion --corner $(CORNER) \
+		--at tmax=0.25n --out ../distortion_check_run
 
 # each block's shortest bench at the crossings of the ranges, and three mismatch seeds, outside CI
 crossings: all

@@ -145,11 +145,11 @@ Driver make delay of 2.7 to 3.3 ns
 Simulation time
 ---------------
 
-The plan gave eight_fast 8 minutes a corner; the first cut took 1,296 s of analysis at tt (clean-clone
-CI run of commit 23f736b), and the cut asked for next was 12 CPU-minutes a corner on the extracted
-half. That aim is not reached. With the extracted half eight_fast takes 899 s of analysis at tt
-with one other run beside it and 1,168 to 1,195 s in CI, where eight runs share the machine. It stays
-on ``signoff/pending`` (``eight_point_cpu_time``).
+The plan gave eight_fast 8 minutes a corner; the first cut took 1,296 s of analysis at tt
+(clean-clone CI run of commit 23f736b), and the aim since has been 12 CPU-minutes a corner on the
+extracted half. That aim is not reached. With the extracted half eight_fast takes 899 s of analysis
+at tt with one other run beside it and 956 to 1,195 s in CI, where up to eight runs share the
+machine. It stays on ``signoff/pending`` (``eight_point_cpu_time``).
 
 Where the eight-point deck's time goes
    A one-conversion cut of eight_fast at tt (schematic with wire loads, 4.4 us) took 367 s of
@@ -185,7 +185,7 @@ Where the eight-point deck's time goes
    do not, and are given with every time below.
 
 CPU time per bench
-   From the clean-clone run of ``.ci/run`` on commit e7408b9 (8 cores, one ngspice thread a run, up
+   From the clean-clone run of ``.ci/run`` on commit 3b74317 (8 cores, one ngspice thread a run, up
    to eight runs side by side), with the extracted half. For the transient decks whose log gives it,
    the time is ngspice's analysis time; for the others it is the time from the run's deck to its
    last file, which on a core of its own is its CPU time.
@@ -202,77 +202,78 @@ CPU time per bench
         - tt, slow_cold, fast_hot
         - 82,563; 81,196; 82,552
         - 285,918; 282,221; 281,323
-        - 1,195 s; 1,168 s; 1,168 s (analysis)
+        - 1,002 s; 956 s; 983 s (analysis)
       * - eight_slow
         - tt
         - 83,404
         - 277,701
-        - 1,166 s (analysis)
+        - 965 s (analysis)
       * - swap_acts
         - tt
         - 32,927
         - 114,033
-        - 505 s (analysis)
+        - 395 s (analysis)
       * - dac_weights
         - tt
         - 11,797
         - 34,911
-        - 170 s (analysis)
+        - 136 s (analysis)
       * - track_stress
         - tt, slow_cold, fast_hot
         - 13,589; 13,776; 13,194
         - 50,411; 52,234; 47,322
-        - 269 s; 652 s; 234 s
+        - 210 s; 521 s; 185 s
       * - swap_levels
         - tt
         -
         -
-        - 122 s
+        - 82 s
       * - cmp_noise
         - tt, slow_cold, fast_hot
         -
         -
-        - 208 s; 9 s; 161 s
+        - 154 s; 8 s; 115 s
       * - cmp_offset
         - tt, 30 samples
         -
         -
-        - 423 s (12 to 20 s a sample)
+        - 333 s (10 to 12 s a sample)
       * - fault reversed_bank_a (dac_weights)
         - tt
         - 11,945
         - 35,560
-        - 148 s (analysis)
+        - 151 s (analysis)
       * - fault b8_centre_feed (swap_levels)
         - tt
         -
         -
-        - 96 s
+        - 89 s
 
-   The signoff runs add up to 7,464 s for the rows and 247 s for the faults, 129 core-minutes in
-   all. cmp_noise's transient at tt and fast_hot takes ten times the timepoints of slow_cold (8,375
-   against 858 rows) around the comparator's tail-node jumps (``comparator_tail_spike`` on
-   ``signoff/pending``). track_stress at slow_cold takes 12 ms an iteration against 5 ms at the other
-   corners.
+   The signoff runs add up to 6,057 s for the rows and 241 s for the faults, 105 core-minutes in
+   all. The same runs on commit e7408b9, with the same counts, took 7,711 s, because the machine's
+   speed follows its load. cmp_noise's transient at tt and fast_hot takes several times the
+   timepoints of slow_cold (6,182 rows at fast_hot against 858) around the comparator's tail-node
+   jumps (``comparator_tail_spike`` on ``signoff/pending``). track_stress at slow_cold takes 10 ms an
+   iteration against 4 ms at the other corners.
 
 CI wall time
-   The whole of ``.ci/run`` on that clean clone took 1,530 s (25.5 minutes) on 8 cores: the build, 173
-   tests in 146 s, ``signoff run signoff/cdac_half.toml`` in about 15 s, the rows of
-   ``signoff/sar_adc.toml`` in 1,199 s (the longest eight-point deck) and its two faults in 153 s.
-   On 2 cores the signoff runs would take about 64 minutes (7,711 core-seconds, the four
-   eight-point decks two at a time), and the build and the tests (146 s on 8 cores, at most four
-   times that on two) about 12 more, so about 76 minutes in all. That is an estimate from the sums
-   above; ``.ci/run`` was not run on 2 cores.
+   The whole of ``.ci/run`` on that clean clone took 1,326 s (22 minutes) on 8 cores: the build, 173
+   tests in 141 s, ``signoff run signoff/cdac_half.toml`` in about 12 s, the rows of
+   ``signoff/sar_adc.toml`` in 1,005 s (the longest eight-point deck) and its two faults in 154 s.
+   The run of commit e7408b9 took 1,530 s. On 2 cores the signoff runs would take about 53 minutes
+   (6,298 core-seconds, the four eight-point decks two at a time), and the build and the tests
+   (141 s on 8 cores, at most four times that on two) about 12 more, so about 65 minutes in all.
+   That is an estimate from the sums above; ``.ci/run`` was not run on 2 cores.
 
 Block benches outside CI
    From ``signoff sim`` on one core while designing, on the schematic with wire loads unless said:
    hold about 200 s a code, mode and corner; vcm_startup about 210 s at tt, 270 s at fast_hot and
    1,060 s at slow_cold (1 ns steps); track about 30 s at tt and fast_hot and 70 s at slow_cold;
    reset_midconversion about 260 s at fast_hot; vref_first_startup about 20 s a corner;
-   sampling_kick about 100 s a code; sampled_distortion about 1,360 s at fast_hot;
-   track_distortion about 60 s; reset_leak about 1 s a corner. The three mismatch runs of the
-   eight-point deck took about 1,880 s each and eight_slow took 1,362 s at slow_cold and 1,252 s at
-   fast_hot, on the extracted half before its trim tabs.
+   sampling_kick about 100 s a code; sampled_distortion about 1,360 s at fast_hot and about 1,490 s
+   with 0.25 ns steps (distortion_check); track_distortion about 60 s; reset_leak about 1 s a
+   corner. The three mismatch runs of the eight-point deck took 1,410 to 1,443 s each and eight_slow
+   took 1,047 s at slow_cold and 972 s at fast_hot, on the extracted half with its trim tabs.
 
 Block benches on the controller's order
 ---------------------------------------
@@ -484,22 +485,31 @@ The sampling kick
    floor of the method (sampling_kick, schematic).
 
 Tracking distortion on the controller's sequence
-   track_distortion tracks a 490 kHz full-scale sine continuously for 4 us with the reset switches on,
-   which the converter never does: there the reset gate sags as its booster leaks at 125 C, and the
-   top plate carries the whole array's signal current through it. It gave -63.4 dB THD at fast_hot
-   with the VDD-charged booster and -54.9 dB with the VREF-charged one, whose lower gate drive sags
-   further. sampled_distortion instead runs 18 fast conversions on the controller's sequence, with the
-   codes of their samples, of a 0.98 V differential sine at 437.5 kHz, seven periods in sixteen
-   conversions. Each sample is the top-plate difference in the start pattern before the D9 step, and
-   ``benches/sampled_thd.py`` takes the harmonics from the DFT of the last sixteen. At fast_hot the
-   THD is -100.7 dBc and the largest spur -101.4 dBc (sampled_distortion, fast_hot, schematic). The
-   check of this figure, a second harmonic of -60 dBc added to VINP in a copy of the deck, did not
-   run to its end: it stopped with "timestep too small" at 15.9 us with 0.5 ns steps and at 13.5 us
-   with 0.4 ns steps. The figure therefore does not count yet, and the -63.8 dBc of the continuous
-   track is shown to come from that bench only as far as this unchecked run goes. The deck runs with
-   0.5 ns steps; with 1 ns it stopped at 1.66 us. Like the failures of hold and vcm_startup, each stop
-   came 0.07 to 0.22 cycles after a falling clock edge, while the comparator integrates, at the node
-   between the two inverters of the SAMPLE buffer.
+   track_distortion tracks a 490 kHz full-scale sine continuously for 4 us with the reset switches
+   on, which the converter never does: there the reset gate sags as its booster leaks at 125 C, and
+   the top plate carries the whole array's signal current through it. It gave -63.4 dB THD at
+   fast_hot with the VDD-charged booster and -54.9 dB with the VREF-charged one, whose lower gate
+   drive sags further. sampled_distortion instead runs 18 fast conversions on the controller's
+   sequence, with the codes of their samples, of a 0.98 V differential sine at 437.5 kHz, seven
+   periods in sixteen conversions. Each sample is the top-plate difference in the start pattern
+   before the D9 step, and ``benches/sampled_thd.py`` takes the harmonics from the DFT of the last
+   sixteen. At fast_hot the THD is -100.7 dBc and the largest spur -101.4 dBc (sampled_distortion,
+   fast_hot, schematic). The check of this figure adds a second harmonic of -60 dBc to the inputs of
+   a copy of the deck (``tests/cases/sampled_known_harmonic.patch``, ``make distortion_check``).
+   With 0.5 ns steps that copy stopped with "timestep too small" at 15.9 us at fast_hot, and at
+   0.9 ns at tt; with 0.4 ns at 13.5 us. With 0.25 ns steps at fast_hot it ran through and read a
+   THD and a largest spur of -60.00 dBc, in bin 2, where the second harmonic of bin 7 folds (110,026
+   timepoints). The same deck without the harmonic and with 0.25 ns steps gave -100.9 dBc THD and a
+   largest spur of -101.9 dBc (109,976 timepoints). With the trapezoidal rule instead of Gear the
+   check read -60.00 dBc and the deck without the harmonic -100.2 dBc at fast_hot (the check stopped
+   at 11.5 us at tt). At tt, with Gear and 0.5 ns steps, the THD is -98.6 dBc and the largest spur
+   -100.6 dBc. The sampled distortion is therefore about -100 dBc at fast_hot, and the -54.9 dBc of
+   the continuous track belongs to that bench, which holds the reset switches on for 4 us. The runs
+   of the check and those beside it are on the schematic with the extracted half. The deck keeps its
+   0.5 ns steps, because the shorter ones double its time. Like the failures of hold and
+   vcm_startup, each stop after the first microsecond came 0.07 to 0.22 cycles after a falling clock
+   edge, while the comparator integrates, and every stop was at the node between the two inverters
+   of the kit buffer that drives SAMPLE in the bench.
 
 Corners, crossings and mismatch
 -------------------------------
@@ -566,15 +576,16 @@ whole slow-mode hold, which never happens in a conversion; the hold bench, which
 gives at most 0.012 LSB at fast_hot in slow mode. VCM comes within 20 mV in 2.10 us at fast_hot_wcs,
 the slowest crossing, inside the 3 us reset that the README requires.
 
-The eight-point deck in slow mode, ``make eight_slow CORNER=slow_cold`` and ``CORNER=fast_hot`` on
-the extracted array before its trim tabs, converted every one of the eight code centres exactly with FLAG low at both
-corners. Power from VDD and VREF was 9.81 uW at slow_cold and 16.73 uW at fast_hot. The runs took
-1,362 s and 1,252 s of analysis time, with 82,292 and 80,334 timepoints.
+The eight-point deck in slow mode, ``make eight_slow CORNER=slow_cold`` and ``CORNER=fast_hot``,
+converted every one of the eight code centres exactly with FLAG low at both corners, on the
+extracted array with its trim tabs and with the kit inverters in the harness. Power from VDD and
+VREF was 9.82 uW at slow_cold and 15.99 uW at fast_hot. The runs took 1,047 s and 972 s of analysis
+time, with 82,493 and 80,221 timepoints. On the array before its trim tabs, with the kit buffers in
+the harness, the same runs had converted exactly too, at 9.81 and 16.73 uW.
 
 Mismatch
-   ``make mismatch`` runs the eight-point deck in fast mode at tt, on the extracted array (before its
-   trim tabs), with the
-   kit's transistor and capacitor mismatch for three fixed seeds (``benches/mismatch.toml``). After
+   ``make mismatch`` runs the eight-point deck in fast mode at tt, on the extracted array with its
+   trim tabs, with the kit's transistor and capacitor mismatch for three fixed seeds (``benches/mismatch.toml``). After
    the eighth conversion the same deck forces both top plates through 1 ohm to a slow differential
    ramp and reads the comparator's flip level, so the offset belongs to the very sample that
    converted (``benches/comparator_flip.py``). A positive offset makes the comparator call the input
@@ -594,7 +605,7 @@ Mismatch
         - 3.82 mV (2.0 LSB), within 0.37 mV
         - 2.0 LSB
       * - 2
-        - 52, 205, 359.5, 512.5, 513.5, 666, 820.5, 974
+        - 52, 205, 359.5, 512.5, 513.5, 666.5, 820.5, 974
         - 0
         - 2.57 mV (1.4 LSB), within 0.12 mV
         - 2.0 LSB
@@ -607,7 +618,9 @@ Mismatch
    No code is off by more than its seed's comparator offset and 1 LSB. Seed 1 moves every code by
    the 2.0 LSB of its offset. In seed 2 the codes lie 1.0 to 2.0 LSB high around an offset of
    1.4 LSB, the spread of half an LSB on either side coming from capacitor mismatch. Each run took
-   about 1,880 s of analysis time for 8 conversions and the 66-cycle ramp.
+   1,410 to 1,443 s of analysis time, with about 112,400 timepoints, for 8 conversions and the
+   66-cycle ramp. On the array before its trim tabs the codes were the same, except that seed 2
+   gave 666 for the centre of code 665, where it now gives 666.5.
 
 Open risks
 ----------
@@ -619,9 +632,9 @@ against a run with a shorter TMAX.
 
 Block decks that clock the comparator for more than a few microseconds stop now and then with
 "timestep too small" while the comparator integrates (hold, vcm_startup, sampled_distortion). A
-shorter TMAX got hold and vcm_startup through, but not the check run of sampled_distortion. The jump
-of the comparator's tail node at each clock edge and the common-mode rise of both plates in slow
-mode are not explained yet.
+shorter TMAX got hold and vcm_startup through, and the known-harmonic check of sampled_distortion
+through at fast_hot with 0.25 ns steps. The jump of the comparator's tail node at each clock edge
+and the common-mode rise of both plates in slow mode are not explained yet.
 
 Capacitor array layout
 ----------------------

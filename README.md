@@ -20,7 +20,7 @@ mismatch of the MSB transition.
 The converter is simulated on transistors: every block from its schematic, except the capacitor array
 `cdac_half`, which is drawn and simulated from its extracted netlist. The rows below come from
 `signoff run signoff/sar_adc.toml` and `signoff run signoff/cdac_half.toml` in `.ci/run` on a clean
-clone of commit e7408b9 (schematic with the extracted half, unless said).
+clone of commit 3b74317 (schematic with the extracted half, unless said).
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -52,9 +52,10 @@ bank_sum_difference (0.317 unit).
 |---|---|---|
 | droop of the top plates over the longest hold, codes 51, 511, 512, 972 | at most 0.045 LSB (fast), 0.021 LSB (slow) at tt; 0.042 and 0.012 LSB at fast_hot | `make hold`, schematic with wire loads |
 | VCM within 20 mV after the supply ramp | 1.58 to 2.10 us over the four crossings | `make crossings`, schematic with the extracted half before its trim tabs |
-| eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.81 and 16.73 uW | `make eight_slow CORNER=...`, extracted half before its trim tabs |
-| eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, extracted half before its trim tabs |
+| eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.82 and 15.99 uW | `make eight_slow CORNER=...`, schematic with the extracted half |
+| eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, schematic with the extracted half |
 | VDDD at 1.08 V with VDD at 1.32 V, fast_hot | every code exact, FLAG low | `make eight_split`, schematic with wire loads |
+| distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode | THD -100.9 dBc at fast_hot, -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
 | reset asserted in mid-conversion (cycles 8 and 14), fast_hot | plates held in the start pattern at once; largest gate-to-terminal voltage 1.48 V (boosters), 1.38 V (reset switches) | `make reset_midconversion`, schematic |
 
 Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The rows of
@@ -149,7 +150,7 @@ Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make 
 at `CORNER=tt` unless given. The block benches outside CI are targets too: `track`, `track_stress`,
 `track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `hold`, `hold_leak_check`
 (the hold bench with a known leak added), `sampling_kick`, `reset_midconversion`,
-`vref_first_startup`, `eight_split`, `bank_sums`, `crossings` (each block's shortest bench at the
+`vref_first_startup`, `eight_split`, `distortion_check` (sampled_distortion with a known harmonic added), `bank_sums`, `crossings` (each block's shortest bench at the
 four crossings of the ranges) and `mismatch` (eight_fast with three mismatch seeds).
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
