@@ -12,7 +12,7 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
 .PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
-        sampled_distortion distortion_check crossings mismatch clean
+        sampled_distortion distortion_check vref_load_check crossings mismatch clean
 
 all: cosim netlists drives gds
 
@@ -93,12 +93,17 @@ sampling_kick: all
 hold: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER) --at code=51,511,512,972 --at fast_mode=0,1 -j 2
 
+# a copy of the project under build/$(1) with the check patch tests/cases/$(2) applied
+define patched_copy
+	rm -rf build/$(1) && mkdir -p build/$(1)/build
+	cp -r benches circuits signoff tests build/$(1)/
+	cp -r build/gds build/cosim build/$(1)/build/
+	cd build/$(1) && patch -p1 < tests/cases/$(2)
+endef
+
 # the hold bench on a copy with a known 10 Gohm leak on TOPP, slow mode at code 511
 hold_leak_check: all
-	rm -rf build/leak_check && mkdir -p build/leak_check
-	cp -r benches circuits signoff tests build/leak_check/
-	mkdir -p build/leak_check/build && cp -r build/gds build/cosim build/leak_check/build/
-	cd build/leak_check && patch -p1 < tests/cases/hold_known_leak.patch
+	$(call patched_copy,leak_check,hold_known_leak.patch)
 	cd build/leak_check && signoff sim $(BLOCK_CONFIG) hold --corner $(CORNER) --at code=511 --at fast_mode=0 \
 		--out ../leak_check_run
 
@@ -106,12 +111,15 @@ hold_leak_check: all
 # this copy stops with timestep too small
 distortion_check: CORNER = fast_hot
 distortion_check: all
-	rm -rf build/distortion_check && mkdir -p build/distortion_check
-	cp -r benches circuits signoff tests build/distortion_check/
-	mkdir -p build/distortion_check/build && cp -r build/gds build/cosim build/distortion_check/build/
-	cd build/distortion_check && patch -p1 < tests/cases/sampled_known_harmonic.patch
+	$(call patched_copy,distortion_check,sampled_known_harmonic.patch)
 	cd build/distortion_check && signoff sim $(BLOCK_CONFIG) sampled_distortion --corner $(CORNER) \
 		--at tmax=0.25n --out ../distortion_check_run
+
+# vref_first_startup on a copy with a known 100 kohm load on VREF
+vref_load_check: all
+	$(call patched_copy,vref_load_check,vref_known_load.patch)
+	cd build/vref_load_check && signoff sim $(BLOCK_CONFIG) vref_first_startup --corner $(CORNER) \
+		--out ../vref_load_check_run
 
 # each block's shortest bench at the crossings of the ranges, and three mismatch seeds, outside CI
 crossings: all

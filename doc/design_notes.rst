@@ -427,10 +427,22 @@ Checks of the new figures
           unchanged
         - sampling booster 1.371 to 1.471 V, reset booster 1.309 to 1.403 V, reset switches 1.457 to
           1.460 V
+      * - vref_first_startup, tt
+        - 100 kohm from VREF to VSS (``tests/cases/vref_known_load.patch``, ``make vref_load_check``)
+        - powered reference current up by 10 uA; with VDD at 0 V, the load's 9.5 uA at 0.951 V, less
+          about 5.6 uA of well current, because the 4.89 mA junction current falls by 40 uV over its
+          35 mV slope when VREF sags by 40 uV
+        - 9.79 to 19.78 uA powered; 4.8979 to 4.9017 mA with VDD at 0 V, the well current 5.6 uA lower
+      * - sampled_distortion, fast_hot, 0.25 ns steps
+        - a second harmonic of -60 dBc on the inputs (``tests/cases/sampled_known_harmonic.patch``,
+          ``make distortion_check``)
+        - THD and largest spur -60 dBc, in bin 2
+        - -60.00 and -60.00 dBc in bin 2, against -100.9 and -101.9 dBc without it
 
    With the leak the attenuation that hold takes from the 1 mV start differential of code 511 reads
-   0.893 instead of 0.944, so the check compares microvolts. The measurement scripts have tests with
-   known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
+   0.893 instead of 0.944, so the check compares microvolts. reset_midconversion and eight_split have
+   had no such check, so their figures are records only (``unchecked_block_figures`` on
+   ``signoff/pending``). The measurement scripts have tests with known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
    ``tests/test_controller_drive.py``).
 
 Reset, power-up and sampling on the controller's order
@@ -971,6 +983,17 @@ Pair differences from the top-plate voltage
 Bank B stepped before the exchange had settled
    With 10 ns between the exchange of the banks and the first B step, pair 8 read 0.44 unit on the
    extracted array. The exchange now comes 25 ns before.
+
+Bank A's feeds all on one side of the rows
+   A fresh review found that every feed of bank A (via tab, stub and track) lies below its row's
+   centre line and every feed of bank B above it, because the upper half is the lower half turned
+   with the banks exchanged. The turn cancels gradients but not a shift of one mask against the
+   others: in Magic extractions made for the review, with TopMetal1 drawn 50 nm higher, sum A less
+   sum B was -0.093 unit, and the 0.2-unit budget is spent at about 0.11 um. The nominal rows cannot
+   see it. The fix is to give each bank as many feeds above its row centres as below them, for example
+   by mirroring the upper half's rows about their own centre lines, with the balance added to the
+   script's pattern check and an extraction with TopMetal1 shifted both ways as its test. It is not
+   drawn yet (``array_mask_shift`` on ``signoff/pending``, review R5-1).
 
 ``>`` in a ``let`` of ngspice
    ``let start = ... * (count > 8)`` was taken as output redirection. The deck uses ``gt``.

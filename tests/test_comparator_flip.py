@@ -29,7 +29,7 @@ def write_table(path, offset, sense=1, cycles=64, span=8e-3, reset_every=16):
 
 
 def run(path):
-    code, figures, _ = run_script(SCRIPT, path)
+    code, figures, _ = run_script(SCRIPT, path, only_figures=True)
     return code, figures
 
 

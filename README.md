@@ -146,11 +146,12 @@ on the pending list.
     make test            # the project's own tests
     make signoff         # signoff run on signoff/sar_adc.toml
 
-Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make dac_weights`, ...),
-at `CORNER=tt` unless given. The block benches outside CI are targets too: `track`, `track_stress`,
-`track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `hold`, `hold_leak_check`
-(the hold bench with a known leak added), `sampling_kick`, `reset_midconversion`,
-`vref_first_startup`, `eight_split`, `distortion_check` (sampled_distortion with a known harmonic added), `bank_sums`, `crossings` (each block's shortest bench at the
+Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make dac_weights`, ...), at
+`CORNER=tt` unless given. The block benches outside CI are targets too: `track`, `track_stress`,
+`track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `hold`, `hold_leak_check` (the
+hold bench with a known leak added), `sampling_kick`, `reset_midconversion`, `vref_first_startup`,
+`eight_split`, `distortion_check` (sampled_distortion with a known harmonic added), `vref_load_check`
+(vref_first_startup with a known load), `bank_sums`, `crossings` (each block's shortest bench at the
 four crossings of the ranges) and `mismatch` (eight_fast with three mismatch seeds).
 
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
