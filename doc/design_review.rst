@@ -4,16 +4,17 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 through it by calculation. A second reading of the plan and the specification added the cases R2-1 to
 R2-3. The changes made while building the first cut (the reset state, the VCM divider, the reset
-switches, the make delay of the drivers and the comparator clock) went to a fresh reviewer, who
-added R3-1 to R3-7, working them by calculation and two block benches at fast_hot. The first cut
-itself was then reviewed, by reading it, driving the controller against an independent behavioural
-reference, and converting inputs that its benches never used, which added R4-1 to R4-5. The changes
-made while repairing those findings and drawing the array (the reset booster charged from VREF with
-wider reset switches, the drawn ``cdac_half`` with its trim tabs, and the kit inverters of the bench
-harness) went to a fresh reviewer, who worked them by calculation, Magic extractions of the drawn
-array with one layer moved, and three block decks of ``vcm_reset``, and added R5-1 and R5-2. Every
-finding below held. The fix column says what was changed, or that nothing is changed yet. The last column
-says what covers it today; "later" means the part that covers it is not built yet and stands in
+switches, the make delay of the drivers and the comparator clock) went to a fresh reviewer, who added
+R3-1 to R3-7, working them by calculation and two block benches at fast_hot. The first cut itself was
+then reviewed, by reading it, driving the controller against an independent behavioural reference, and
+converting inputs that its benches never used, which added R4-1 to R4-5. The changes made while
+repairing those findings and drawing the array (the reset booster charged from VREF with wider reset
+switches, the drawn ``cdac_half`` with its trim tabs, and the kit inverters of the bench harness) went
+to a fresh reviewer, who worked them by calculation, Magic extractions of the drawn array with one
+layer moved, and three block decks of ``vcm_reset``, and added R5-1 and R5-2. Every finding below
+held. R5-1 rests on the reviewer's extractions, which were not repeated; R5-2 was repeated with the
+vcm_startup bench. The fix column says what was changed, or that nothing is changed yet. The last
+column says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -211,9 +212,9 @@ says what covers it today; "later" means the part that covers it is not built ye
        for 50 nm in x). The 0.2-unit bank-sum budget is spent at about 0.11 um of misalignment, and the
        rows read only the nominal drawing.
      - minor (the swap averages it away; FLAG-marked codes and SWAP_EN low carry it)
-     - None yet. Each bank should get as much feed above its row centres as below them, for example
-       by mirroring one row of each pair about its own centre line before the turn, with that balance
-       added to the script's pattern check.
+     - None yet. Each bank should get as many feeds above its row centres as below them, for example
+       by mirroring each row of the upper half about its own centre line after the turn, with that
+       balance added to the script's pattern check.
      - later: an extraction with TopMetal1 moved by 50 nm each way in y, within 0.01 unit
        (``array_mask_shift`` on ``signoff/pending``).
    * - R5-2
