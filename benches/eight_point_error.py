@@ -14,7 +14,7 @@ class TableError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -23,7 +23,7 @@ def read_table(path):
     if not lines:
         raise TableError(f"{path} is empty")
     header = [name.lower() for name in lines[0]]
-    names = ["time"] + COLUMNS
+    names = ["time"] + list(columns)
     wanted = {}
     for name in names:
         matches = [i for i, column in enumerate(header)

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import math
+
+import numpy
+
+COLUMNS = ["index", "vin_diff_v", "code", "dout", "dhalf", "flag", "d0_input_mv"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_conversions(path):
+    """One record a conversion, as the model's testbench writes them."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if not lines:
+        raise MeasureError(f"{path} holds no conversion")
+    records = []
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != len(COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+        record = dict(zip(COLUMNS, values))
+        for name in ("index", "code", "dout", "dhalf", "flag"):
+            if record[name] != int(record[name]):
+                raise MeasureError(f"{path}:{number}: {name} is not an integer")
+            record[name] = int(record[name])
+        if not (0 <= record["code"] <= 1023 and 0 <= record["dout"] <= 1023
+                and record["dhalf"] in (0, 1) and record["flag"] in (0, 1)):
+            raise MeasureError(f"{path}:{number}: code, dout, dhalf or flag out of range")
+        records.append(record)
+    return records
+
+
+def output_lsb(record):
+    return record["dout"] + record["dhalf"] / 2.0
+
+
+def flag_rate(records):
+    if not records:
+        raise MeasureError("no conversions")
+    return sum(record["flag"] for record in records) / len(records)
+
+
+# coherent sampling, so a rectangular window leaves the tone in one bin
+def sndr_db(values, signal_bin):
+    samples = numpy.asarray(values, dtype=float)
+    count = len(samples)
+    if count < 64:
+        raise MeasureError(f"{count} samples are too few for a spectrum")
+    if not 0 < signal_bin < count // 2:
+        raise MeasureError(f"signal bin {signal_bin} outside the spectrum of {count} samples")
+    if math.gcd(signal_bin, count) != 1:
+        raise MeasureError(f"bin {signal_bin} and {count} samples are not coprime, so the codes repeat")
+    power = numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+    signal = power[signal_bin]
+    rest = power[1:].sum() - signal
+    if count % 2 == 0:
+        # the Nyquist bin of rfft is counted once, the others stand for two
+        rest -= power[-1] / 2
+    if signal <= 0 or rest <= 0:
+        raise MeasureError("no signal or no noise in the spectrum")
+    return 10 * math.log10(signal / rest)
+
+
+def spectrum_dbfs(values, full_scale_lsb=1024.0):
+    samples = numpy.asarray(values, dtype=float)
+    amplitude = numpy.abs(numpy.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    reference = full_scale_lsb / 2
+    return 20 * numpy.log10(numpy.maximum(amplitude, 1e-12) / reference)
+
+
+def transitions(inputs, outputs, step):
+    """Input level of every output step of a rising ramp, by the first input that reaches it.
+
+    Levels of a perfect quantiser sit half a ramp step off, which the line fit removes.
+    """
+    order = numpy.argsort(inputs)
+    inputs = numpy.asarray(inputs, dtype=float)[order]
+    outputs = numpy.asarray(outputs, dtype=float)[order]
+    if len(inputs) < 2:
+        raise MeasureError("a ramp needs more than one conversion")
+    levels = numpy.arange(outputs.min() + step, outputs.max() + step / 2, step)
+    found = []
+    for level in levels:
+        reached = numpy.nonzero(outputs >= level - step / 4)[0]
+        first = reached[0]
+        found.append((inputs[first - 1] + inputs[first]) / 2 if first > 0 else inputs[0])
+    return levels, numpy.asarray(found)
+
+
+def inl_lsb(inputs, outputs, step, lsb_volts):
+    """INL at every transition in LSB, after a least-squares line through the transitions."""
+    levels, found = transitions(inputs, outputs, step)
+    if len(levels) < 3:
+        raise MeasureError("too few transitions for a line fit")
+    slope, intercept = numpy.polyfit(levels, found, 1)
+    return levels, (found - (slope * levels + intercept)) / lsb_volts
+
+
+def inl_figures(inputs, codes, corrected, lsb_volts):
+    """Peak and rms INL of the search code (1 LSB steps) and of the corrected output (half steps)."""
+    _, raw = inl_lsb(inputs, codes, 1.0, lsb_volts)
+    _, fixed = inl_lsb(inputs, corrected, 0.5, lsb_volts)
+    return {
+        "raw_peak": float(numpy.abs(raw).max()),
+        "corrected_peak": float(numpy.abs(fixed).max()),
+        "raw_rms": float(numpy.sqrt(numpy.mean(raw ** 2))),
+        "corrected_rms": float(numpy.sqrt(numpy.mean(fixed ** 2))),
+    }
+
+
+def worst(values, pick):
+    """The worst of named values: pick is min or max; returns (name, value)."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]

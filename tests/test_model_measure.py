@@ -1,0 +1,112 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_measure  # noqa: E402
+
+VREF = 1.0
+LSB = VREF / 512
+COUNT = 4096
+BIN = 2039
+
+
+def coherent_sine(amplitude_lsb, noise_lsb=0.0, seed=1):
+    phase = 2 * math.pi * BIN * numpy.arange(COUNT) / COUNT
+    rng = numpy.random.default_rng(seed)
+    return 511.5 + amplitude_lsb * numpy.sin(phase) + noise_lsb * rng.standard_normal(COUNT)
+
+
+def quantise(values, step=1.0):
+    return numpy.clip(numpy.floor(values / step + 0.5) * step, 0, 1023.5)
+
+
+def test_ideal_ten_bit_sine():
+    # 6.02 N + 1.76 dB less the back-off of 0.98 of full scale
+    sndr = model_measure.sndr_db(quantise(coherent_sine(0.98 * 512)), BIN)
+    assert sndr == pytest.approx(61.96 + 20 * math.log10(0.98), abs=0.3)
+
+
+def test_half_step_output_gains_six_db():
+    sndr = model_measure.sndr_db(quantise(coherent_sine(0.98 * 512), 0.5), BIN)
+    assert sndr == pytest.approx(67.98 + 20 * math.log10(0.98), abs=0.3)
+
+
+def test_known_noise_sets_sndr():
+    # noise of 2 LSB rms dominates; a factor of 2 in power is 3 dB
+    amplitude = 0.98 * 512
+    sndr = model_measure.sndr_db(coherent_sine(amplitude, noise_lsb=2.0), BIN)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / 4.0)
+    assert sndr == pytest.approx(expected, abs=0.3)
+
+
+def test_harmonic_counts_as_distortion():
+    phase = 2 * math.pi * BIN * numpy.arange(COUNT) / COUNT
+    values = 500 * numpy.sin(phase) + 5 * numpy.sin(3 * phase)
+    assert model_measure.sndr_db(values, BIN) == pytest.approx(40.0, abs=0.05)
+
+
+def test_spectrum_needs_coherent_bin():
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.sndr_db(coherent_sine(400), 2048)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.sndr_db(coherent_sine(400)[:32], 5)
+
+
+def ramp(shift_code=None, shift_lsb=0.0, step_lsb=1 / 16):
+    inputs = numpy.arange(-1.0 + LSB, 1.0 - LSB, step_lsb * LSB)
+    levels = numpy.arange(1, 1024) * LSB - VREF
+    if shift_code is not None:
+        levels[shift_code - 1] += shift_lsb * LSB
+    codes = numpy.searchsorted(levels, inputs, side="right")
+    return inputs, codes
+
+
+@pytest.mark.parametrize("shift", [0.4, -0.4])
+def test_inl_finds_a_moved_transition_with_its_sign(shift):
+    inputs, codes = ramp(600, shift)
+    levels, inl = model_measure.inl_lsb(inputs, codes, 1.0, LSB)
+    at = int(numpy.nonzero(levels == 600)[0][0])
+    assert inl[at] == pytest.approx(shift, abs=0.08)
+    assert numpy.abs(inl).max() == pytest.approx(abs(shift), abs=0.08)
+
+
+def test_ideal_quantiser_has_no_inl():
+    inputs, codes = ramp()
+    figures = model_measure.inl_figures(inputs, codes, codes.astype(float), LSB)
+    assert figures["raw_peak"] < 0.07
+    assert figures["raw_rms"] < 0.04
+
+
+def test_inl_ignores_gain_and_offset():
+    inputs, codes = ramp()
+    _, inl = model_measure.inl_lsb(1.02 * inputs + 3 * LSB, codes, 1.0, LSB)
+    assert numpy.abs(inl).max() < 0.08
+
+
+def test_worst_picks_either_order():
+    assert model_measure.worst({"a": 57.1, "b": 55.2}, min) == ("b", 55.2)
+    assert model_measure.worst({"a": 55.2, "b": 57.1}, min) == ("a", 55.2)
+    assert model_measure.worst({"a": 0.2, "b": 0.9}, max) == ("b", 0.9)
+    assert model_measure.worst({"a": 0.9, "b": 0.2}, max) == ("a", 0.9)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.worst({}, min)
+
+
+def test_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 0.1 563 563 1 0 0.5\n1 -0.2 409 408 1 1 -1.25\n")
+    records = model_measure.read_conversions(good)
+    assert [model_measure.output_lsb(r) for r in records] == [563.5, 408.5]
+    assert model_measure.flag_rate(records) == 0.5
+    for text in ["", "0 0.1 563 563 1 0\n", "0 0.1 563 563 1 0 x\n", "0 0.1 1563 563 1 0 0\n",
+                 "0 0.1 563 563 2 0 0\n", "0 0.1 563.5 563 1 0 0\n"]:
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(model_measure.MeasureError):
+            model_measure.read_conversions(bad)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.read_conversions(tmp_path / "missing.txt")
