@@ -164,14 +164,18 @@ module sar_analog (
 
     // linear in the table, held at its ends
     function automatic real interpolate(input int table_index, input real x);
-        int last;
+        int  last;
+        real x0, x1, y0, y1;
         last = table_count[table_index] - 1;
         if (x <= table_x[table_index][0]) return table_y[table_index][0];
-        if (x >= table_x[table_index][last]) return table_y[table_index][last];
         for (int i = 1; i <= last; i++)
-            if (x <= table_x[table_index][i])
-                return table_y[table_index][i - 1] + (table_y[table_index][i] - table_y[table_index][i - 1])
-                       * (x - table_x[table_index][i - 1]) / (table_x[table_index][i] - table_x[table_index][i - 1]);
+            if (x <= table_x[table_index][i]) begin
+                x0 = table_x[table_index][i - 1];
+                x1 = table_x[table_index][i];
+                y0 = table_y[table_index][i - 1];
+                y1 = table_y[table_index][i];
+                return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+            end
         return table_y[table_index][last];
     endfunction
 
@@ -233,7 +237,8 @@ module sar_analog (
                 for (int pattern = 0; pattern < 512; pattern++) begin
                     driven_table[half][bank][pattern] = 0.0;
                     for (int group = 0; group < 9; group++)
-                        if (pattern[group]) driven_table[half][bank][pattern] += vref * capacitance[half][bank][group];
+                        if (pattern[group])
+                            driven_table[half][bank][pattern] += vref * capacitance[half][bank][group];
                 end
 
         leak_on = 0;
@@ -291,8 +296,8 @@ module sar_analog (
 
     function automatic real plate_voltage(input int half, input logic [8:0] bank_a, input logic [8:0] bank_b,
                                           input real leak);
-        return (sampled_charge[half] + leak + driven_table[half][BANK_A][bank_a] + driven_table[half][BANK_B][bank_b])
-               / total[half];
+        return (sampled_charge[half] + leak + driven_table[half][BANK_A][bank_a]
+                + driven_table[half][BANK_B][bank_b]) / total[half];
     endfunction
 
     function automatic real comparator_threshold(input real top_p, input real top_n);

@@ -54,7 +54,8 @@ module tb_model;
     function automatic real differential_input();
         if (shape == STIMULUS_SINE) return amplitude * $sin(2.0 * PI * input_frequency * $realtime);
         if (shape == STIMULUS_RAMP)
-            return conversions == 1 ? ramp_from : ramp_from + (ramp_to - ramp_from) * index / (conversions - 1);
+            return conversions == 1 ? ramp_from
+                                    : ramp_from + (ramp_to - ramp_from) * index / (conversions - 1);
         return points[index < points.size() ? index : points.size() - 1];
     endfunction
 
