@@ -121,8 +121,8 @@ hold until the next one. Each line of the results holds one conversion:
 | `dout`, `dhalf`, `flag` | the macro's outputs |
 | `d0_input_mv` | V_p - V_n at the D0 decision, mV |
 
-4096 fast conversions of a sine take 5.5 to 8 s of vvp on this machine, of which the controller alone
-takes 2.3 s with its comparator input held and 4.0 s with a random one.
+4096 fast conversions of a sine took 4.9 to 8.4 s of vvp on this machine, of which the controller alone
+took 2.3 s with its comparator input held and 4.0 s with a random one.
 
 ## Logic bench
 
