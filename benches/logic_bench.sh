@@ -62,22 +62,15 @@ start() {
     shift 3
     variant "$folder/$label.params" "$@"
     vvp -n "$folder/logic_bench.vvp" "+params=$folder/$label.params" "+seed=$seed" "+label=$label" \
-        "+independent=$independent" > "$folder/$label.log" 2>&1 &
+        "+independent=$independent" > "$folder/$label.log" 2>&1 || true
 }
 
-# two runs at a time
+# one run at a time, since the bench is one worker of the sign-off run
 labels=()
-for ((i = 0; i < ${#runs[@]}; i += 2)); do
-    pids=()
-    for ((j = i; j < i + 2 && j < ${#runs[@]}; j++)); do
-        read -r -a fields <<< "${runs[j]}"
-        start "${fields[@]}"
-        pids+=($!)
-        labels+=("${fields[0]}")
-    done
-    for pid in "${pids[@]}"; do
-        wait "$pid" || true
-    done
+for entry in "${runs[@]}"; do
+    read -r -a fields <<< "$entry"
+    start "${fields[@]}"
+    labels+=("${fields[0]}")
 done
 
 failures=0

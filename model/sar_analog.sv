@@ -82,8 +82,10 @@ module sar_analog (
             name = "";
             text = "";
             extra = "";
-            fields = $sscanf(line, "%s %s %s", name, text, extra);
-            if (fields <= 0 || name[0] == "#") continue;
+            // fields counted by what was read, because Verilator's $sscanf returns -1 at the line's end
+            void'($sscanf(line, "%s %s %s", name, text, extra));
+            fields = (name != "") + (text != "") + (extra != "");
+            if (fields == 0 || name[0] == "#") continue;
             if (fields != 2 || !is_number(text))
                 $fatal(1, "sar_analog: %s:%0d is not 'name value': %s", path, line_number, line);
             foreach (parameter_names[i])
