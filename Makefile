@@ -12,7 +12,8 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
 .PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
-        sampled_distortion distortion_check vref_load_check crossings mismatch clean
+        sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
+        booster_plate_check clean
 
 all: cosim netlists drives gds
 
@@ -128,6 +129,29 @@ crossings: all
 
 mismatch: all
 	signoff sim benches/mismatch.toml eight_fast_mismatch --corner tt --samples 3 -j 3
+
+# block simulations behind the real-number model, both modes
+model_blocks: all
+	signoff sim benches/model_blocks.toml blocks_fast blocks_slow --corner $(CORNER) -j 2
+
+# cause checks of the block figures, each on a patched copy, beside a clean run; outside CI
+BLOCK_CHECKS := known_group_capacitor known_leak known_input_resistor known_comparator_source known_top_capacitance
+
+block_check_clean: all
+	signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) --out build/block_check_clean_run
+
+block_check_%: all
+	$(call patched_copy,block_check_$*,model_blocks/$*.patch)
+	cd build/block_check_$* && signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) \
+		--out ../block_check_$*_run
+
+block_checks: block_check_clean $(addprefix block_check_,$(BLOCK_CHECKS))
+
+# the planted booster fault on a copy; the track figures must move
+booster_plate_check: all
+	$(call patched_copy,booster_plate_check,faults/booster_plate.patch)
+	cd build/booster_plate_check && signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) \
+		--out ../booster_plate_check_run
 
 clean:
 	rm -rf build
