@@ -358,9 +358,16 @@ class Runner:
 
 # vcm and leak
 
-def leak_deck(runner, mode):
-    corner = runner.corner
-    fast = 1 if mode == "fast" else 0
+LEAK_STATES = ("precharge", "deciding")
+
+
+def leak_deck(runner, mode, state):
+    # In slow mode the operating point of the clocked comparator stays at the latch's metastable point
+    # even with its inputs 20 mV apart. Once decided, the stop devices cut the tail in either mode, so the
+    # decided state is taken in fast mode.
+    clock = 1 if state == "deciding" else 0
+    fast = 1 if mode == "fast" or clock else 0
+    decided = ".nodeset v(xcompare.latp)={vdd} v(xcompare.latn)=0" if clock else ""
     body = f"""
 VSUPPLY supply 0 {{vdd}}
 RSUPPLY supply vdd 1
@@ -375,70 +382,77 @@ VRESETP plate topp 0
 VRESETN plate topn 0
 XRESET vref rst_top topp topn vcm vdd 0 vcm_reset
 
-* comparator, precharged or deciding, inputs apart by split
-.param split=0
-VCLOCK compare_clk 0 0
-VSPLIT plate inn_level {{split}}
+* comparator precharged, or decided with its clock high; INN sits 20 mV low, because the operating point
+* of a balanced latch is its metastable one
+VCLOCK compare_clk 0 {{{clock} * vdd}}
+VSPLIT plate inn_level {clock * 0.02:g}
 VCOMPAREP plate inp 0
 VCOMPAREN inn_level inn 0
 VFAST fast_in 0 {{{fast} * vdd}}
 XBUFFAST fast fast_in vdd 0 sg13g2_buf_1
 XCOMPARE inp inn compare_clk fast outp outn vdd 0 comparator
+
+* Undecided, the tail stays on, and the pair in triode draws nanoamperes of gate current that no decided
+* comparator draws.
+{decided}
 """
-    sweep = f"dc vplate {LEAK_LEVELS[0]} {LEAK_LEVELS[-1]} 0.1"
     control = f"""
 set wr_singlescale
 set wr_vecnames
 op
 let vcm_v = v(vcm)
 print vcm_v
-{sweep}
-wrdata leak_precharge.dat v(plate) i(vresetp) i(vcomparep)
-alter vclock dc = {corner.vdd}
-alter vsplit dc = 0.02
-{sweep}
-wrdata leak_high.dat v(plate) i(vcomparep)
-alter vsplit dc = -0.02
-{sweep}
-wrdata leak_low.dat v(plate) i(vcomparep)
+dc vplate {LEAK_LEVELS[0]} {LEAK_LEVELS[-1]} 0.1
+wrdata leak_{state}.dat v(plate) i(vresetp) i(vcomparep) i(vcomparen) v(xcompare.latp) v(xcompare.latn)
 """
-    return runner.deck("model_blocks: vcm and top-plate leakage", body, control)
+    return runner.deck(f"model_blocks: vcm and top-plate leakage, comparator {state}", body, control)
 
 
 def leak_part(runner, mode, results, figures):
-    log = runner.run("leak", "leak", leak_deck(runner, mode))
-    results["vcm"] = read_printed(log, ["vcm_v"], "leak.log")["vcm_v"]
+    columns = ["v(plate)", "i(vresetp)", "i(vcomparep)", "i(vcomparen)", "v(xcompare.latp)", "v(xcompare.latn)"]
+    tables = {}
+    for state in LEAK_STATES:
+        log = runner.run("leak", f"leak_{state}", leak_deck(runner, mode, state))
+        if state == "precharge":
+            results["vcm"] = read_printed(log, ["vcm_v"], "leak_precharge.log")["vcm_v"]
+        tables[state] = read_table(runner.corner.folder / f"leak_{state}.dat", columns)
+    check_decided(tables["deciding"], runner.corner.vdd)
     figures["vcm_v"] = results["vcm"]
-    folder = runner.corner.folder
-    precharge = read_table(folder / "leak_precharge.dat", ["v(plate)", "i(vresetp)", "i(vcomparep)"])
-    high = read_table(folder / "leak_high.dat", ["v(plate)", "i(vcomparep)"])
-    low = read_table(folder / "leak_low.dat", ["v(plate)", "i(vcomparep)"])
-    results["leak"] = leak_table(precharge, high, low)
+    results["leak"] = leak_table(tables["precharge"], tables["deciding"])
     currents = results["leak"]["current"]
     figures["leak_max_pa"] = max(abs(value) for value in currents)
-    figures["leak_reset_max_pa"] = max(abs(value) * 1e12 for value in precharge["i(vresetp)"])
-    figures["leak_comparator_precharge_max_pa"] = max(abs(value) * 1e12 for value in precharge["i(vcomparep)"])
-    figures["leak_comparator_deciding_max_pa"] = max(abs(value) * 1e12 for value in high["i(vcomparep)"] + low["i(vcomparep)"])
+    figures["leak_reset_max_pa"] = max(abs(value) * 1e12 for value in tables["precharge"]["i(vresetp)"])
+    figures["leak_comparator_precharge_max_pa"] = max(abs(value) * 1e12
+                                                      for value in tables["precharge"]["i(vcomparep)"])
+    figures["leak_comparator_deciding_max_pa"] = max(abs(value) * 1e12 for name in ("i(vcomparep)", "i(vcomparen)")
+                                                     for value in tables["deciding"][name])
 
 
-def leak_table(precharge, high, low):
+def check_decided(table, vdd):
+    """Every point of the deciding sweep must have the latch set."""
+    for level, positive, negative in zip(table["v(plate)"], table["v(xcompare.latp)"], table["v(xcompare.latn)"]):
+        if not abs(positive - negative) > vdd / 2:
+            raise BlocksError(f"comparator undecided at a plate of {level:g} V")
+
+
+def leak_table(precharge, deciding):
     """Current into a top plate in pA against its level.
 
     The meters read current from the plate into the devices, so the sign is turned. The comparator
-    spends about half of each cycle precharged and half deciding, either way, and its share is the
-    mean of those states.
+    spends about half of each cycle precharged and half decided, and an input draws alike whichever way
+    it decided, so INN's current in the decided sweep stands for INP's with the other decision.
     """
     levels = precharge["v(plate)"]
-    for other in (high, low):
-        if len(other["v(plate)"]) != len(levels) or any(abs(a - b) > 1e-6 for a, b in zip(levels, other["v(plate)"])):
-            raise BlocksError("leak sweeps do not share their levels")
+    if len(deciding["v(plate)"]) != len(levels) or \
+            any(abs(a - b) > 1e-6 for a, b in zip(levels, deciding["v(plate)"])):
+        raise BlocksError("leak sweeps do not share their levels")
     expected = LEAK_LEVELS
     if len(levels) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(levels, expected)):
         raise BlocksError(f"leak sweep covers {levels}, not {expected}")
     current = []
-    for k, level in enumerate(levels):
-        deciding = (high["i(vcomparep)"][k] + low["i(vcomparep)"][k]) / 2
-        comparator = (precharge["i(vcomparep)"][k] + deciding) / 2
+    for k in range(len(levels)):
+        decided = (deciding["i(vcomparep)"][k] + deciding["i(vcomparen)"][k]) / 2
+        comparator = (precharge["i(vcomparep)"][k] + decided) / 2
         current.append(-(precharge["i(vresetp)"][k] + comparator) * 1e12)
     return {"levels": list(expected), "current": current}
 
@@ -1090,7 +1104,7 @@ def main(argv=None):
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.7g}")
     for part, seconds in runner.cpu.items():
         print(f"blocks_cpu_{part}_s = {seconds:.1f}")
     print(f"blocks_cpu_s = {sum(runner.cpu.values()):.1f}")

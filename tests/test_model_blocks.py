@@ -233,14 +233,21 @@ def test_ktc_of_one_picofarad():
 def test_leak_table_sign_and_comparator_share():
     levels = blocks.LEAK_LEVELS
     precharge = {"v(plate)": levels, "i(vresetp)": [1e-12] * 12, "i(vcomparep)": [2e-12] * 12}
-    high = {"v(plate)": levels, "i(vcomparep)": [4e-12] * 12}
-    low = {"v(plate)": levels, "i(vcomparep)": [0.0] * 12}
-    table = blocks.leak_table(precharge, high, low)
+    deciding = {"v(plate)": levels, "i(vcomparep)": [4e-12] * 12, "i(vcomparen)": [0.0] * 12}
+    table = blocks.leak_table(precharge, deciding)
     # 1 pA into the reset switch and 2 pA into the comparator, both drawn from the plate
     assert table["current"] == pytest.approx([-3.0] * 12)
-    short = {"v(plate)": levels[:-1], "i(vcomparep)": [0.0] * 11}
+    short = {"v(plate)": levels[:-1], "i(vcomparep)": [0.0] * 11, "i(vcomparen)": [0.0] * 11}
     with pytest.raises(blocks.BlocksError):
-        blocks.leak_table(precharge, high, short)
+        blocks.leak_table(precharge, short)
+
+
+def test_undecided_comparator_fails():
+    decided = {"v(plate)": [0.1, 0.2], "v(xcompare.latp)": [1.2, 0.0], "v(xcompare.latn)": [0.0, 1.2]}
+    blocks.check_decided(decided, 1.2)
+    undecided = {"v(plate)": [0.1, 0.2], "v(xcompare.latp)": [1.2, 0.4], "v(xcompare.latn)": [0.0, 0.5]}
+    with pytest.raises(blocks.BlocksError):
+        blocks.check_decided(undecided, 1.2)
 
 
 def test_offset_search_out_of_span_fails():
