@@ -12,7 +12,7 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
 .PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
-        sampled_distortion distortion_check vref_load_check crossings mismatch clean
+        sampled_distortion distortion_check vref_load_check crossings mismatch flow flow_route_check clean
 
 all: cosim netlists drives gds
 
@@ -128,6 +128,17 @@ crossings: all
 
 mismatch: all
 	signoff sim benches/mismatch.toml eight_fast_mismatch --corner tt --samples 3 -j 3
+
+# the controller through the stock OpenROAD flow, with timing and power, into build/flow
+flow:
+	bash benches/flow.sh
+
+# the flow on a copy whose detailed router stops after its second pass, so violations are left
+flow_route_check:
+	rm -rf build/flow_route_check && mkdir -p build/flow_route_check
+	cp -r benches flow rtl tests build/flow_route_check/
+	cd build/flow_route_check && patch -p1 < tests/cases/flow_two_route_passes.patch
+	cd build/flow_route_check && SIGNOFF_DIR=../flow_route_check_run bash benches/flow.sh
 
 clean:
 	rm -rf build
