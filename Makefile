@@ -13,7 +13,7 @@ DRIVE := benches/controller_drive.py benches/controller_timing.inc
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
-        booster_plate_check clean
+        booster_plate_check flow flow_route_check model_fast model_slow model_inl agree logic_bench clean
 
 all: cosim netlists drives gds
 
@@ -75,8 +75,11 @@ test: cosim gds
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts: all
+eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts model_fast model_slow model_inl agree: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+logic_bench: cosim
+	signoff sim $(SIGNOFF_CONFIG) $@
 
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
@@ -152,6 +155,17 @@ booster_plate_check: all
 	$(call patched_copy,booster_plate_check,faults/booster_plate.patch)
 	cd build/booster_plate_check && signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../booster_plate_check_run
+
+# the controller through the stock OpenROAD flow, with timing and power, into build/flow
+flow:
+	bash benches/flow.sh
+
+# the flow on a copy whose detailed router stops after its second pass, so violations are left
+flow_route_check:
+	rm -rf build/flow_route_check && mkdir -p build/flow_route_check
+	cp -r benches flow rtl tests build/flow_route_check/
+	cd build/flow_route_check && patch -p1 < tests/cases/flow_two_route_passes.patch
+	cd build/flow_route_check && SIGNOFF_DIR=../flow_route_check_run bash benches/flow.sh
 
 clean:
 	rm -rf build
