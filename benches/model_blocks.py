@@ -362,12 +362,12 @@ LEAK_STATES = ("precharge", "deciding")
 
 
 def leak_deck(runner, mode, state):
-    # In slow mode the operating point of the clocked comparator stays at the latch's metastable point
-    # even with its inputs 20 mV apart. Once decided, the stop devices cut the tail in either mode, so the
-    # decided state is taken in fast mode.
     clock = 1 if state == "deciding" else 0
-    fast = 1 if mode == "fast" or clock else 0
-    decided = ".nodeset v(xcompare.latp)={vdd} v(xcompare.latn)=0" if clock else ""
+    # The operating point of a clocked latch is its metastable one more often than not, and undecided the
+    # tail stays on and the pair in triode draws nanoamperes of gate current that no decided comparator
+    # draws. The latch is therefore held decided by sources.
+    decided = "VLATP xcompare.latp 0 {vdd}\nVLATN xcompare.latn 0 0" if clock else ""
+    fast = 1 if mode == "fast" else 0
     body = f"""
 VSUPPLY supply 0 {{vdd}}
 RSUPPLY supply vdd 1
@@ -382,18 +382,13 @@ VRESETP plate topp 0
 VRESETN plate topn 0
 XRESET vref rst_top topp topn vcm vdd 0 vcm_reset
 
-* comparator precharged, or decided with its clock high; INN sits 20 mV low, because the operating point
-* of a balanced latch is its metastable one
+* comparator precharged, or decided with its clock high
 VCLOCK compare_clk 0 {{{clock} * vdd}}
-VSPLIT plate inn_level {clock * 0.02:g}
 VCOMPAREP plate inp 0
-VCOMPAREN inn_level inn 0
+VCOMPAREN plate inn 0
 VFAST fast_in 0 {{{fast} * vdd}}
 XBUFFAST fast fast_in vdd 0 sg13g2_buf_1
 XCOMPARE inp inn compare_clk fast outp outn vdd 0 comparator
-
-* Undecided, the tail stays on, and the pair in triode draws nanoamperes of gate current that no decided
-* comparator draws.
 {decided}
 """
     control = f"""
@@ -416,7 +411,6 @@ def leak_part(runner, mode, results, figures):
         if state == "precharge":
             results["vcm"] = read_printed(log, ["vcm_v"], "leak_precharge.log")["vcm_v"]
         tables[state] = read_table(runner.corner.folder / f"leak_{state}.dat", columns)
-    check_decided(tables["deciding"], runner.corner.vdd)
     figures["vcm_v"] = results["vcm"]
     results["leak"] = leak_table(tables["precharge"], tables["deciding"])
     currents = results["leak"]["current"]
@@ -426,13 +420,6 @@ def leak_part(runner, mode, results, figures):
                                                       for value in tables["precharge"]["i(vcomparep)"])
     figures["leak_comparator_deciding_max_pa"] = max(abs(value) * 1e12 for name in ("i(vcomparep)", "i(vcomparen)")
                                                      for value in tables["deciding"][name])
-
-
-def check_decided(table, vdd):
-    """Every point of the deciding sweep must have the latch set."""
-    for level, positive, negative in zip(table["v(plate)"], table["v(xcompare.latp)"], table["v(xcompare.latn)"]):
-        if not abs(positive - negative) > vdd / 2:
-            raise BlocksError(f"comparator undecided at a plate of {level:g} V")
 
 
 def leak_table(precharge, deciding):

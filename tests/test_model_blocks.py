@@ -242,14 +242,6 @@ def test_leak_table_sign_and_comparator_share():
         blocks.leak_table(precharge, short)
 
 
-def test_undecided_comparator_fails():
-    decided = {"v(plate)": [0.1, 0.2], "v(xcompare.latp)": [1.2, 0.0], "v(xcompare.latn)": [0.0, 1.2]}
-    blocks.check_decided(decided, 1.2)
-    undecided = {"v(plate)": [0.1, 0.2], "v(xcompare.latp)": [1.2, 0.4], "v(xcompare.latn)": [0.0, 0.5]}
-    with pytest.raises(blocks.BlocksError):
-        blocks.check_decided(undecided, 1.2)
-
-
 def test_offset_search_out_of_span_fails():
     good = "offset_0_mv = 1.5\noffset_0_ups = 3\noffset_0_downs = 5\n"
     assert blocks.read_offsets(good, 1, "log") == [1.5]
