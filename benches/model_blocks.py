@@ -117,10 +117,15 @@ def read_table(path, names):
     return columns
 
 
-def check_log(text, source):
+def check_log(text, source, transient_op=False):
     for number, line in enumerate(text.splitlines(), start=1):
+        if transient_op and TRANSIENT_OP.search(line):
+            continue
         if FAILURE.search(line) and not line.lstrip().lower().startswith("warning"):
             raise BlocksError(f"{source}:{number}: {line.strip()}")
+
+
+TRANSIENT_OP = re.compile(r"^Note: Transient op (started|finished successfully)$")
 
 
 # fits
@@ -341,7 +346,7 @@ class Runner:
         return "\n".join([title, f".include {header or self.corner.header}", f".include {self.corner.netlist}",
                           body, ".control", *osdi, "set num_threads=1", "set numdgt=10", control, ".endc", ".end", ""])
 
-    def run(self, part, name, text):
+    def run(self, part, name, text, transient_op=False):
         folder = self.corner.folder
         (folder / f"{name}.sp").write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -352,7 +357,7 @@ class Runner:
         (folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise BlocksError(f"{name}: ngspice exited with {result.returncode}")
-        check_log(log, f"{name}.log")
+        check_log(log, f"{name}.log", transient_op)
         return log
 
 
@@ -407,7 +412,11 @@ def leak_part(runner, mode, results, figures):
     columns = ["v(plate)", "i(vresetp)", "i(vcomparep)", "i(vcomparen)", "v(xcompare.latp)", "v(xcompare.latn)"]
     tables = {}
     for state in LEAK_STATES:
-        log = runner.run("leak", f"leak_{state}", leak_deck(runner, mode, state))
+        # At slow_cold the decided comparator's operating point fails in gmin and source stepping, since
+        # its discharged integration nodes and tail are held by leakage alone. Its latch is held by
+        # sources, so the transient operating point cannot leave it metastable, and every point of the
+        # sweep after it is solved as DC.
+        log = runner.run("leak", f"leak_{state}", leak_deck(runner, mode, state), transient_op=state == "deciding")
         if state == "precharge":
             results["vcm"] = read_printed(log, ["vcm_v"], "leak_precharge.log")["vcm_v"]
         tables[state] = read_table(runner.corner.folder / f"leak_{state}.dat", columns)

@@ -77,28 +77,36 @@ def spectrum_dbfs(values, full_scale_lsb=1024.0):
     return 20 * numpy.log10(numpy.maximum(amplitude, 1e-12) / reference)
 
 
-def transitions(inputs, outputs, step):
-    """Input level of every output step of a rising ramp, by the first input that reaches it.
+def first_reaching(inputs, outputs, level):
+    reached = numpy.nonzero(outputs >= level - 1e-9)[0]
+    first = reached[0]
+    return (inputs[first - 1] + inputs[first]) / 2 if first > 0 else inputs[0]
 
-    Levels of a perfect quantiser sit half a ramp step off, which the line fit removes.
+
+def transitions(inputs, outputs, averaged=False):
+    """Input level of every code transition of a rising ramp, by the first input that reaches the code.
+
+    The corrected output is the mean of two codes, so a transition may come in two half steps; with
+    averaged, the transition to code k is the mean of the levels that reach k - 1/2 and k.
     """
     order = numpy.argsort(inputs)
     inputs = numpy.asarray(inputs, dtype=float)[order]
     outputs = numpy.asarray(outputs, dtype=float)[order]
     if len(inputs) < 2:
         raise MeasureError("a ramp needs more than one conversion")
-    levels = numpy.arange(outputs.min() + step, outputs.max() + step / 2, step)
+    levels = numpy.arange(math.floor(outputs.min()) + 1, math.floor(outputs.max()) + 1)
     found = []
     for level in levels:
-        reached = numpy.nonzero(outputs >= level - step / 4)[0]
-        first = reached[0]
-        found.append((inputs[first - 1] + inputs[first]) / 2 if first > 0 else inputs[0])
+        if averaged:
+            found.append((first_reaching(inputs, outputs, level - 0.5) + first_reaching(inputs, outputs, level)) / 2)
+        else:
+            found.append(first_reaching(inputs, outputs, level))
     return levels, numpy.asarray(found)
 
 
-def inl_lsb(inputs, outputs, step, lsb_volts):
+def inl_lsb(inputs, outputs, lsb_volts, averaged=False):
     """INL at every transition in LSB, after a least-squares line through the transitions."""
-    levels, found = transitions(inputs, outputs, step)
+    levels, found = transitions(inputs, outputs, averaged)
     if len(levels) < 3:
         raise MeasureError("too few transitions for a line fit")
     slope, intercept = numpy.polyfit(levels, found, 1)
@@ -106,9 +114,9 @@ def inl_lsb(inputs, outputs, step, lsb_volts):
 
 
 def inl_figures(inputs, codes, corrected, lsb_volts):
-    """Peak and rms INL of the search code (1 LSB steps) and of the corrected output (half steps)."""
-    _, raw = inl_lsb(inputs, codes, 1.0, lsb_volts)
-    _, fixed = inl_lsb(inputs, corrected, 0.5, lsb_volts)
+    """Peak and rms INL of the search code C and of the corrected output (C + C') / 2."""
+    _, raw = inl_lsb(inputs, codes, lsb_volts)
+    _, fixed = inl_lsb(inputs, corrected, lsb_volts, averaged=True)
     return {
         "raw_peak": float(numpy.abs(raw).max()),
         "corrected_peak": float(numpy.abs(fixed).max()),

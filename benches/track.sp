@@ -1,5 +1,5 @@
 track: settling of the sampling switches from the vref park level, fast mode
-.param period=62.5n t_park={2 * period}
+.param period=62.5n t_park={2 * period} rsource=100
 .include controller_timing.inc
 .include track_drive.inc
 
@@ -13,9 +13,9 @@ RSWITCHSUPPLY switchsupply vddswitch 1
 VREFSOURCE refsource 0 {vref}
 RREF refsource vref 10
 VINPSOURCE inpsource 0 {vicm-0.5}
-RINP inpsource vinp 100
+RINP inpsource vinp {rsource}
 VINNSOURCE innsource 0 {vicm+0.5}
-RINN innsource vinn 100
+RINN innsource vinn {rsource}
 
 * positive half
 XSWITCHP vinp sample plate_pa8 plate_pa7 plate_pa6 plate_pa5 plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0

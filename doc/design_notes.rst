@@ -1144,3 +1144,113 @@ dac_weights missed on the extracted array
    (dac_weights, tt, extracted), because the feeds gave the small groups more wiring capacitance to
    TOP per unit than A8. Metal5 trim tabs on the units of A8, A7 and A6 even it out, and the row now
    reads 0.0109 unit (Capacitor array layout, Equal group weights by trim tabs).
+
+Real-number model
+-----------------
+
+``model/sar_analog.sv`` models the sampling network, both DAC halves unit by unit, the top-plate reset
+with its hold leakage, and the comparator, and ``model/sar_adc_model.sv`` joins it to the unchanged
+``rtl/sar_ctrl.sv``. ``model/README.md`` gives its equations. Each model bench first runs
+``benches/model_blocks.py`` at its own corner, which simulates the blocks through the sign-off header
+and netlist (the array extracted) and writes the parameter file that the model reads. The figures
+below come from those runs at tt in fast mode (``make model_blocks``), unless said.
+
+==================================== ================================= =========================================
+Parameter                            tt, fast mode                     How it is simulated
+==================================== ================================= =========================================
+unit, array per half, top plate else 2.352 fF, 1350.3 fF, 56.2 fF      .ac current into each bottom plate
+largest group error                  0.0106 unit (pa7)                 the same; dac_weights agrees within 0.0005
+comparator noise                     0.161 mV (fast), 0.103 mV (slow)  .noise at the mid-integration point
+comparator offset, 20 seeds          1.89 mV sigma, -0.89 mV mean      binary search, kit mismatch sections
+sampled noise                        0.079 mV (kT/C of the array 0.080) .noise with the booster gates held
+tracking lag                         4.45 ns, 0.04 ns over the span    ramps and DC levels on the sequence
+tracking static error                -2.8 mV, 0.06 mV over the span    the same; common to both halves
+top-plate leakage                    at most 4.8 pA                    DC sweep, reset switch off
+==================================== ================================= =========================================
+
+Each figure was moved by a known cause on a patched copy (``make block_checks``): one kit unit added
+to group pa5 raised its weight by 0.99993 unit and moved no other group by more than 2e-5; 10 Gohm
+from TOPP to VSS lowered the leak current by V/R at every level; 1 kohm more in each input lead
+raised the lag by 1.63 ns (1 kohm times the 1.63 pF that the input drives); a 2 mV source at the
+gate of one input device moved the offset by 2.000 mV; 500 fF added to each top plate raised the
+top plate's other capacitance by 499.9 fF and the sampled noise as an input by the factor 1.168
+(1.164 from kT/C and the attenuation).
+
+The model runs in Verilator. The same model in Icarus gave the same codes (two records of 4096
+differed only in the ninth digit of the input) but took 5 to 8 s a record against 0.1 s, because the
+controller's combinational block re-evaluates on every comparator change.
+
+Compact models missing in the block decks
+   The sign-off command loads the kit's compact models through its own ``.spiceinit``, which a deck
+   that a command bench writes does not read by itself. The block decks load them with ``pre_osdi``
+   from the folder beside the models that the header names.
+
+Comparator noise deck took 176 s at tt
+   ``benches/cmp_noise.sp`` simulates its noise copy, clocked and with its integration nodes held by
+   inductors, in both transients, which needs 9,310 timepoints and 267,327 iterations. The block
+   script runs the noise copy in a deck of its own and gets the same 0.1611 mV in 2 s.
+
+Operating point of the tracking deck
+   The node between the two off reset switches is set only by leakage, and the operating point took
+   3,500 iterations. ``.option rshunt=1e13`` brought it to about 200 and moves a top plate by less
+   than 30 uV at the read (1e14 did not converge, 1e12 moved a plate by 116 uV).
+
+Latch at its metastable point in the leak sweep
+   A DC sweep with the clock high left the latch at its metastable point in slow mode, where the input
+   pair drew 3.4 nA and the leak table read 1705 pA. The latch nodes are now held decided by sources,
+   and the table takes the mean of the precharged and the decided comparator.
+
+Model parameter reader under Verilator
+   Verilator's ``$sscanf`` returns -1 when the line ends before the last conversion, where Icarus
+   returns the number of fields read, so under Verilator every line was skipped. The reader counts the
+   fields that were filled.
+
+Logic bench
+-----------
+
+``model/logic_bench.sv`` converts 11,430 inputs around the model in ten runs (``benches/logic_bench.sh``):
+three mismatch seeds and the nominal array, bank skews of 0.4 unit a half in both directions, and two
+runs with 0.3 LSB of comparator noise. Every conversion is compared with a replica of the sequence
+written in the bench, which takes the model's own comparator decisions in order, and, where the input
+lies more than six noise sigmas from every threshold, with two independent noise-free conversions in
+the normal and the swapped role (S = C + C', FLAG when the check fails or both swapped comparisons
+disagree). The inputs include the carries at codes 127/128 to 895/896, inputs beyond each end of the
+span, a reset in mid-conversion and SWAP_EN low. The controller gives 0 failures with 4,237 conversions
+compared against both roles (``make logic_bench``). The planted fault ``far_edge_bit`` (cycle 16 takes
+the far bit itself among the decided bits) gives 8,342 failures by the replica and 3,687 by the
+two-role reference.
+
+Few swapped codes compared at first
+   With 0.03 LSB of noise the correction window of the skewed runs lay almost wholly inside the six
+   sigma margin, so the two-role reference compared few conversions where C' differs from C. Finer
+   sweeps across the MSB transition and a run with bank A light and bank B heavy in one half brought
+   that to 290.
+
+FLAG band beside the MSB transition
+   Any skew that makes bank A heavy in one half opens a band at the MSB transition, as wide as the
+   skew's shift, in which the check at cycle 14 does not flip and FLAG rises. Opposite skews in the
+   two halves therefore always leave such a band on one side. This follows from the check as
+   specified and is counted in the FLAG rate.
+
+Stock flow
+----------
+
+``benches/flow.sh`` runs ``sar_ctrl`` through the stock OpenROAD flow for IHP SG13G2 at 62.5 ns
+(``flow/config.mk``, ``flow/constraint.sdc``), then times the routed design with the flow's
+extracted parasitics one Liberty corner a session with a 5% derate, and takes power at typical from
+the activity of 300 conversions of the routed netlist in Icarus, which must give the same results as
+the RTL. The comparator outputs are constrained from the falling edge of CLK, and the outputs to the
+analog blocks must settle within 3 ns of their edge.
+
+Clock tree fanout of 16
+   With a buffer distance of 100 um the root buffer drove all 16 leaf buffers, against the Liberty
+   limit of 8, and slack did not show it. At 50 um the tree gains a level and the electrical report
+   is empty.
+
+Netlist results one conversion late
+   In the zero-delay netlist EOC and DOUT race, so results sampled at the rise of EOC came one
+   conversion late. The activity bench reads them at the falling edge.
+
+Comparator constraint from the wrong edge
+   The first constraint let CMP_P and CMP_N change after the rising edge, but the comparator's SR
+   latch holds them through the high phase. They are now constrained from the falling edge.

@@ -137,12 +137,18 @@ module sar_analog (
     localparam int STREAM_SAMPLED = 2;
 
     // separate streams, so switching the noise off leaves the capacitor draws alone
+    // Each draw goes through a local seed that is written back. Verilator 5.046 left the sampled
+    // stream unchanged when $dist_normal updated the module variable from an event-triggered block.
     function automatic real normal(input int stream);
-        case (stream)
-            STREAM_CAPACITOR: return $dist_normal(capacitor_stream, 0, 1000000) / 1.0e6;
-            STREAM_COMPARATOR: return $dist_normal(comparator_stream, 0, 1000000) / 1.0e6;
-            default: return $dist_normal(sampled_stream, 0, 1000000) / 1.0e6;
-        endcase
+        int  state;
+        real value;
+        state = stream == STREAM_CAPACITOR ? capacitor_stream
+              : stream == STREAM_COMPARATOR ? comparator_stream : sampled_stream;
+        value = $dist_normal(state, 0, 1000000) / 1.0e6;
+        if (stream == STREAM_CAPACITOR) capacitor_stream = state;
+        else if (stream == STREAM_COMPARATOR) comparator_stream = state;
+        else sampled_stream = state;
+        return value;
     endfunction
 
     function automatic string group_name(input int half, input int bank, input int group);
@@ -157,10 +163,10 @@ module sar_analog (
                               input string value_name);
         table_count[table_index] = count_of(count_name);
         for (int i = 0; i < table_count[table_index]; i++) begin
-            table_x[table_index][i] = value_of($sformatf("%s_%0d", level_name, i + 1));
-            table_y[table_index][i] = value_of($sformatf("%s_%0d", value_name, i + 1));
+            table_x[table_index][i] = value_of($sformatf("%s_%0d", level_name, i));
+            table_y[table_index][i] = value_of($sformatf("%s_%0d", value_name, i));
             if (i > 0 && table_x[table_index][i] <= table_x[table_index][i - 1])
-                $fatal(1, "sar_analog: %s_%0d does not rise", level_name, i + 1);
+                $fatal(1, "sar_analog: %s_%0d does not rise", level_name, i);
         end
     endtask
 
@@ -275,7 +281,13 @@ module sar_analog (
     end
 
     // backward difference over the last change, zero once the input has settled
+    // The input may change in the same time step as the sampling instant, before or after the
+    // history below has taken it, so both orders give the same slope.
     function automatic real input_slope(input int half);
+        real level;
+        level = half == HALF_P ? VINP : VINN;
+        if (level != level_last[half] && $realtime > change_time[half])
+            return (level - level_last[half]) / ($realtime - change_time[half]);
         if (change_time[half] != $realtime || change_time[half] <= change_time_before[half]) return 0.0;
         return (level_last[half] - level_before[half]) / (change_time[half] - change_time_before[half]);
     endfunction
@@ -328,7 +340,11 @@ module sar_analog (
     endfunction
 
     // sampling instant
-    always @(negedge RST_TOP) if (ready) begin
+    // a fall of RST_TOP counts only after a rise, since Icarus also sees its first level in reset as a fall
+    bit reset_risen;
+    initial reset_risen = 0;
+
+    always @(negedge RST_TOP) if (ready && reset_risen) begin
         real noise;
         noise = noise_on && sampled_noise_v != 0.0 ? sampled_noise_v * normal(STREAM_SAMPLED) : 0.0;
         sampled_difference_v = VINP - VINN;
@@ -357,7 +373,10 @@ module sar_analog (
         floating = 1;
     end
 
-    always @(posedge RST_TOP) floating = 0;
+    always @(posedge RST_TOP) begin
+        floating = 0;
+        reset_risen = 1;
+    end
 
     // comparator, one decision a falling edge, held by the latch through the high phase
     initial begin
@@ -382,7 +401,8 @@ module sar_analog (
             top_p = present_voltage(HALF_P);
             top_n = present_voltage(HALF_N);
             argument = top_p - top_n - comparator_threshold(top_p, top_n);
-            noise = noise_on && cmp_noise_v != 0.0 ? cmp_noise_v * normal(STREAM_COMPARATOR) : 0.0;
+            // no draws before the first sampling instant, since Verilator sees a clock event at time 0 that Icarus does not
+            noise = noise_on && floating && cmp_noise_v != 0.0 ? cmp_noise_v * normal(STREAM_COMPARATOR) : 0.0;
             {CMP_P, CMP_N} = argument + noise > 0.0 ? 2'b10 : 2'b01;
 
             comparison_index++;

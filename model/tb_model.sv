@@ -25,7 +25,7 @@ module tb_model;
 
     string mode, stimulus, out_path, points_path;
     int    conversions, cycles, swap, shape;
-    real   amplitude, vicm, ramp_from, ramp_to, input_frequency;
+    real   amplitude, vicm, ramp_from, ramp_to, input_frequency, difference;
     real   points[$];
     int    out_file;
     int    index = 0;
@@ -41,8 +41,9 @@ module tb_model;
             line_number++;
             text = "";
             extra = "";
-            fields = $sscanf(line, "%s %s", text, extra);
-            if (fields <= 0) continue;
+            void'($sscanf(line, "%s %s", text, extra));
+            fields = (text != "") + (extra != "");
+            if (fields == 0) continue;
             if (fields != 1 || !adc.analog.is_number(text))
                 $fatal(1, "tb_model: %s:%0d is not one value: %s", path, line_number, line);
             points.push_back(text.atoreal());
@@ -94,15 +95,21 @@ module tb_model;
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "tb_model: cannot write %s", out_path);
 
+        // the input takes its value of the edge before the clock moves, so nothing clocked sees the old one
         fork
-            forever #(period / 2.0) clk = ~clk;
+            forever begin
+                #(period / 2.0);
+                difference = differential_input();
+                vinp = vicm + difference / 2.0;
+                vinn = vicm - difference / 2.0;
+                clk = ~clk;
+            end
             #(3 * period) rst_n = 1'b1;
         join
     end
 
-    // results at eoc, then the input of the edge
+    // results at eoc
     always @(clk) begin
-        real difference;
         if (clk && rst_n) begin
             if (eoc) begin
                 // the bench reads the controller's search result C from its code register
@@ -118,9 +125,6 @@ module tb_model;
                 $fatal(1, "tb_model: no end of conversion for %0d cycles", idle_cycles);
             end
         end
-        difference = differential_input();
-        vinp = vicm + difference / 2.0;
-        vinn = vicm - difference / 2.0;
     end
 
 endmodule

@@ -28,8 +28,8 @@ def transfer_plot(folder, seed, vref, out, title):
     lsb = vref / 512
     inputs, codes, corrected = ramp_figures(folder, seed, vref)
     ideal = inputs / lsb + 511.5
-    levels_raw, inl_raw = model_measure.inl_lsb(inputs, codes, 1.0, lsb)
-    levels_fixed, inl_fixed = model_measure.inl_lsb(inputs, corrected, 0.5, lsb)
+    levels_raw, inl_raw = model_measure.inl_lsb(inputs, codes, lsb)
+    levels_fixed, inl_fixed = model_measure.inl_lsb(inputs, corrected, lsb, averaged=True)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     upper.plot(ideal, codes - ideal, lw=0.5, label="search code C")

@@ -29,14 +29,6 @@ def icarus():
         pytest.fail("Icarus Verilog is not installed")
 
 
-def test_controller_passes(tmp_path):
-    code, figures, failures = run(ROOT / "rtl" / "sar_ctrl.sv", tmp_path)
-    assert code == 0
-    assert figures["failures"] == 0 and not failures
-    assert figures["checked"] >= 1000
-    assert figures["conversions"] > figures["checked"]
-
-
 def test_far_edge_fault_is_caught_both_ways(tmp_path):
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)

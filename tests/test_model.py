@@ -173,7 +173,7 @@ def test_comparator_offset_shifts_codes(model, tmp_path, shift):
 
 def test_track_static_error_scales_the_input(model, tmp_path):
     values = read_params()
-    values["track_static_mv_2"] = 12.0
+    values["track_static_mv_1"] = 12.0
     path = write_params(tmp_path, values)
     # one percent of each half's level, so one percent of the differential input
     inputs = [centre(code, values) / 1.01 for code in CENTRES]
@@ -188,7 +188,7 @@ def test_leak_droop(model, tmp_path, mode):
     values["top_other_n_ff"] = 300.0
     quiet = write_params(tmp_path, values, "quiet.params")
     current_pa = 200.0
-    values["leak_pa_1"] = values["leak_pa_2"] = current_pa
+    values["leak_pa_0"] = values["leak_pa_1"] = current_pa
     leaky = write_params(tmp_path, values, "leaky.params")
     inputs = [centre(code, values) for code in (204, 511, 819)]
 
@@ -259,3 +259,31 @@ def test_sine_samples_convert_to_their_codes(model, tmp_path):
     assert min(row["vin"] for row in rows) == pytest.approx(-0.9, abs=0.01)
     for row in rows:
         assert row["code"] == ideal_code(row["vin"], values)
+
+
+# the model benches build the model with Verilator, these tests run it in Icarus
+def test_verilator_gives_the_same_codes(model, tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("Verilator is not installed")
+    build = tmp_path / "verilated"
+    subprocess.run(["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module",
+                    "tb_model", "--Mdir", str(build), "-o", "model"] + [str(ROOT / name) for name in SOURCES],
+                   check=True, capture_output=True)
+    values = read_params()
+    values["weight_p_a8"] += 0.4
+    values["cmp_noise_mv"] = 0.5
+    values["sampled_noise_mv"] = 0.1
+    values["cmp_offset_seed_3"] = 1.2
+    params = write_params(tmp_path, values)
+    arguments = [f"+params={params}", "+seed=3", "+stimulus=sine", "+conversions=256", "+cycles=127",
+                 "+amplitude=0.98"]
+    records = {}
+    for name, command in (("icarus", ["vvp", "-n", str(model)]), ("verilator", [str(build / "model")])):
+        out = tmp_path / f"{name}.txt"
+        subprocess.run(command + arguments + [f"+out={out}"], cwd=tmp_path, check=True, capture_output=True)
+        records[name] = [line.split() for line in out.read_text().splitlines()]
+    assert len(records["icarus"]) == 256
+    for icarus, verilator in zip(records["icarus"], records["verilator"]):
+        assert icarus[2:6] == verilator[2:6]
+        assert float(icarus[1]) == pytest.approx(float(verilator[1]), abs=1e-8)
+        assert float(icarus[6]) == pytest.approx(float(verilator[6]), abs=1e-5)

@@ -358,3 +358,12 @@ def test_leak_and_vcm_on_the_kit(tmp_path):
     # a plate low in the span is pulled up, one high in the span is pulled down
     assert params["leak_pa_0"] > 0 > params["leak_pa_11"]
     assert all(abs(params[f"leak_pa_{k}"]) < 1000 for k in range(12))
+
+
+def test_transient_op_passes_only_where_allowed():
+    log = "Note: Transient op started\nNote: Transient op finished successfully\nvcm_v = 0.75\n"
+    blocks.check_log(log, "leak_deciding.log", transient_op=True)
+    with pytest.raises(blocks.BlocksError):
+        blocks.check_log(log, "leak_precharge.log")
+    with pytest.raises(blocks.BlocksError):
+        blocks.check_log(log + "Error: no such vector v(x)\n", "leak_deciding.log", transient_op=True)

@@ -68,7 +68,7 @@ def ramp(shift_code=None, shift_lsb=0.0, step_lsb=1 / 16):
 @pytest.mark.parametrize("shift", [0.4, -0.4])
 def test_inl_finds_a_moved_transition_with_its_sign(shift):
     inputs, codes = ramp(600, shift)
-    levels, inl = model_measure.inl_lsb(inputs, codes, 1.0, LSB)
+    levels, inl = model_measure.inl_lsb(inputs, codes, LSB)
     at = int(numpy.nonzero(levels == 600)[0][0])
     assert inl[at] == pytest.approx(shift, abs=0.08)
     assert numpy.abs(inl).max() == pytest.approx(abs(shift), abs=0.08)
@@ -83,7 +83,7 @@ def test_ideal_quantiser_has_no_inl():
 
 def test_inl_ignores_gain_and_offset():
     inputs, codes = ramp()
-    _, inl = model_measure.inl_lsb(1.02 * inputs + 3 * LSB, codes, 1.0, LSB)
+    _, inl = model_measure.inl_lsb(1.02 * inputs + 3 * LSB, codes, LSB)
     assert numpy.abs(inl).max() < 0.08
 
 
@@ -110,3 +110,19 @@ def test_reader(tmp_path):
             model_measure.read_conversions(bad)
     with pytest.raises(model_measure.MeasureError):
         model_measure.read_conversions(tmp_path / "missing.txt")
+
+
+def test_mean_of_mirrored_codes_has_no_inl():
+    # one role's transition 0.3 LSB late, the other's 0.3 LSB early: the mean of both lies on the line
+    inputs, late = ramp(600, 0.3)
+    _, early = ramp(600, -0.3)
+    figures = model_measure.inl_figures(inputs, late, (late + early) / 2, LSB)
+    assert figures["raw_peak"] == pytest.approx(0.3, abs=0.08)
+    assert figures["corrected_peak"] < 0.07
+
+
+def test_mean_keeps_a_common_error():
+    # both roles late by 0.3 LSB: the correction cannot remove it
+    inputs, late = ramp(600, 0.3)
+    figures = model_measure.inl_figures(inputs, late, late.astype(float), LSB)
+    assert figures["corrected_peak"] == pytest.approx(0.3, abs=0.08)

@@ -85,12 +85,12 @@ line that is not exactly a name and a number, and a name given twice stop the si
 | `sampled_noise_mv` | mV | sampled noise as a differential input, rms |
 | `reset_offset_mv` | mV | top-plate reset offset as a differential input |
 | `track_level_count` | | K, 1 to 64 |
-| `track_level_1` ... `track_level_K` | V | single-ended level of one half, rising |
-| `track_static_mv_1` ... | mV | static tracking error at that level |
-| `track_lag_ns_1` ... | ns | tracking lag at that level |
+| `track_level_0` ... `track_level_K-1` | V | single-ended level of one half, rising |
+| `track_static_mv_0` ... | mV | static tracking error at that level |
+| `track_lag_ns_0` ... | ns | tracking lag at that level |
 | `leak_level_count` | | M, 1 to 64 |
-| `leak_level_1` ... `leak_level_M` | V | top-plate voltage, rising |
-| `leak_pa_1` ... | pA | current into one top plate, positive raises it |
+| `leak_level_0` ... `leak_level_M-1` | V | top-plate voltage, rising |
+| `leak_pa_0` ... | pA | current into one top plate, positive raises it |
 
 Table indices start at 1. `tests/cases/model_nominal.params` holds ideal weights without noise,
 offset, tracking error or leakage (VCM 0.75 V, VREF 1.0 V, 2.35 fF units, 30 fF to the rest).
