@@ -97,7 +97,11 @@ def sine(binary, folder, params, mode, seed, noise=True):
 def spectrum_bench(mode):
     folder, vref = environment()
     started = time.process_time()
-    params = block_parameters(folder, mode, ["weights", "comparator", "offsets", "sampled", "track", "leak"], SEEDS)
+    # the fit of the tracking error is held to sines near Nyquist in fast mode, where it matters
+    parts = ["weights", "comparator", "offsets", "sampled", "track", "leak"]
+    if mode == "fast":
+        parts.append("track_check")
+    params = block_parameters(folder, mode, parts, SEEDS)
     binary = compile_model(folder)
 
     sndr = {}

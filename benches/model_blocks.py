@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import controller_drive  # noqa: E402
 
-PARTS = ("weights", "comparator", "offsets", "sampled", "track", "leak")
+PARTS = ("weights", "comparator", "offsets", "sampled", "track", "track_check", "leak")
 PERIOD = {"fast": 62.5e-9, "slow": 625e-9}
 HALVES = "pn"
 BANKS = "ab"
@@ -855,7 +855,7 @@ def drive_include(runner):
     return path
 
 
-def track_part(runner, mode, results, figures, want_track=True, want_sampled=True):
+def track_part(runner, mode, results, figures, want_track=True, want_sampled=True, want_check=True):
     corner = runner.corner
     sequence = Sequence(mode)
     drive = drive_include(runner)
@@ -892,6 +892,9 @@ def track_part(runner, mode, results, figures, want_track=True, want_sampled=Tru
     figures["track_lag_max_ns"] = max(abs(value) for value in table["lag"]) * 1e9
     figures["track_lag_spread_ns"] = (max(table["lag"]) - min(table["lag"])) * 1e9
     figures["reset_offset_mv"] = table["reset_offset_mv"]
+
+    if not want_check:
+        return
 
     # sines at two frequencies against the fitted tables
     misfits = []
@@ -1070,7 +1073,8 @@ def run_parts(corner, mode, parts, seeds, extra=""):
     if "offsets" in parts:
         offsets_part(runner, mode, seeds, results, figures)
     if "track" in parts or "sampled" in parts:
-        track_part(runner, mode, results, figures, want_track="track" in parts, want_sampled="sampled" in parts)
+        track_part(runner, mode, results, figures, want_track="track" in parts, want_sampled="sampled" in parts,
+                   want_check="track_check" in parts)
     if "sampled" in parts:
         sampled_part(runner, mode, results, figures, extra)
     if "track" in parts:
