@@ -714,9 +714,25 @@ def read_offsets(log, count, source):
     return offsets
 
 
+# A comparison now and then stops with "timestep too small" as the comparator's tail node jumps at the
+# clock edge. Such a search is run once more with steps of half the size, and the retries are counted.
+def run_offset_deck(runner, name, text, figures):
+    figures.setdefault("offset_retries", 0)
+    try:
+        return runner.run("offsets", name, text)
+    except BlocksError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    figures["offset_retries"] += 1
+    finer = re.sub(r"tran 0\.05n (\S+) 0 0\.1n", r"tran 0.025n \1 0 0.05n", text)
+    if finer == text:
+        raise BlocksError(f"{name}: no transient step to refine")
+    return runner.run("offsets", f"{name}_finer", finer)
+
+
 def offsets_part(runner, mode, seeds, results, figures):
     commons = [OFFSET_COMMON, OFFSET_COMMON_HIGH]
-    log = runner.run("offsets", "offset", offset_deck(runner, mode, commons, OFFSET_STEPS_NOMINAL))
+    log = run_offset_deck(runner, "offset", offset_deck(runner, mode, commons, OFFSET_STEPS_NOMINAL), figures)
     nominal, high = read_offsets(log, 2, "offset.log")
     results["cmp_offset_mv"] = nominal
     results["cmp_offset_slope"] = (high - nominal) / (commons[1] - commons[0])
@@ -726,7 +742,8 @@ def offsets_part(runner, mode, seeds, results, figures):
     for seed in range(1, seeds + 1):
         header = runner.corner.folder / f"header_seed_{seed}.spice"
         header.write_text(mismatch_header(runner.corner.header_text, seed))
-        log = runner.run("offsets", f"offset_seed_{seed}", offset_deck(runner, mode, commons[:1], OFFSET_STEPS, header))
+        log = run_offset_deck(runner, f"offset_seed_{seed}",
+                              offset_deck(runner, mode, commons[:1], OFFSET_STEPS, header), figures)
         samples += read_offsets(log, 1, f"offset_seed_{seed}.log")
     results["cmp_offset_seeds"] = samples
     if len(samples) >= 2:

@@ -367,3 +367,30 @@ def test_transient_op_passes_only_where_allowed():
         blocks.check_log(log, "leak_precharge.log")
     with pytest.raises(blocks.BlocksError):
         blocks.check_log(log + "Error: no such vector v(x)\n", "leak_deciding.log", transient_op=True)
+
+
+class FlakyRunner:
+    def __init__(self, message):
+        self.message = message
+        self.texts = []
+
+    def run(self, part, name, text):
+        self.texts.append((name, text))
+        if len(self.texts) == 1:
+            raise blocks.BlocksError(self.message)
+        return "vos_mv = 0.1\n"
+
+
+def test_offset_search_retries_with_finer_steps():
+    runner = FlakyRunner("offset.log:1483: doAnalyses: TRAN:  Timestep too small; time = 2.3e-08")
+    figures = {}
+    log = blocks.run_offset_deck(runner, "offset", "  tran 0.05n 60n 0 0.1n\n", figures)
+    assert log == "vos_mv = 0.1\n"
+    assert figures["offset_retries"] == 1
+    assert runner.texts[1] == ("offset_finer", "  tran 0.025n 60n 0 0.05n\n")
+
+
+def test_offset_search_other_failures_stand():
+    runner = FlakyRunner("offset.log:12: Error: no such vector vos")
+    with pytest.raises(blocks.BlocksError):
+        blocks.run_offset_deck(runner, "offset", "  tran 0.05n 60n 0 0.1n\n", {})
