@@ -767,7 +767,7 @@ Extracted bank sums
         - -5e-16
         - +0.003 (+0.28%)
 
-   Both bank sums are 675.144 fF, and |sum A - sum B| is 4e-14 unit against the 0.2 unit of the
+   Both bank sums are 675.144 fF, and sum A - sum B is 4e-14 unit in magnitude against the 0.2 unit of the
    review (row bank_sum_difference). Because the two banks are drawn as exact turned images, Magic
    gives them equal capacitances to rounding. ``signoff sim signoff/sar_adc.toml swap_levels --corner
    tt`` on the extracted array gives msb_delta_lsb = 8.8e-14 LSB, bank sums of 675.28 fF each from the
@@ -1155,18 +1155,17 @@ with its hold leakage, and the comparator, and ``model/sar_adc_model.sv`` joins 
 and netlist (the array extracted) and writes the parameter file that the model reads. The figures
 below come from those runs at tt in fast mode (``make model_blocks``), unless said.
 
-==================================== ================================= =========================================
-Parameter                            tt, fast mode                     How it is simulated
-==================================== ================================= =========================================
-unit, array per half, top plate else 2.352 fF, 1350.3 fF, 56.2 fF      .ac current into each bottom plate
-largest group error                  0.0106 unit (pa7)                 the same; dac_weights agrees within 0.0005
-comparator noise                     0.161 mV (fast), 0.103 mV (slow)  .noise at the mid-integration point
-comparator offset, 20 seeds          1.89 mV sigma, -0.89 mV mean      binary search, kit mismatch sections
-sampled noise                        0.079 mV (kT/C of the array 0.080) .noise with the booster gates held
-tracking lag                         4.45 ns, 0.04 ns over the span    ramps and DC levels on the sequence
-tracking static error                -2.8 mV, 0.06 mV over the span    the same; common to both halves
-top-plate leakage                    at most 4.8 pA                    DC sweep, reset switch off
-==================================== ================================= =========================================
+.. csv-table::
+   :header: "Parameter", "tt, fast mode", "How it is simulated"
+
+   "unit, array per half, top plate to the rest", "2.352 fF, 1350.3 fF, 56.2 fF", ".ac current into each bottom plate"
+   "largest group error", "0.0106 unit (pa7)", "the same; dac_weights agrees within 0.0005 unit"
+   "comparator noise", "0.161 mV (fast), 0.103 mV (slow)", ".noise at the mid-integration point"
+   "comparator offset, 20 seeds", "1.89 mV sigma, -0.89 mV mean", "binary search with the kit's mismatch sections"
+   "sampled noise", "0.079 mV (kT/C of the array 0.080 mV)", ".noise with the booster gates held"
+   "tracking lag", "4.45 ns, 0.04 ns over the span", "ramps on the controller's sequence"
+   "tracking static error", "-2.8 mV, 0.06 mV over the span", "the same; common to both halves"
+   "top-plate leakage", "at most 4.8 pA", "DC sweep with the reset switches off"
 
 Each figure was moved by a known cause on a patched copy (``make block_checks``): one kit unit added
 to group pa5 raised its weight by 0.99993 unit and moved no other group by more than 2e-5; 10 Gohm
@@ -1179,6 +1178,58 @@ top plate's other capacitance by 499.9 fF and the sampled noise as an input by t
 The model runs in Verilator. The same model in Icarus gave the same codes (two records of 4096
 differed only in the ninth digit of the input) but took 5 to 8 s a record against 0.1 s, because the
 controller's combinational block re-evaluates on every comparator change.
+
+Results of the model at the three corners (``signoff sim signoff/sar_adc.toml BENCH --corner
+CORNER``, commits fdaa05d to 07e9f05):
+
+.. csv-table::
+   :header: "Figure", "tt", "slow_cold", "fast_hot"
+
+   "model_fast: SNDR, worst and median of 20 seeds", "61.71, 62.56 dB", "62.01, 62.80 dB", "61.50, 62.28 dB"
+   "model_fast: FLAG rate, mean and largest of 20 seeds", "4.8, 6.0 %", "3.4, 4.2 %", "6.8, 7.5 %"
+   "model_slow: SNDR, worst of 20 seeds", "61.93 dB", "62.02 dB", "61.82 dB"
+   "model_slow: FLAG rate, mean of 20 seeds", "3.1 %", "2.2 %", "4.8 %"
+   "agree: largest code difference", "0 LSB", "0 LSB", "0 LSB"
+   "agree: comparator input at D0, largest difference", "0.091 mV", "0.092 mV", "0.129 mV"
+   "CPU of model_fast, model_slow, agree", "166, 231, 1,320 s", "172, 254, 1,211 s", "155, 207, 1,189 s"
+
+model_inl at tt gives a median peak INL of 0.202 LSB for the search code and 0.195 LSB for the
+corrected output over the twenty seeds (gain 0.0035 LSB), and medians of the rms INL of 0.107 and
+0.057 LSB. With the planted booster fault the tracking fit's static error spreads by 240 mV over the
+span and model_fast falls to 19.06 dB at tt (``tests/cases/faults/booster_plate.patch`` on a copy).
+The agree bench's comparator inputs at D0 agree within 0.13 mV, about 0.07 LSB, so the model follows
+the transistors well inside the one-LSB row.
+
+FLAG on 3 to 7% of conversions
+   The plan expected FLAG on 15 to 20% of conversions at 0.7 mV of comparator noise. The comparator
+   reaches 0.07 to 0.23 mV, and the FLAG rate on a sine near Nyquist is 2.2 to 6.8% over the modes
+   and corners, highest at fast_hot, where the noise is highest.
+
+Noise of the model frozen under Verilator
+   The first Verilator build drew the sampled noise from a seed that never changed, so every
+   conversion took the same draw, and it drew one comparator decision at time 0 that Icarus does not
+   see, which shifted every later draw. Each draw now goes through a local seed that is written back,
+   the comparator draws only while the top plates float, a fall of RST_TOP counts only after a rise,
+   and the bench sets the input before it moves the clock. A test holds Verilator and Icarus to the
+   same codes over 256 noisy conversions with mismatch.
+
+Corrected INL read from half steps
+   The first INL of the corrected output took a transition at every half LSB. Where C' equals C the
+   output has no half step, so half the transitions were missing and the corrected peak read 0.25
+   LSB worse than the raw one. The corrected output is the mean of two codes, so its transition to
+   code k is taken as the mean of the levels at which it reaches k - 1/2 and k.
+
+Leak sweep at slow_cold
+   With the comparator decided, the operating point at slow_cold failed in gmin and source stepping,
+   since the discharged integration nodes and the tail are held by leakage alone. Node sets and
+   convergence options did not help. The latch is held by sources, so the transient operating point
+   that ngspice falls back on cannot be metastable, and every point of the sweep after it is solved
+   as DC. That deck alone accepts the fallback.
+
+Offset search stopped by the time step
+   In slow mode at fast_hot one comparison of the nominal offset search stopped with "timestep too
+   small" at node vdd (the comparator's tail spike, ``signoff/pending``). A search that stops so runs
+   once more with half the step, which passed, and the retries are printed.
 
 Compact models missing in the block decks
    The sign-off command loads the kit's compact models through its own ``.spiceinit``, which a deck
@@ -1231,6 +1282,13 @@ FLAG band beside the MSB transition
    skew's shift, in which the check at cycle 14 does not flip and FLAG rises. Opposite skews in the
    two halves therefore always leave such a band on one side. This follows from the check as
    specified and is counted in the FLAG rate.
+
+Comparator noise bench
+----------------------
+
+``cmp_noise`` now runs the comparator part of the block simulations in each mode. Its transient and
+its noise copy are separate decks, which gives the same 0.1611 and 0.1033 mV at tt in 8 s, where the
+deck with both copies took 161 s.
 
 Stock flow
 ----------

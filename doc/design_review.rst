@@ -51,8 +51,11 @@ column says what covers it today; "later" means the part that covers it is not b
        of the state in which the far edge of C was decided.
      - ``tests/test_rtl_swap.py``: the RTL against independent conversions in both roles on a charge
        model, skews of 0.4 unit a half, inputs within 2 LSB of 0, 128, 256 and 384 of both signs.
-       The 56 listed misses all come from a 0.8-unit skew beyond the one-LSB correction. The
-       self-checking bench with a noisy comparator: later.
+       The 56 listed misses all come from a 0.8-unit skew beyond the one-LSB correction.
+       ``logic_bench`` (row of ``signoff/sar_adc.toml``) converts 11,430 inputs around the model with
+       a seeded noisy comparator, mismatch seeds and skews of 0.4 unit a half, and compares 4,255 of
+       them with noise-free conversions in both roles: 0 failures; the planted fault far_edge_bit
+       fails it.
    * - DR-4
      - A per-group ratio budget lets msb_delta reach 1.02 LSB, and the kit's rules force bottom-plate
        wires past the top net.
@@ -95,7 +98,9 @@ column says what covers it today; "later" means the part that covers it is not b
        with the kit's matching.
      - minor
      - None to the sequence, as specified.
-     - The model benches: later.
+     - model_fast and model_slow print the FLAG rate per corner (3.4 to 6.8% fast, 2.2 to 4.8% slow,
+       with the comparator's 0.07 to 0.23 mV of noise, not the 0.7 mV of the plan). model_inl gives
+       a median peak-INL gain of 0.0035 LSB, and the datasheet gives the reason.
    * - R2-1
      - A PMOS top-plate switch with its gate at 1.08 V is forward-biased in subthreshold when a plate
        sits at 1.13 V in slow mode at ff and 125 C, where no row looks: 2 to 6 LSB in one cycle.

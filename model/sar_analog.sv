@@ -401,7 +401,7 @@ module sar_analog (
             top_p = present_voltage(HALF_P);
             top_n = present_voltage(HALF_N);
             argument = top_p - top_n - comparator_threshold(top_p, top_n);
-            // no draws before the first sampling instant, since Verilator sees a clock event at time 0 that Icarus does not
+            // draws only while the plates float, since Verilator sees a clock event at time 0 that Icarus does not
             noise = noise_on && floating && cmp_noise_v != 0.0 ? cmp_noise_v * normal(STREAM_COMPARATOR) : 0.0;
             {CMP_P, CMP_N} = argument + noise > 0.0 ? 2'b10 : 2'b01;
 

@@ -18,9 +18,12 @@ mismatch of the MSB transition.
 ## Results
 
 The converter is simulated on transistors: every block from its schematic, except the capacitor array
-`cdac_half`, which is drawn and simulated from its extracted netlist. The rows below come from
-`signoff run signoff/sar_adc.toml` and `signoff run signoff/cdac_half.toml` in `.ci/run` on a clean
-clone of commit 3b74317 (schematic with the extracted half, unless said).
+`cdac_half`, which is drawn and simulated from its extracted netlist. Longer records (spectra, INL)
+use the real-number model, whose parameters come from block simulations at the same corner. The
+table follows the datasheet (`doc/datasheet.rst`), which names the run of every figure: the rows of
+the transistors and the array come from the CI run of commit 44bec12, the model rows from
+`signoff sim` runs of each bench and corner on commits fdaa05d to 07e9f05, and the logic rows from
+the flow bench.
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -38,6 +41,15 @@ clone of commit 3b74317 (schematic with the extracted half, unless said).
 | largest deviation of a DAC group from its nominal weight, extracted array with its drivers (dac_weights) | 0.1 unit at tt | 0.011 unit | | |
 | conversions with one unit added to bank A's MSB group that differ from the charge model of both roles (swap_acts) | 0 at tt | 0 | | |
 | cdac_half alone, extracted: \|sum A - sum B\| (bank_sum_difference) | 0.2 unit | 4.3e-14 unit | | |
+| model: SNDR at 497.8 kHz in fast mode, worst of 20 mismatch seeds (sndr_fast) | 55 dB | 61.71 dB | 62.01 dB | 61.50 dB |
+| model: SNDR at 49.8 kHz in slow mode, worst of 20 seeds (sndr_slow, stretch) | 58 dB | 61.93 dB | 62.02 dB | 61.82 dB |
+| model: median peak-INL gain from the correction, 20 seeds (inl_gain, stretch) | 0.3 LSB | 0.0035 LSB, unmet | | |
+| model against transistors, eight code centres (model_agreement) | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| logic: conversions that disagree, self-checking bench (logic_bench) | 0 | 0 | | |
+| logic: conversions compared against both roles (logic_checked) | 1000 min | 4255 | | |
+| logic: routing and antenna violations after the stock flow (flow_route) | 0 | 0 | | |
+| logic: worst slack, slow and fast Liberty, 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns min | 0.343 ns, 0.107 ns | | |
+| logic: power at 16 MHz, typical Liberty (logic_power, stretch) | | 125.2 uW | | |
 
 Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819, 972) converted to its own code
 with FLAG low, in both modes and at every corner run, counting the first conversion after a power-up
@@ -46,7 +58,11 @@ from zero. `cdac_half` has zero errors in the kit's KLayout DRC deck, matches it
 each) and every pair's difference; dac_weights prints every group's weight. The planted circuit fault
 (bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
 planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.634 LSB) and by
-bank_sum_difference (0.317 unit).
+bank_sum_difference (0.317 unit). The planted fault of the sampling booster (its capacitor's lower
+plate on VSS) is caught by sndr_fast through the model's tracking error (19.06 dB at tt), and the
+planted logic fault (cycle 16 takes the far bit itself among the decided bits) by logic_bench. The
+FLAG rate on a sine near Nyquist is 3.4 to 6.8% in fast mode and 2.2 to 4.8% in slow mode over the
+corners, and the model's comparator input at the D0 decision lies within 0.13 mV of the transistors'.
 
 | Block figure | Result | Run |
 |---|---|---|
@@ -58,10 +74,9 @@ bank_sum_difference (0.317 unit).
 | distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode | THD -100.9 dBc at fast_hot, -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
 | reset asserted in mid-conversion (cycles 8 and 14), fast_hot | plates held in the start pattern at once; largest gate-to-terminal voltage 1.48 V (boosters), 1.38 V (reset switches) | `make reset_midconversion`, schematic |
 
-Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The rows of
-the specification that are not met yet and the parts that are not built yet (the real-number model,
-the logic bench and flow, two planted faults, the datasheet), with the open questions of the design
-and the eight-point deck's CPU time, are listed in `signoff/pending`, which CI prints.
+Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The unmet
+stretch row inl_gain, the open questions of the design and the eight-point deck's CPU time are listed
+in `signoff/pending`, which CI prints.
 
 The specification also asks the project to measure two of the kit's rules with a script of its own
 (LU.b, and the wide-line spacing of Metal1 to Metal5 and TopMetal2). That is not done, and will not be:
@@ -138,11 +153,16 @@ low, S = 2C, and FLAG rises on the first two.
 ## Set-up and use
 
 The project needs the tools of this machine image: ngspice 45 with d_cosim, Verilator, Icarus
-Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a
+Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command. The datasheet plots need matplotlib
+(`scripts/datasheet_plots.py`, not run in CI). Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 on the pending list.
 
     make eight_fast      # builds the logic, converts the eight code centres at tt, prints the codes
+    make model_fast      # block simulations at tt, then the model's SNDR over twenty mismatch seeds
+    make logic_bench     # the controller's self-checking bench around the model
+    make flow            # the controller through the stock OpenROAD flow, with timing and power
     make test            # the project's own tests
     make signoff         # signoff run on signoff/sar_adc.toml
 
@@ -161,8 +181,10 @@ four crossings of the ranges) and `mismatch` (eight_fast with three mismatch see
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level `sar_adc` |
 | rtl/ | `sar_ctrl.sv`, and the d_cosim wrapper |
+| model/ | the real-number model of the analog blocks, its stimulus bench and the logic's self-checking bench |
+| flow/ | the stock OpenROAD flow's settings, constraints and timing script for `sar_ctrl` |
 | benches/ | ngspice decks, the controller's timing include, and the scripts that read their results |
 | scripts/ | the generator of `circuits/cdac_half.spice` and the KLayout script that draws `cdac_half` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurements, the drawn array and the role-swap logic; cases and planted faults in `tests/cases/` |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, and the plots with their generator in scripts/ |

@@ -3,8 +3,10 @@
 `sar_analog` models the analog blocks of the macro with real numbers: the sampling of both halves, both
 DAC halves unit by unit, the top-plate reset, the hold leakage and the clocked comparator.
 `sar_adc_model` joins it to the unchanged controller `rtl/sar_ctrl.sv`, and `tb_model` drives the
-macro for the model benches. Everything runs in Icarus Verilog (`iverilog -g2012`, `vvp`). VINP and
-VINN are real ports.
+macro for the model benches. VINP and VINN are real ports. The tests and the logic bench run the model
+in Icarus Verilog (`iverilog -g2012`, `vvp`). The model benches build it with Verilator, which runs a
+record of 4096 conversions in 0.1 s where Icarus takes 5 to 8 s, and a test holds the two to the same
+codes.
 
     iverilog -g2012 -o tb_model.vvp rtl/sar_ctrl.sv model/sar_analog.sv model/sar_adc_model.sv model/tb_model.sv
     vvp -n tb_model.vvp +params=tests/cases/model_nominal.params +stimulus=sine +conversions=4096 \
@@ -48,8 +50,9 @@ The comparator decides at every falling edge of CLK. CMP_P is 1 and CMP_N 0 when
     V_p - V_n - (offset + cmp_offset_slope * ((V_p + V_n) / 2 - cmp_offset_cm_v) / 1000) + noise > 0
 
 and the outputs hold until the next falling edge. The noise is a normal draw of `cmp_noise_mv` rms at
-every falling edge, including those of the park and track cycles. The parameter file holds the
-comparator figures of one mode, so CMP_FAST is not used.
+every falling edge while the top plates float, from the sampling instant to the next park, which
+holds every decision that the controller uses. The parameter file holds the comparator figures of
+one mode, so CMP_FAST is not used.
 
 ## Seeds
 
