@@ -1,9 +1,12 @@
 eight-point conversion on transistors, fast mode, for the model's agreement
 .include {header}
 .include {netlist}
-.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=8
+.param period=62.5n t_reset=1.5u fast_mode=1 tmax=1n conversions=8
 .include ../circuits/sar_adc.spice
 .include eight_point.inc
+
+* VCM starts at its level, so a reset of 1.5 us charges the boosters; eight_fast runs the 3 us start-up
+.ic v(xadc.vcm)={0.75 * vref}
 .control
 set num_threads=1
 set wr_singlescale
