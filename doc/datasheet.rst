@@ -112,9 +112,9 @@ layout), the schematic of one block, the extracted array, the real-number model,
 stock flow. The model takes its parameters from block simulations that its bench runs at the same
 corner on the same netlists. Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
 passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives), VREF 1.0 V, input common mode 0.6 V.
-The model figures come from single-bench runs (``signoff sim signoff/sar_adc.toml BENCH --corner
-CORNER``) on commits fdaa05d to 07e9f05, which share the model; the others come from the CI run of
-44bec12, whose benches have not changed since, or from the block benches named.
+The rows of the specification and the figures of their benches come from the CI run of commit
+61ab407 (``signoff run signoff/sar_adc.toml`` in ``.ci/run`` on a clean clone); the others come from
+the block benches named, run on their own.
 
 Conversion
 ~~~~~~~~~~
@@ -131,7 +131,7 @@ Conversion
    "FLAG rate, sine near Nyquist, fast mode, mean of 20 seeds", "4.8 %", "3.4 %", "6.8 %", "", "model_fast, model"
    "FLAG rate, sine near Nyquist, slow mode, mean of 20 seeds", "3.1 %", "2.2 %", "4.8 %", "", "model_slow, model"
    "Model against transistors, eight code centres (LSB)", "0", "0", "0", "1", "agree, model and transistors"
-   "Comparator input at the D0 decision, largest difference of model and transistors", "0.091 mV", "0.092 mV", "0.129 mV", "", "agree, model and transistors"
+   "Comparator input at the D0 decision, largest difference of model and transistors", "0.093 mV", "0.096 mV", "0.129 mV", "", "agree, model and transistors"
    "MSB transition, normal against swapped bank roles (LSB)", "8.8e-14", "", "", "0.499 at tt", "swap_levels, extracted array"
    "Largest group deviation from its weight (unit)", "0.0109", "", "", "0.1 at tt", "dac_weights, extracted array"
    "Peak INL, search code C, median of 20 seeds (LSB)", "0.202", "", "", "", "model_inl, model"

@@ -1191,6 +1191,7 @@ CORNER``, commits fdaa05d to 07e9f05):
    "model_slow: FLAG rate, mean of 20 seeds", "3.1 %", "2.2 %", "4.8 %"
    "agree: largest code difference", "0 LSB", "0 LSB", "0 LSB"
    "agree: comparator input at D0, largest difference", "0.091 mV", "0.092 mV", "0.129 mV"
+   "the same with VCM started at its level (CI run of 61ab407)", "0.093 mV", "0.096 mV", "0.129 mV"
    "CPU of model_fast, model_slow, agree", "166, 231, 1,320 s", "172, 254, 1,211 s", "155, 207, 1,189 s"
 
 model_inl at tt gives a median peak INL of 0.202 LSB for the search code and 0.195 LSB for the

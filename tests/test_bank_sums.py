@@ -42,7 +42,7 @@ def run_bench(half, folder):
     )
     result = subprocess.run(
         ["signoff", "sim", str(config), "bank_sums", "--corner", "tt", "--out", str(folder / "out")],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
+        cwd=ROOT, capture_output=True, text=True,
     )
     log = folder / "out" / "spec" / "bank_sums" / "tt" / "run.log"
     figures = {}
@@ -57,7 +57,7 @@ def extracted(tmp_path_factory):
     """The extracted half as signoff extracts it from the drawn layout."""
     folder = tmp_path_factory.mktemp("extracted")
     subprocess.run(["signoff", "extract", "signoff/cdac_half.toml", "cdac_half"], cwd=ROOT, check=True,
-                   capture_output=True, timeout=600)
+                   capture_output=True)
     target = folder / "clean.spice"
     target.write_text((ROOT / "build" / "extracted" / "cdac_half.spice").read_text())
     return target

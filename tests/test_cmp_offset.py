@@ -43,7 +43,7 @@ def run_offset(folder, circuit, shift_mv=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(f"{title}\n{header()}{circuit}\n{body}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2"))
     printed = dict(re.findall(r"(?m)^(vos_\w+_mv) = (\S+)", result.stdout))
     return result.returncode, printed

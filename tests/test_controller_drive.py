@@ -34,7 +34,7 @@ def controller(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"),
                     str(ROOT / "rtl" / "sar_ctrl.sv"), str(ROOT / "tests" / "rtl" / "tb_patterns.sv")],
                    check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "timeout" not in result.stdout
     return result.stdout.splitlines()

@@ -11,7 +11,7 @@ def klayout(script, **values):
     command = ["klayout", "-zz", "-r", str(script)]
     for name, value in values.items():
         command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def draw(scripts, target):

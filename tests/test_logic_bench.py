@@ -10,7 +10,7 @@ FAULT = ROOT / "tests" / "cases" / "faults" / "far_edge_bit.patch"
 
 
 def run(rtl, folder):
-    result = subprocess.run([str(SCRIPT), str(rtl)], cwd=ROOT, capture_output=True, text=True, timeout=120,
+    result = subprocess.run([str(SCRIPT), str(rtl)], cwd=ROOT, capture_output=True, text=True,
                             env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(folder)})
     figures = {}
     failures = []

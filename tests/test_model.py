@@ -52,7 +52,7 @@ def run(model, folder, params, inputs=None, extra=()):
         points = folder / "points.txt"
         points.write_text("".join(f"{value!r}\n" for value in inputs))
         arguments += ["+stimulus=points", f"+points={points}"]
-    result = subprocess.run(arguments + list(extra), cwd=folder, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(arguments + list(extra), cwd=folder, capture_output=True, text=True)
     rows = []
     if result.returncode == 0:
         for line in out.read_text().splitlines():

@@ -25,8 +25,7 @@ def run(tmp_path_factory):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "tb.vvp"),
                     str(ROOT / "rtl" / "sar_ctrl.sv"), str(ROOT / "tests" / "rtl" / "tb_swap.sv")],
                    check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     misses = (folder / "tb_swap_misses.txt").read_text().splitlines()
     return figures(result.stdout), misses

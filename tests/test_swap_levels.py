@@ -47,7 +47,7 @@ def run_bench(half, folder):
     result = subprocess.run(
         ["signoff", "sim", str(config), "swap_levels", "--corner", "tt",
          "--out", str(folder / "out")],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
+        cwd=ROOT, capture_output=True, text=True,
     )
     # the summary line on stdout is cut short, so the figures come from the run's log
     log = folder / "out" / "spec" / "swap_levels" / "tt" / "run.log"

@@ -21,9 +21,7 @@ The converter is simulated on transistors: every block from its schematic, excep
 `cdac_half`, which is drawn and simulated from its extracted netlist. Longer records (spectra, INL)
 use the real-number model, whose parameters come from block simulations at the same corner. The
 table follows the datasheet (`doc/datasheet.rst`), which names the run of every figure: the rows of
-the transistors and the array come from the CI run of commit 44bec12, the model rows from
-`signoff sim` runs of each bench and corner on commits fdaa05d to 07e9f05, and the logic rows from
-the flow bench.
+the specification come from the CI run of commit 61ab407, on a clean clone.
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
