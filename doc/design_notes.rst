@@ -1232,6 +1232,16 @@ Offset search stopped by the time step
    small" at node vdd (the comparator's tail spike, ``signoff/pending``). A search that stops so runs
    once more with half the step, which passed, and the retries are printed.
 
+CI time over 30 minutes
+   ``.ci/run`` on a clean clone took 2,517 s (commit 61ab407) and 2,417 s (50092df), with every row
+   met and the four faults caught. The sar_adc rows take about 1,950 s and the faults 330 to 420 s.
+   The seven eight-point transistor runs take 1,200 to 1,300 s each when eight runs share the
+   machine, against 899 s alone. signoff starts the benches in the order of the rows, so
+   track_stress (662 s at slow_cold) and swap_acts (507 s), whose rows are the project's own and
+   come after the locked ones, start after about 1,300 s and end the phase; their order in the
+   configuration does not change that. The tests now run beside the sign-off runs, which saved about
+   100 s. The time stays on ``signoff/pending`` (``ci_wall_time``).
+
 Compact models missing in the block decks
    The sign-off command loads the kit's compact models through its own ``.spiceinit``, which a deck
    that a command bench writes does not read by itself. The block decks load them with ``pre_osdi``
