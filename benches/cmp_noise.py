@@ -5,15 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model_blocks  # noqa: E402
 
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ", 1)
-            figures[name.strip()] = float(value)
-    return figures
+FIGURES = ["cmp_integration_ns", "cmp_noise_mv"]
 
 
 # the comparator part of the model's block simulations, in each mode
@@ -28,15 +23,16 @@ def main():
         result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_blocks.py"), "--mode", mode,
                                  "--parts", "comparator", "--seeds", "0", "--out", str(params)],
                                 capture_output=True, text=True)
-        (Path(folder) / f"cmp_noise_{mode}.log").write_text(result.stdout + result.stderr)
+        log = Path(folder) / f"cmp_noise_{mode}.log"
+        log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             print(f"cmp_noise: the {mode}-mode block simulation failed:\n{result.stderr}", file=sys.stderr)
             return 2
-        figures = read_figures(result.stdout)
-        for name in ("cmp_integration_ns", "cmp_noise_mv"):
-            if name not in figures:
-                print(f"cmp_noise: the {mode}-mode block simulation printed no {name}", file=sys.stderr)
-                return 2
+        try:
+            figures = model_blocks.read_printed(result.stdout, FIGURES, log.name)
+        except model_blocks.BlocksError as error:
+            print(f"cmp_noise: {error}", file=sys.stderr)
+            return 2
         printed[f"tint_{mode}_ns"] = figures["cmp_integration_ns"]
         printed[f"vn_{mode}_mv"] = figures["cmp_noise_mv"]
     for name, value in printed.items():

@@ -145,12 +145,9 @@ def inl_bench():
     started = time.process_time()
     params = block_parameters(folder, "fast", ["weights", "track", "leak"], 0)
     offsets = [f"cmp_offset_seed_{seed}" for seed in range(1, SEEDS + 1)]
-    with_zeros(params, ["cmp_noise_mv", "cmp_offset_mv", "cmp_offset_slope", "sampled_noise_mv", "reset_offset_mv"]
-               + offsets, "because the bench is noise-free and an offset moves no transition against another")
-    with open(params) as handle:
-        if not any(line.startswith("cmp_offset_cm_v ") for line in handle):
-            with open(params, "a") as out:
-                out.write("cmp_offset_cm_v 0.65\n")
+    with_zeros(params, ["cmp_noise_mv", "cmp_offset_mv", "cmp_offset_slope", "cmp_offset_cm_v", "sampled_noise_mv",
+                        "reset_offset_mv"] + offsets,
+               "because the bench is noise-free and an offset moves no transition against another")
     binary = compile_model(folder)
     inputs = ramp_inputs(vref)
     points = folder / "ramp.points"

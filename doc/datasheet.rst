@@ -112,9 +112,11 @@ layout), the schematic of one block, the extracted array, the real-number model,
 stock flow. The model takes its parameters from block simulations that its bench runs at the same
 corner on the same netlists. Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
 passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives), VREF 1.0 V, input common mode 0.6 V.
-The rows of the specification and the figures of their benches come from the CI run of commit
-61ab407 (``signoff run signoff/sar_adc.toml`` in ``.ci/run`` on a clean clone); the others come from
-the block benches named, run on their own.
+The rows of the specification and the figures that their benches print come from the CI run of
+commit 61ab407 (``signoff run signoff/sar_adc.toml`` in ``.ci/run`` on a clean clone), which the
+run of 50092df repeated. A figure whose bench names a make target comes from that bench run on its
+own (``signoff sim``), as the design notes record it. The block simulations of model_fast run on
+transistors with the extracted array; the comparator rows are judged on its schematic alone.
 
 Conversion
 ~~~~~~~~~~
@@ -124,7 +126,7 @@ Conversion
    :widths: 40, 10, 10, 10, 12, 18
 
    "Largest code error, eight code centres, fast mode (LSB)", "0", "0", "0", "2, and 1 at tt", "eight_fast, transistors"
-   "Largest code error, eight code centres, slow mode (LSB)", "0", "0", "0", "1 at tt", "eight_slow, transistors"
+   "Largest code error, eight code centres, slow mode (LSB)", "0", "0", "0", "1 at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow, design notes"
    "SNDR at 497.8 kHz, 0.98 V peak, fast mode, worst of 20 seeds", "61.71 dB", "62.01 dB", "61.50 dB", "55 dB min", "model_fast, model"
    "SNDR, median of the 20 seeds, fast mode", "62.56 dB", "62.80 dB", "62.28 dB", "", "model_fast, model"
    "SNDR at 49.8 kHz, 0.98 V peak, slow mode, worst of 20 seeds", "61.93 dB", "62.02 dB", "61.82 dB", "58 dB (stretch)", "model_slow, model"
@@ -157,20 +159,22 @@ Analog input
    :header: "Parameter", "tt", "slow_cold", "fast_hot", "Bench, source"
    :widths: 40, 14, 14, 14, 18
 
-   "Capacitance of each input while tracking", "1.63 pF", "", "", "block simulations of model_fast, extracted array"
-   "Source resistance a pin for 0.5 LSB of settling, fast mode", "", "4 kohm (0.22 LSB)", "", "track, transistors"
-   "Source resistance a pin for 0.5 LSB of settling, slow mode", "", "60 kohm (0.10 LSB)", "", "track, transistors"
+   "Capacitance of each input while tracking", "1.63 pF", "", "", "make block_check_known_input_resistor, transistors with the extracted array"
+   "Source resistance a pin for 0.5 LSB of settling, fast mode", "", "4 kohm (0.22 LSB)", "", "track with rsource, transistors with the extracted array"
+   "Source resistance a pin for 0.5 LSB of settling, slow mode", "", "60 kohm (0.10 LSB)", "", "track with rsource, transistors with the extracted array"
    "Sampled noise (kT/C) as a differential input, rms, estimate from .noise", "0.079 mV", "0.067 mV", "0.097 mV", "block simulations of model_fast, transistors"
    "Tracking lag at the sampling instant", "4.45 ns", "5.94 ns", "3.67 ns", "block simulations of model_fast, transistors"
    "Tracking distortion at 497.8 kHz from the fitted lag", "-121 dBc", "-112 dBc", "-114 dBc", "block simulations of model_fast, transistors"
    "Top-plate leakage, largest over 0.1 to 1.2 V", "4.8 pA", "2.2 pA", "261 pA", "block simulations of model_fast, transistors"
 
 The input capacitance is the array's 1.35 pF with its bottom-plate wiring and switches; it was found
-from the change of the tracking lag with 1 kohm added to each input. The source resistance is that
+from the change of the tracking lag with 1 kohm added to each input, at tt. The source resistance is that
 of each input pin with the worst step that a conversion sees: the park drives every bottom plate to
 VREF, so a full-scale differential input is a 1.0 V differential step at the start of tracking. The
 track bench was run at slow_cold with 2, 4, 5 and 6 kohm in fast mode (0.013, 0.22, 0.57 and 1.21
-LSB) and with 40, 60 and 80 kohm in slow mode (0.002, 0.10 and 0.79 LSB).
+LSB) and with 40, 60 and 80 kohm in slow mode (0.002, 0.10 and 0.79 LSB), with the extracted
+array (``signoff sim benches/block_benches.toml track --corner slow_cold --at rsource=...`` on the tree
+of 9154b62 with the parameter rsource, which fdaa05d committed).
 
 Comparator
 ~~~~~~~~~~
@@ -193,7 +197,7 @@ Power, stress and logic
    :widths: 40, 10, 10, 10, 12, 18
 
    "Power from VDD and VREF, fast mode", "18.53 uW", "", "", "300 uW", "eight_fast, transistors"
-   "Power from VDD and VREF, slow mode", "10.87 uW", "9.82 uW", "15.99 uW", "60 uW at tt", "eight_slow, transistors"
+   "Power from VDD and VREF, slow mode", "10.87 uW", "9.82 uW", "15.99 uW", "60 uW at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow, design notes"
    "Largest gate-to-terminal voltage of the sampling and reset switches and boosters", "1.469 V", "1.495 V", "1.496 V", "1.65 V", "track_stress, transistors"
    "Logic power at 16 MHz, typical Liberty", "125.2 uW", "", "", "(stretch)", "flow, stock flow"
    "Worst setup or hold slack with a 5% derate, slow and fast Liberty", "", "0.343 ns", "0.107 ns", "0 ns min", "flow, stock flow"

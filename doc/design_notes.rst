@@ -1197,9 +1197,30 @@ CORNER``, commits fdaa05d to 07e9f05):
 model_inl at tt gives a median peak INL of 0.202 LSB for the search code and 0.195 LSB for the
 corrected output over the twenty seeds (gain 0.0035 LSB), and medians of the rms INL of 0.107 and
 0.057 LSB. With the planted booster fault the tracking fit's static error spreads by 240 mV over the
-span and model_fast falls to 19.06 dB at tt (``tests/cases/faults/booster_plate.patch`` on a copy).
+span and model_fast falls to 19.06 dB at tt (``tests/cases/faults/booster_plate.patch`` on a copy,
+before the noise fixes below), and to 18.8 to 32.7 dB over the corners in the CI run of 61ab407.
+The fitted equation alone predicted 19.1 dB at tt.
 The agree bench's comparator inputs at D0 agree within 0.13 mV, about 0.07 LSB, so the model follows
 the transistors well inside the one-LSB row.
+
+Causes changed on the model benches
+   Each bench was rerun by hand on the Verilator build and parameter file of its CI run (61ab407, tt)
+   with one known change. agree: a comparator offset of 3 LSB (5.86 mV) in the model moved every one
+   of the eight codes by 3 and max_diff_lsb from 0 to 3. model_fast: 2 mV of comparator noise took
+   the worst seed from 61.71 to 52.26 dB, where the added noise power alone predicts 50.46 dB; the
+   difference is the part of the noise that the repeated decisions of the check and the swap average
+   out. model_inl: 0.8 unit more on group pa8 (0.4 LSB at the MSB transition) raised the median raw
+   peak INL from 0.202 to 0.544 LSB, and 0.8 unit less to 0.448 LSB. The corrected peak rose with it
+   (to 0.53 and 0.42 LSB), because a heavy bank A flags the conversions at the MSB transition, which
+   then go out uncorrected, and a light bank A8 moves half its error to the transitions that A8
+   decides in the swapped role (D8). The INL measurement itself is held to known answers in
+   ``tests/test_model_measure.py``.
+
+Model benches that failed on their first runs
+   model_inl stopped because the model asks for the offset of its seed even with the noise off; the
+   bench now writes zero offsets for every seed, since an offset moves no transition against
+   another. The points reader of the model's bench read no line under Verilator, for the same
+   ``$sscanf`` return as the parameter reader, and counts the fields that were filled too.
 
 FLAG on 3 to 7% of conversions
    The plan expected FLAG on 15 to 20% of conversions at 0.7 mV of comparator noise. The comparator

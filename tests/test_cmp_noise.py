@@ -3,23 +3,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import cmp_noise  # noqa: E402
-
-
-def test_reads_the_block_figures():
-    text = "vcm_v = 0.748\ncmp_integration_ns = 5.114239\ncmp_noise_mv = 0.1611372\nblocks_cpu_s = 4.0\n"
-    figures = cmp_noise.read_figures(text)
-    assert figures["cmp_noise_mv"] == 0.1611372
-    assert figures["cmp_integration_ns"] == 5.114239
-
-
-def test_garbled_figure_fails():
-    try:
-        cmp_noise.read_figures("cmp_noise_mv = nan-ish\n")
-    except ValueError:
-        return
-    raise AssertionError("a garbled figure was read")
 
 
 def test_fails_outside_signoff():

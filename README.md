@@ -57,7 +57,7 @@ each) and every pair's difference; dac_weights prints every group's weight. The 
 (bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
 planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.634 LSB) and by
 bank_sum_difference (0.317 unit). The planted fault of the sampling booster (its capacitor's lower
-plate on VSS) is caught by sndr_fast through the model's tracking error (19.06 dB at tt), and the
+plate on VSS) is caught by sndr_fast through the model's tracking error (18.8 to 32.7 dB over the corners, where 55 dB is the limit), and the
 planted logic fault (cycle 16 takes the far bit itself among the decided bits) by logic_bench. The
 FLAG rate on a sine near Nyquist is 3.4 to 6.8% in fast mode and 2.2 to 4.8% in slow mode over the
 corners, and the model's comparator input at the D0 decision lies within 0.13 mV of the transistors'.
