@@ -1254,7 +1254,7 @@ Offset search stopped by the time step
    once more with half the step, which passed, and the retries are printed.
 
 CI time over 30 minutes
-   ``.ci/run`` on a clean clone took 2,517 s (commit 61ab407) and 2,417 s (50092df), with every row
+   ``.ci/run`` on a clean clone took 2,517 s (commit 61ab407), 2,417 s (50092df) and 2,184 s (6074219), with every row
    met and the four faults caught. The sar_adc rows take about 1,950 s and the faults 330 to 420 s.
    The seven eight-point transistor runs take 1,200 to 1,300 s each when eight runs share the
    machine, against 899 s alone. signoff starts the benches in the order of the rows, so
