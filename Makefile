@@ -9,7 +9,11 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 DRIVE := benches/controller_drive.py benches/controller_timing.inc
 
-.PHONY: all cosim netlists drives gds layout_png test signoff eight_fast eight_slow cmp_noise cmp_offset \
+# the tests' own packages, in a virtual environment under build/ since a distribution's python refuses pip
+VENV := build/venv
+TEST_PACKAGES := pytest==8.3.4 numpy
+
+.PHONY: all cosim netlists drives gds layout_png venv test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
@@ -69,8 +73,19 @@ benches/sampling_kick_drive.inc: $(DRIVE)
 benches/sampled_distortion_drive.inc: $(DRIVE)
 	python3 benches/controller_drive.py $@ --codes 962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179
 
-test: cosim gds
-	$(PYTHON) -m pytest -q tests
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	$(PYTHON) -c 'import ensurepip, venv' 2> /dev/null \
+		|| { echo "$(PYTHON) has no venv module; on Debian install python3-venv"; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check $(TEST_PACKAGES)
+	echo $(TEST_PACKAGES) > $@
+
+# the benches that the tests start call python3 by name, so the venv comes first on PATH
+test: cosim gds venv
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(VENV)/bin/python -m pytest -q tests
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

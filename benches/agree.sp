@@ -1,7 +1,7 @@
 eight-point conversion on transistors, fast mode, for the model's agreement
 .include {header}
 .include {netlist}
-.param period=62.5n t_reset=1.5u fast_mode=1 tmax=1n conversions=8
+.param period=62.5n t_reset=1.5u fast_mode=1 tmax=1n conversions=8 corr2=0
 .include ../circuits/sar_adc.spice
 .include eight_point.inc
 

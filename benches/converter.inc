@@ -1,7 +1,7 @@
 .param t_ramp={2*period}
 .param t_release={t_ramp + t_reset + 0.75 * period}
 .param t_first={(floor(t_release / period) + 3) * period}
-.param t_conversion={16 * period}
+.param t_conversion={(16 + corr2) * period}
 .param t_stop={t_first + conversions * t_conversion + period}
 
 * A deck that runs the logic from its own supply sets vddd after including this file, because
@@ -24,6 +24,7 @@ XCLOCK clk clock_source vddd 0 sg13g2_buf_4
 VRESET rst_n 0 PWL(0 0 {t_release} 0 {t_release + 0.5n} {vddd})
 VFAST fast 0 {fast_mode * vddd}
 VSWAP swap_en 0 {vddd}
+VCORR2 corr2 0 {corr2 * vddd}
 
 * converter
 XADC vinp vinn vref vdd vddd 0 clk sample rst_top drv_en cmp_fast pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 cmp_p cmp_n sar_adc
@@ -31,11 +32,11 @@ XADC vinp vinn vref vdd vddd 0 clk sample rst_top drv_en cmp_fast pa8 pa7 pa6 pa
 * comparator outputs loaded by a kit cell, then into the logic
 XLOAD_P cmp_p_logic cmp_p vddd 0 sg13g2_buf_1
 XLOAD_N cmp_n_logic cmp_n vddd 0 sg13g2_buf_1
-ABRIDGE_IN [cmp_n_logic cmp_p_logic swap_en fast rst_n clk] [digital_cmp_n digital_cmp_p digital_swap digital_fast digital_rst_n digital_clk] bridge_in
+ABRIDGE_IN [corr2 cmp_n_logic cmp_p_logic swap_en fast rst_n clk] [digital_corr2 digital_cmp_n digital_cmp_p digital_swap digital_fast digital_rst_n digital_clk] bridge_in
 .model bridge_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p
 
 * conversion logic, verilated; its vectors status, dac_p and dac_n, each most significant bit first
-ACONTROL [digital_cmp_n digital_cmp_p digital_swap digital_fast digital_rst_n digital_clk] [logic_eoc logic_flag logic_dhalf logic_dout9 logic_dout8 logic_dout7 logic_dout6 logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1 logic_dout0 logic_cmp_fast logic_drv_en logic_rst_top logic_sample logic_pb8 logic_pb7 logic_pb6 logic_pb5 logic_pb4 logic_pb3 logic_pb2 logic_pb1 logic_pb0 logic_pa8 logic_pa7 logic_pa6 logic_pa5 logic_pa4 logic_pa3 logic_pa2 logic_pa1 logic_pa0 logic_nb8 logic_nb7 logic_nb6 logic_nb5 logic_nb4 logic_nb3 logic_nb2 logic_nb1 logic_nb0 logic_na8 logic_na7 logic_na6 logic_na5 logic_na4 logic_na3 logic_na2 logic_na1 logic_na0] controller
+ACONTROL [digital_corr2 digital_cmp_n digital_cmp_p digital_swap digital_fast digital_rst_n digital_clk] [logic_eoc logic_flag logic_dhalf logic_dout9 logic_dout8 logic_dout7 logic_dout6 logic_dout5 logic_dout4 logic_dout3 logic_dout2 logic_dout1 logic_dout0 logic_cmp_fast logic_drv_en logic_rst_top logic_sample logic_pb8 logic_pb7 logic_pb6 logic_pb5 logic_pb4 logic_pb3 logic_pb2 logic_pb1 logic_pb0 logic_pa8 logic_pa7 logic_pa6 logic_pa5 logic_pa4 logic_pa3 logic_pa2 logic_pa1 logic_pa0 logic_nb8 logic_nb7 logic_nb6 logic_nb5 logic_nb4 logic_nb3 logic_nb2 logic_nb1 logic_nb0 logic_na8 logic_na7 logic_na6 logic_na5 logic_na4 logic_na3 logic_na2 logic_na1 logic_na0] controller
 .model controller d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so"
 
 * logic outputs through inverting bridges and kit inverters

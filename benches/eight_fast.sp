@@ -1,5 +1,5 @@
 eight-point conversion, fast mode
-.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=8
+.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=8 corr2=0
 .include ../circuits/sar_adc.spice
 .include eight_point.inc
 .options method=gear reltol=1e-4

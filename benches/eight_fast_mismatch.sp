@@ -1,5 +1,5 @@
 eight-point conversion with mismatch, then the comparator's offset in the same sample
-.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=8
+.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=8 corr2=0
 .include ../circuits/sar_adc.spice
 .include eight_point.inc
 

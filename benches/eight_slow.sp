@@ -1,5 +1,5 @@
 eight-point conversion, slow mode
-.param period=625n t_reset=3u fast_mode=0 tmax=5n conversions=8
+.param period=625n t_reset=3u fast_mode=0 tmax=5n conversions=8 corr2=0
 .include ../circuits/sar_adc.spice
 .include eight_point.inc
 .options method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 swap_acts: conversions with one unit added to group a8 of the p half, fast mode
-.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=2
+.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=2 corr2=0
 .include ../circuits/sar_adc.spice
 .include converter.inc
 

@@ -18,7 +18,7 @@ module logic_bench;
     logic dhalf, flag, eoc;
 
     sar_adc_model adc (
-        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(swap_en),
+        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(swap_en), .CORR2(1'b0),
         .DOUT(dout), .DHALF(dhalf), .FLAG(flag), .EOC(eoc));
 
     // cases

@@ -3,7 +3,6 @@
 module tb_model;
 
     localparam real PI = 3.14159265358979323846;
-    localparam int CYCLES_PER_CONVERSION = 16;
     localparam int D0_COMPARISON = 10;
     localparam int STIMULUS_SINE = 0;
     localparam int STIMULUS_RAMP = 1;
@@ -14,17 +13,18 @@ module tb_model;
     logic rst_n = 1'b0;
     logic fast;
     logic swap_en;
+    logic corr2;
     real  vinp = 0.0;
     real  vinn = 0.0;
     logic [9:0] dout;
     logic dhalf, flag, eoc;
 
     sar_adc_model adc (
-        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(fast), .SWAP_EN(swap_en),
+        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(fast), .SWAP_EN(swap_en), .CORR2(corr2),
         .DOUT(dout), .DHALF(dhalf), .FLAG(flag), .EOC(eoc));
 
     string mode, stimulus, out_path, points_path;
-    int    conversions, cycles, swap, shape;
+    int    conversions, cycles, swap, two_lsb, cycles_per_conversion, shape;
     real   amplitude, vicm, ramp_from, ramp_to, input_frequency, difference;
     real   points[$];
     int    out_file;
@@ -69,6 +69,10 @@ module tb_model;
         if (!$value$plusargs("swap=%d", swap)) swap = 1;
         if (swap != 0 && swap != 1) $fatal(1, "tb_model: +swap=%0d is not 0 or 1", swap);
         swap_en = swap;
+        if (!$value$plusargs("corr2=%d", two_lsb)) two_lsb = 0;
+        if (two_lsb != 0 && two_lsb != 1) $fatal(1, "tb_model: +corr2=%0d is not 0 or 1", two_lsb);
+        corr2 = two_lsb;
+        cycles_per_conversion = 16 + two_lsb;
         if (!$value$plusargs("vicm=%f", vicm)) vicm = 0.6;
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "tb_model: no +out=FILE");
         if (!$value$plusargs("stimulus=%s", stimulus)) $fatal(1, "tb_model: no +stimulus=sine|ramp|points");
@@ -78,7 +82,7 @@ module tb_model;
             if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "tb_model: no +conversions=N");
             if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "tb_model: no +cycles=M");
             if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "tb_model: no +amplitude=V");
-            input_frequency = 1.0 * cycles / conversions / (CYCLES_PER_CONVERSION * period);
+            input_frequency = 1.0 * cycles / conversions / (cycles_per_conversion * period);
         end else if (stimulus == "ramp") begin
             shape = STIMULUS_RAMP;
             if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "tb_model: no +conversions=N");
@@ -121,7 +125,7 @@ module tb_model;
                     $fclose(out_file);
                     $finish;
                 end
-            end else if (++idle_cycles > 2 * CYCLES_PER_CONVERSION) begin
+            end else if (++idle_cycles > 2 * cycles_per_conversion) begin
                 $fatal(1, "tb_model: no end of conversion for %0d cycles", idle_cycles);
             end
         end

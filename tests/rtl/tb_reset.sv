@@ -8,6 +8,7 @@ module tb_reset;
     logic rst_n = 1'bx;
     logic fast = 1'bx;
     logic swap_en = 1'bx;
+    logic corr2 = 1'bx;
     logic cmp_p = 1'bx;
     logic cmp_n = 1'bx;
     logic sample, rst_top, drv_en, cmp_fast, dhalf, flag, eoc;
@@ -15,7 +16,7 @@ module tb_reset;
     logic [9:0] dout;
 
     sar_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .FAST(fast), .SWAP_EN(swap_en), .CMP_P(cmp_p), .CMP_N(cmp_n),
+        .CLK(clk), .RST_N(rst_n), .FAST(fast), .SWAP_EN(swap_en), .CORR2(corr2), .CMP_P(cmp_p), .CMP_N(cmp_n),
         .SAMPLE(sample), .RST_TOP(rst_top), .DRV_EN(drv_en), .CMP_FAST(cmp_fast),
         .P_A(p_a), .P_B(p_b), .N_A(n_a), .N_B(n_b),
         .DOUT(dout), .DHALF(dhalf), .FLAG(flag), .EOC(eoc));
@@ -44,7 +45,7 @@ module tb_reset;
         #1 check_parked("at assertion");
         repeat (3) @(negedge clk);
         check_parked("after three cycles");
-        fast = 1'b1; swap_en = 1'b1; cmp_p = 1'b0; cmp_n = 1'b1;
+        fast = 1'b1; swap_en = 1'b1; corr2 = 1'b0; cmp_p = 1'b0; cmp_n = 1'b1;
         @(negedge clk);
         check_parked("with inputs known");
         rst_n = 1'b1;

@@ -16,7 +16,7 @@ module tb_timing;
     logic [9:0] dout;
 
     sar_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(1'b1), .CMP_P(~decision), .CMP_N(decision),
+        .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(1'b1), .CORR2(1'b0), .CMP_P(~decision), .CMP_N(decision),
         .SAMPLE(sample), .RST_TOP(rst_top), .DRV_EN(drv_en), .CMP_FAST(cmp_fast),
         .P_A(p_a), .P_B(p_b), .N_A(n_a), .N_B(n_b),
         .DOUT(dout), .DHALF(dhalf), .FLAG(flag), .EOC(eoc));
