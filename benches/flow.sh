@@ -50,7 +50,8 @@ done
 
 python3 benches/flow_figures.py "$work/logs/ihp-sg13g2/sar_ctrl/base/5_2_route.log" \
     "$work/reports/ihp-sg13g2/sar_ctrl/base/5_route_drc.rpt" \
-    "$folder/sta_slow.log" "$folder/sta_fast.log" "$folder/sta_typ.log"
+    "$folder/sta_slow.log" "$folder/sta_fast.log" "$folder/sta_typ.log" \
+    "$folder/sta/electrical_slow.rpt" "$folder/sta/electrical_fast.rpt"
 
 # run time, for the CI budget
 times > "$folder/times.txt"

@@ -1,12 +1,14 @@
 """Figures of the controller's run through the OpenROAD flow, read from the tools' own reports.
 
-usage: flow_figures.py ROUTE_LOG DRC_REPORT STA_SLOW_LOG STA_FAST_LOG STA_TYP_LOG
+usage: flow_figures.py ROUTE_LOG DRC_REPORT STA_SLOW_LOG STA_FAST_LOG STA_TYP_LOG ELECTRICAL_SLOW ELECTRICAL_FAST
 """
 import re
 import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+# checks of report_check_types and the value column of each
+ELECTRICAL = {"max slew": "Slew", "max capacitance": "Cap", "max fanout": "Fanout"}
 
 
 class ReportError(Exception):
@@ -84,6 +86,51 @@ def total_power_uw(lines):
     return power * 1e6
 
 
+def electrical_rows(text):
+    """Violating pins by check in a report_check_types -violators report; a clean design leaves it empty."""
+    counts = {}
+    check = None
+    expect = None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line in ELECTRICAL:
+            if line in counts or expect is not None:
+                raise ReportError(f"the electrical report has a second or empty '{line}' table")
+            check, expect = line, "header"
+            counts[check] = 0
+        elif expect == "header" and re.fullmatch(rf"Pin\s+Limit\s+{ELECTRICAL[check]}\s+Slack", line):
+            expect = "rule"
+        elif expect == "rule" and re.fullmatch(r"-+", line):
+            expect = "row"
+        # OpenSTA leaves the slack column blank for a fanout one over its limit
+        elif expect in ("row", None) and check and re.fullmatch(
+                rf"\S+\s+{NUMBER}\s+{NUMBER}(?:\s+{NUMBER})?\s+\(VIOLATED\)", line):
+            counts[check] += 1
+            expect = None
+        else:
+            raise ReportError(f"unrecognised line in the electrical report: {line}")
+    if expect is not None:
+        raise ReportError(f"the electrical report ends inside its '{check}' table")
+    return counts
+
+
+def electrical_violations(text, lines):
+    """Rows of the report, which must match the counts that the timing session printed."""
+    rows = electrical_rows(text)
+    total = 0
+    for check in ELECTRICAL:
+        printed = int(only_match(rf"{check} violations (\d+)", lines, f"{check} violations").group(1))
+        if rows.get(check, 0) != printed:
+            raise ReportError(f"the electrical report lists {rows.get(check, 0)} {check} violations, "
+                              f"the timing session counts {printed}")
+        total += printed
+    if len(lines) != len(ELECTRICAL):
+        raise ReportError("unrecognised line among the electrical counts")
+    return total
+
+
 def area_um2(lines):
     return float(only_match(rf"Design area ({NUMBER}) um\^2 {NUMBER}% utilization\.", lines, "area").group(1))
 
@@ -95,7 +142,7 @@ def cell_count(lines):
     return total - int(fill)
 
 
-def figures(route_log, drc_report, sta_slow, sta_fast, sta_typ):
+def figures(route_log, drc_report, sta_slow, sta_fast, sta_typ, electrical_slow, electrical_fast):
     logs = {corner: read(path) for corner, path in (("slow", sta_slow), ("fast", sta_fast), ("typ", sta_typ))}
     for text in logs.values():
         constraints_clean(section(text, "constraints"))
@@ -105,8 +152,12 @@ def figures(route_log, drc_report, sta_slow, sta_fast, sta_typ):
         "route_violations": route_drc(read(route_log), read(drc_report)) + antenna_nets(section(typical, "antennas")),
         "slack_slow_ns": worst_slack(section(logs["slow"], "timing slow")),
         "slack_fast_ns": worst_slack(section(logs["fast"], "timing fast")),
-        # typical corner, with the activity of a zero-delay run of the routed netlist (no glitches) and
-        # the clock at the SDC's 16 MHz
+        # max slew, capacitance and fanout, summed over both sign-off corners
+        "electrical_violations": sum(electrical_violations(read(report), section(logs[corner], f"electrical {corner}"))
+                                     for corner, report in (("slow", electrical_slow), ("fast", electrical_fast))),
+        # Typical corner, the clock at the SDC's 16 MHz, and the activity of a zero-delay run of the
+        # routed netlist (no glitches) over 300 conversions, every other one with CORR2 high, on an
+        # ideal comparator that sees bank A's MSB group of the P half two units heavy.
         "power_uw": total_power_uw(section(typical, "power")),
         "cells": cell_count(section(typical, "area")),
         "area_um2": area_um2(section(typical, "area")),
@@ -114,7 +165,7 @@ def figures(route_log, drc_report, sta_slow, sta_fast, sta_typ):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 7:
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:

@@ -43,26 +43,41 @@ heavy=1.0015625
 light=0.9984375
 noisy=cmp_noise_mv=0.572
 
-# label seed independent changes
+# label seed independent corr2 changes
+# The CORR2 runs put whole units on A8, which moves the swapped transitions by one or two codes, and
+# on the D0 units of either bank, which also moves T'(1), T'(2), T'(1022) and T'(1023).
 runs=(
-    "nominal 0 1"
-    "seed1 1 1"
-    "seed2 2 1"
-    "seed3 3 1"
-    "skew_a 1 1 weight_p_a*$heavy weight_n_a*$light"
-    "skew_a_reversed 2 1 weight_p_a*$light weight_n_a*$heavy"
-    "skew_b 3 1 weight_p_b*$heavy weight_n_b*$light"
-    "skew_p 0 1 weight_p_a*$light weight_p_b*$heavy"
-    "noisy1 1 0 $noisy"
-    "noisy2 2 0 $noisy weight_p_a*$heavy weight_n_a*$light"
+    "nominal 0 1 0"
+    "seed1 1 1 0"
+    "seed2 2 1 0"
+    "seed3 3 1 0"
+    "skew_a 1 1 0 weight_p_a*$heavy weight_n_a*$light"
+    "skew_a_reversed 2 1 0 weight_p_a*$light weight_n_a*$heavy"
+    "skew_b 3 1 0 weight_p_b*$heavy weight_n_b*$light"
+    "skew_p 0 1 0 weight_p_a*$light weight_p_b*$heavy"
+    "noisy1 1 0 0 $noisy"
+    "noisy2 2 0 0 $noisy weight_p_a*$heavy weight_n_a*$light"
+    "corr2_nominal 0 1 1"
+    "corr2_seed2 2 1 1"
+    "p_a8_plus_1 1 1 1 weight_p_a8=129"
+    "p_a8_minus_1 2 1 1 weight_p_a8=127"
+    "p_a8_plus_1_5 3 1 1 weight_p_a8=129.5"
+    "p_a8_minus_1_5 0 1 1 weight_p_a8=126.5"
+    "a8_plus_1 2 1 1 weight_p_a8=129 weight_n_a8=129"
+    "a8_minus_1 3 1 1 weight_p_a8=127 weight_n_a8=127"
+    "a8_plus_1_5 0 1 1 weight_p_a8=129.5 weight_n_a8=129.5"
+    "a8_minus_1_5 1 1 1 weight_p_a8=126.5 weight_n_a8=126.5"
+    "a0_plus_1_5 0 1 1 weight_p_a0=2.5 weight_n_a0=2.5"
+    "b0_plus_1_5 1 1 1 weight_p_b0=2.5 weight_n_b0=2.5"
+    "corr2_noisy 3 0 1 $noisy weight_p_a8=129.5 weight_n_a8=129.5"
 )
 
 start() {
-    local label=$1 seed=$2 independent=$3
-    shift 3
+    local label=$1 seed=$2 independent=$3 corr2=$4
+    shift 4
     variant "$folder/$label.params" "$@"
     vvp -n "$folder/logic_bench.vvp" "+params=$folder/$label.params" "+seed=$seed" "+label=$label" \
-        "+independent=$independent" > "$folder/$label.log" 2>&1 || true
+        "+independent=$independent" "+corr2=$corr2" > "$folder/$label.log" 2>&1 || true
 }
 
 # one run at a time, since the bench is one worker of the sign-off run
@@ -73,25 +88,37 @@ for entry in "${runs[@]}"; do
     labels+=("${fields[0]}")
 done
 
-failures=0
-checked=0
-conversions=0
+names=(cases converted failures checked checked_corr2 reach_two saturated held_at_end)
+declare -A total
+for name in "${names[@]}"; do total[$name]=0; done
+
 for label in "${labels[@]}"; do
     log=$folder/$label.log
-    for name in cases converted failures checked; do
-        grep -q "^$label $name = [0-9]*$" "$log" \
-            || { cat "$log" >&2; echo "logic_bench: $label gave no $name" >&2; exit 2; }
+    declare -A run=()
+    for name in "${names[@]}"; do
+        count=$(grep -c "^$label $name = [0-9]*$" "$log" || true)
+        test "$count" = 1 || { cat "$log" >&2; echo "logic_bench: $label gave no single $name" >&2; exit 2; }
+        run[$name]=$(sed -n "s/^$label $name = //p" "$log")
+        total[$name]=$((total[$name] + run[$name]))
     done
-    cases=$(sed -n "s/^$label cases = //p" "$log")
-    converted=$(sed -n "s/^$label converted = //p" "$log")
-    test "$cases" = "$converted" \
-        || { echo "logic_bench: $label converted $converted of $cases cases" >&2; exit 2; }
+    test "${run[cases]}" = "${run[converted]}" \
+        || { echo "logic_bench: $label converted ${run[converted]} of ${run[cases]} cases" >&2; exit 2; }
     grep '^failure ' "$log" || true
-    failures=$((failures + $(sed -n "s/^$label failures = //p" "$log")))
-    checked=$((checked + $(sed -n "s/^$label checked = //p" "$log")))
-    conversions=$((conversions + converted))
+    echo "run $label: conversions ${run[converted]}, failures ${run[failures]}, checked ${run[checked]}," \
+        "reach_two ${run[reach_two]}, saturated ${run[saturated]}"
 done
 
-echo "conversions = $conversions"
-echo "failures = $failures"
-echo "checked = $checked"
+# A clean result counts only if cycle 17 reached two codes, saturated and held at an end of the range.
+if test "${total[failures]}" = 0; then
+    for name in reach_two saturated held_at_end; do
+        test "${total[$name]}" -gt 0 || { echo "logic_bench: no CORR2 conversion counts in $name" >&2; exit 2; }
+    done
+fi
+
+echo "conversions = ${total[converted]}"
+echo "failures = ${total[failures]}"
+echo "checked = ${total[checked]}"
+echo "checked_corr2 = ${total[checked_corr2]}"
+echo "reach_two = ${total[reach_two]}"
+echo "saturated = ${total[saturated]}"
+echo "held_at_end = ${total[held_at_end]}"

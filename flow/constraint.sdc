@@ -23,7 +23,7 @@ set_input_delay -clock CLK -clock_fall -max 25.0 $comparator
 set_input_delay -clock CLK -clock_fall -min 0.0 $comparator
 
 # mode inputs from the chip logic, taken in the park cycle
-set modes [get_ports {FAST SWAP_EN}]
+set modes [get_ports {FAST SWAP_EN CORR2}]
 set_input_delay -clock CLK -max $half_period $modes
 set_input_delay -clock CLK -min 0.0 $modes
 

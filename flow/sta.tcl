@@ -33,6 +33,13 @@ report_checks -path_delay min -group_path_count 5 -digits 3 -fields {slew cap fa
     > $reports/hold_$corner.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/electrical_$corner.rpt
 
+# the tool's own counts, which the report's rows must repeat
+puts "section electrical $corner"
+puts "max slew violations [sta::max_slew_violation_count]"
+puts "max capacitance violations [sta::max_capacitance_violation_count]"
+puts "max fanout violations [sta::max_fanout_violation_count]"
+puts "end electrical $corner"
+
 if {$corner == "typ"} {
     puts "section antennas"
     check_antennas -report_file $reports/antennas.rpt

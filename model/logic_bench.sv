@@ -7,28 +7,33 @@ module logic_bench;
     localparam int CHECK_POSITION = 11;
     localparam int NEAR_POSITION = 12;
     localparam int FAR_POSITION = 13;
+    localparam int EXTRA_POSITION = 14;
     localparam int SIGMAS = 6;
     localparam real CLEAR_OF_END = 5.0;
+    localparam int RECORD_LENGTH = 17;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic swap_en;
+    logic corr2 = 1'b0;
     real  vinp, vinn;
     logic [9:0] dout;
     logic dhalf, flag, eoc;
 
     sar_adc_model adc (
-        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(swap_en), .CORR2(1'b0),
+        .VINP(vinp), .VINN(vinn), .CLK(clk), .RST_N(rst_n), .FAST(1'b1), .SWAP_EN(swap_en), .CORR2(corr2),
         .DOUT(dout), .DHALF(dhalf), .FLAG(flag), .EOC(eoc));
 
     // cases
     real case_input[$];
     bit  case_swap[$];
+    bit  case_corr2[$];
     int  case_reset[$];
 
     string label;
     int    seed;
     int    independent;
+    int    two_lsb;
     int    stream;
     real   lsb;
 
@@ -36,10 +41,11 @@ module logic_bench;
         return $dist_uniform(stream, 0, 1000000) / 1.0e6;
     endfunction
 
-    task automatic add_case(input real input_lsb, input bit swap, input int reset_cycle);
+    task automatic add_case(input real input_lsb, input bit swap, input int reset_cycle, input bit two = 1'b0);
         case_input.push_back(input_lsb);
         case_swap.push_back(swap);
         case_reset.push_back(reset_cycle);
+        case_corr2.push_back(two);
     endtask
 
     task automatic build_cases();
@@ -78,6 +84,40 @@ module logic_bench;
         add_case(600.0, 0, -1);
         add_case(-600.0, 0, -1);
         add_case(1024.0 * uniform() - 512.0, 1, -1);
+    endtask
+
+    // CORR2 runs: codes where A8 changes its bit in either role, both ends, resets up to cycle 17, and
+    // both mode pins changed between conversions
+    task automatic build_cases_two();
+        int reset_cycles[8] = '{1, 2, 5, 8, 12, 14, 15, 16};
+        int beyond[4] = '{1, 2, 20, 100};
+        int ends[6] = '{0, 1, 2, 1021, 1022, 1023};
+
+        for (int code = 5; code < 1024; code += 16) add_case(code - 511.5 + 0.6 * (uniform() - 0.5), 1, -1, 1);
+
+        for (int step = -60; step <= 60; step++) add_case(0.05 * step + 0.013, 1, -1, 1);
+        for (int boundary = 256; boundary < 1024; boundary += 512)
+            for (int step = -30; step <= 30; step++) add_case(boundary - 512 + 0.1 * step + 0.013, 1, -1, 1);
+
+        foreach (ends[i])
+            for (int step = 0; step < 5; step++) add_case(ends[i] - 512 + 0.1 + 0.2 * step, 1, -1, 1);
+        foreach (beyond[i]) begin
+            add_case(512.0 + 0.3 * beyond[i], 1, -1, 1);
+            add_case(-512.0 - 0.3 * beyond[i], 1, -1, 1);
+        end
+
+        foreach (reset_cycles[i]) begin
+            add_case(1024.0 * uniform() - 512.0, 1, -1, 1);
+            add_case(1024.0 * uniform() - 512.0, 1, reset_cycles[i], 1);
+            add_case(1024.0 * uniform() - 512.0, 1, -1, 1);
+        end
+
+        for (int i = 0; i < 200; i++) add_case(1024.0 * uniform() - 512.0, 1, -1, 1);
+
+        // every order of the four pin settings
+        for (int i = 0; i < 48; i++) add_case(1024.0 * uniform() - 512.0, (i / 2) % 2 == 0, -1, i % 2 == 0);
+        for (int i = 0; i < 48; i++) add_case(1024.0 * uniform() - 512.0, (i / 3) % 2 == 0, -1, (i / 6) % 2 == 1);
+        add_case(1024.0 * uniform() - 512.0, 1, -1, 1);
     endtask
 
     task automatic apply_input(input real input_lsb);
@@ -126,6 +166,32 @@ module logic_bench;
         return -1;
     endfunction
 
+    // the search compares at the transition into code m when deciding m's lowest set bit
+    function automatic logic [35:0] swapped_edge(input int transition);
+        logic [9:0] bits;
+        int lowest;
+        bits = transition;
+        lowest = 0;
+        while (!bits[lowest]) lowest++;
+        return search_state(bits, lowest, 1'b1);
+    endfunction
+
+    // comparator input at a swapped transition, without leakage, which rises with the transition
+    function automatic real swapped_level(input int transition);
+        logic [35:0] levels;
+        levels = swapped_edge(transition);
+        return adc.analog.comparator_input(levels[35:27], levels[26:18], levels[17:9], levels[8:0], 0.0, 0.0);
+    endfunction
+
+    // T'(low) to T'(high) rise in order, so three comparisons near C find what the swapped search finds
+    function automatic bit swapped_in_order(input int low, input int high);
+        if (low < 1) low = 1;
+        if (high > 1023) high = 1023;
+        for (int m = low; m < high; m++)
+            if (swapped_level(m) >= swapped_level(m + 1)) return 0;
+        return 1;
+    endfunction
+
     real margin;
 
     function automatic void note_margin(input real value);
@@ -145,7 +211,7 @@ module logic_bench;
         return code;
     endfunction
 
-    // result from the code, the check and the swapped lower and upper edges of its bin
+    // one-LSB result from the code, the check and the swapped lower and upper edges of its bin
     function automatic logic [11:0] result(input logic [9:0] code, input bit check_above,
                                            input bit lower_above, input bit upper_above, input bit swap,
                                            input int swapped_code);
@@ -160,46 +226,98 @@ module logic_bench;
         return {sum[10:0], !check_ok || disagree};
     endfunction
 
-    // (a) the controller's sequence on the model's own noise draws
-    function automatic logic [11:0] replica(input bit swap);
-        logic [9:0] code;
-        bit check_above, near_above, far_above, lower_above, upper_above;
-        int k, swapped_code;
-        code = search(1'b0, 1'b1);
-        check_above = above(state(code, 1, 1'b0, 1'b1), CHECK_POSITION, 1'b1);
-        near_above = above(search_state(code, 0, 1'b1), NEAR_POSITION, 1'b1);
-        k = far_bit(code);
-        far_above = k >= 0 ? above(search_state(code, k, 1'b1), FAR_POSITION, 1'b1) : !code[0];
-        lower_above = code[0] ? near_above : far_above;
-        upper_above = code[0] ? far_above : near_above;
-        swapped_code = code + (lower_above && upper_above) - (!lower_above && !upper_above);
-        return result(code, check_above, lower_above, upper_above, swap, swapped_code);
+    // two-LSB result: only over-range and contradicting swapped comparisons leave S = 2C, with FLAG
+    function automatic logic [11:0] result_two(input logic [9:0] code, input bit check_above, input bit contradict,
+                                               input bit swap, input int swapped_code);
+        bit over_range, raised;
+        int sum;
+        over_range = check_above == code[0] && (code == 0 || code == 1023);
+        raised = contradict || over_range;
+        sum = swap && !raised ? code + swapped_code : 2 * code;
+        return {sum[10:0], raised};
     endfunction
 
-    // (b) full noise-free conversions in both roles
-    function automatic logic [11:0] both_roles(input bit swap);
-        logic [9:0] code, swapped_code;
+    // cycles 15 to 17: the swapped lower and upper edges of the bin, then one edge further out, never
+    // beyond either end of the range
+    bit lower_above, upper_above, extra_made, extra_above;
+    int extra_transition;
+
+    function automatic void swapped_comparisons(input logic [9:0] code, input bit noisy, input bit two);
         logic [35:0] levels;
-        bit check_above, near_above, far_above, lower_above, upper_above;
+        bit near_above, far_above;
         int k;
-        code = search(1'b0, 1'b0);
-        swapped_code = search(1'b1, 1'b0);
-        levels = state(code, 1, 1'b0, 1'b1);
-        check_above = above(levels, CHECK_POSITION, 1'b0);
-        note_margin(argument(levels, CHECK_POSITION));
         levels = search_state(code, 0, 1'b1);
-        near_above = above(levels, NEAR_POSITION, 1'b0);
+        near_above = above(levels, NEAR_POSITION, noisy);
         note_margin(argument(levels, NEAR_POSITION));
         k = far_bit(code);
         far_above = !code[0];
         if (k >= 0) begin
             levels = search_state(code, k, 1'b1);
-            far_above = above(levels, FAR_POSITION, 1'b0);
+            far_above = above(levels, FAR_POSITION, noisy);
             note_margin(argument(levels, FAR_POSITION));
         end
         lower_above = code[0] ? near_above : far_above;
         upper_above = code[0] ? far_above : near_above;
-        return result(code, check_above, lower_above, upper_above, swap, swapped_code);
+        extra_made = 0;
+        extra_above = 0;
+        extra_transition = lower_above ? code + 2 : code - 1;
+        if (two && lower_above == upper_above && extra_transition >= 1 && extra_transition <= 1023) begin
+            extra_made = 1;
+            levels = swapped_edge(extra_transition);
+            extra_above = above(levels, EXTRA_POSITION, noisy);
+            note_margin(argument(levels, EXTRA_POSITION));
+        end
+    endfunction
+
+    function automatic int measured_swapped_code(input logic [9:0] code);
+        if (lower_above && upper_above) return code + 1 + (extra_made && extra_above);
+        if (!lower_above && !upper_above) return code - 1 - (extra_made && !extra_above);
+        return code;
+    endfunction
+
+    // (a) the controller's sequence on the model's own noise draws
+    logic [9:0] replica_code;
+
+    function automatic logic [11:0] replica(input bit swap, input bit two);
+        logic [9:0] code;
+        bit check_above;
+        code = search(1'b0, 1'b1);
+        replica_code = code;
+        check_above = above(state(code, 1, 1'b0, 1'b1), CHECK_POSITION, 1'b1);
+        swapped_comparisons(code, 1'b1, two);
+        if (two) return result_two(code, check_above, !lower_above && upper_above, swap, measured_swapped_code(code));
+        return result(code, check_above, lower_above, upper_above, swap, measured_swapped_code(code));
+    endfunction
+
+    // (b) full noise-free conversions in both roles; with CORR2 the swapped code is taken within C +- 2,
+    // and only where the swapped transitions from C - 1 to C + 2 and on to that code lie in order.
+    // Without CORR2 it must lie within C +- 1, which the runs with large bank errors can exceed.
+    bit in_order;
+    bit beyond_reach;
+    bit within_one;
+
+    function automatic logic [11:0] both_roles(input bit swap, input bit two);
+        logic [9:0] code, swapped_code;
+        logic [35:0] levels;
+        bit check_above;
+        int normal, swapped, reached;
+        code = search(1'b0, 1'b0);
+        swapped_code = search(1'b1, 1'b0);
+        levels = state(code, 1, 1'b0, 1'b1);
+        check_above = above(levels, CHECK_POSITION, 1'b0);
+        note_margin(argument(levels, CHECK_POSITION));
+        swapped_comparisons(code, 1'b0, two);
+        normal = code;
+        swapped = swapped_code;
+        within_one = two || (swapped <= normal + 1 && swapped >= normal - 1);
+        if (!two) return result(code, check_above, lower_above, upper_above, swap, swapped_code);
+        reached = swapped;
+        if (reached > normal + 2) reached = normal + 2;
+        if (reached < normal - 2) reached = normal - 2;
+        beyond_reach = reached != swapped;
+        in_order = swapped_in_order(swapped < normal - 1 ? swapped : normal - 1,
+                                    swapped + 1 > normal + 2 ? swapped + 1 : normal + 2);
+        return result_two(code, check_above, 1'b0, swap, reached);
     endfunction
 
     int failures = 0;
@@ -208,31 +326,86 @@ module logic_bench;
     int replica_failures = 0;
     int role_failures = 0;
     int corrected = 0;
+    int checked_two = 0;
+    int reach_two = 0;
+    int saturated = 0;
+    int out_of_order = 0;
+    int contradicted = 0;
+    int extra_compared = 0;
+    int held_at_end = 0;
+    int plate_failures = 0;
     int current = 0;
+
+    // plates of each comparison, by the model's count from the sampling instant
+    logic [35:0] plates_at[RECORD_LENGTH];
+
+    always @(negedge clk) begin
+        #1;
+        if (adc.analog.comparison_index < RECORD_LENGTH)
+            plates_at[adc.analog.comparison_index] = {adc.p_a, adc.p_b, adc.n_a, adc.n_b};
+    end
+
+    // cycles 15 to 17 of a CORR2 conversion, from the comparisons of the replica; the plates hold in
+    // cycle 17 when it compares nothing
+    function automatic bit plates_wrong(input logic [9:0] code);
+        int k;
+        bit wrong;
+        k = far_bit(code);
+        wrong = plates_at[NEAR_POSITION] !== search_state(code, 0, 1'b1);
+        if (k >= 0) wrong |= plates_at[FAR_POSITION] !== search_state(code, k, 1'b1);
+        if (extra_made) wrong |= plates_at[EXTRA_POSITION] !== swapped_edge(extra_transition);
+        else wrong |= plates_at[EXTRA_POSITION] !== plates_at[FAR_POSITION];
+        return wrong;
+    endfunction
 
     task automatic check_result(input int index);
         logic [11:0] got, by_replica, by_roles;
-        bit          compared, replica_wrong, roles_wrong;
+        logic [9:0]  code;
+        bit          two, compared, replica_wrong, roles_wrong, plates_differ, wrong, extra, held, contradict;
         real         sigma;
         got = {dout, dhalf, flag};
+        two = case_corr2[index];
         converted++;
-        by_replica = replica(case_swap[index]);
+        by_replica = replica(case_swap[index], two);
+        code = replica_code;
         replica_wrong = got !== by_replica;
+        plates_differ = two && plates_wrong(code);
+        extra = extra_made;
+        held = !extra_made && lower_above == upper_above && (code == 1 || code == 1022);
+        contradict = !lower_above && upper_above;
         compared = 0;
         roles_wrong = 0;
+        in_order = 1;
+        beyond_reach = 0;
         if (independent) begin
             margin = 1.0e9;
-            by_roles = both_roles(case_swap[index]);
+            by_roles = both_roles(case_swap[index], two);
             sigma = adc.analog.noise_on ? adc.analog.cmp_noise_v : 0.0;
-            compared = margin > SIGMAS * sigma;
+            compared = margin > SIGMAS * sigma && in_order && within_one;
+            out_of_order += !in_order;
         end
         if (compared) begin
             checked++;
             roles_wrong = got !== by_roles;
             if (!by_roles[0] && by_roles[1]) corrected++;
+            checked_two += two;
         end
         replica_failures += replica_wrong;
         role_failures += roles_wrong;
+        plate_failures += plates_differ;
+        wrong = replica_wrong || roles_wrong || plates_differ;
+
+        // what cycle 17 did in conversions that passed
+        if (two && !wrong) begin
+            extra_compared += extra;
+            held_at_end += held;
+            contradicted += contradict;
+            if (case_swap[index] && !flag && (got[11:1] == 2 * code + 2 || got[11:1] + 2 == 2 * code)) begin
+                reach_two++;
+                saturated += compared && beyond_reach;
+            end
+        end
+
         // the check cannot flip beyond either end, whatever the offset and mismatch
         if ((case_input[index] > 512.0 + CLEAR_OF_END || case_input[index] < -512.0 - CLEAR_OF_END)
                 && flag !== 1'b1) begin
@@ -240,13 +413,16 @@ module logic_bench;
             $display("failure %s case %0d input %.3f LSB: no FLAG beyond the span", label, index,
                      case_input[index]);
         end
-        if (replica_wrong || roles_wrong) begin
+        if (wrong) begin
             string line;
             failures++;
-            line = $sformatf("failure %s case %0d input %.3f LSB swap %0d: got S %0d FLAG %0d",
-                             label, index, case_input[index], case_swap[index], got[11:1], got[0]);
+            line = $sformatf("failure %s case %0d input %.3f LSB swap %0d", label, index, case_input[index],
+                             case_swap[index]);
+            if (two) line = {line, " corr2 1"};
+            line = {line, $sformatf(": got S %0d FLAG %0d", got[11:1], got[0])};
             line = {line, $sformatf(", replica S %0d FLAG %0d", by_replica[11:1], by_replica[0])};
             if (compared) line = {line, $sformatf(", both roles S %0d FLAG %0d", by_roles[11:1], by_roles[0])};
+            if (plates_differ) line = {line, ", plates of cycles 15 to 17 differ from the swapped edges"};
             $display("%s", line);
         end
     endtask
@@ -270,21 +446,27 @@ module logic_bench;
         end while (eoc !== 1'b1);
     endtask
 
-    // SWAP_EN of the next conversion, set after this one has sampled and before the next park
+    // SWAP_EN and CORR2 of the next conversion, set after this one has sampled and before the next park
     always @(negedge adc.rst_top)
-        if (current + 1 < case_swap.size()) swap_en = case_swap[current + 1];
+        if (current + 1 < case_swap.size()) begin
+            swap_en = case_swap[current + 1];
+            corr2 = case_corr2[current + 1];
+        end
 
     initial begin
         if (!$value$plusargs("label=%s", label)) label = "run";
         if (!$value$plusargs("seed=%d", seed)) seed = 0;
         if (!$value$plusargs("independent=%d", independent)) independent = 1;
+        if (!$value$plusargs("corr2=%d", two_lsb)) two_lsb = 0;
         stream = 7919 * seed + 5;
         #1;
         lsb = adc.analog.vref / 512.0;
-        build_cases();
+        if (two_lsb) build_cases_two();
+        else build_cases();
 
         apply_input(case_input[0]);
         swap_en = case_swap[0];
+        corr2 = case_corr2[0];
         fork
             forever #(PERIOD / 2.0) clk = ~clk;
         join_none
@@ -310,6 +492,14 @@ module logic_bench;
         $display("%s replica_failures = %0d", label, replica_failures);
         $display("%s role_failures = %0d", label, role_failures);
         $display("%s corrected = %0d", label, corrected);
+        $display("%s checked_corr2 = %0d", label, checked_two);
+        $display("%s reach_two = %0d", label, reach_two);
+        $display("%s saturated = %0d", label, saturated);
+        $display("%s out_of_order = %0d", label, out_of_order);
+        $display("%s contradicted = %0d", label, contradicted);
+        $display("%s extra_compared = %0d", label, extra_compared);
+        $display("%s held_at_end = %0d", label, held_at_end);
+        $display("%s plate_failures = %0d", label, plate_failures);
         $finish;
     end
 

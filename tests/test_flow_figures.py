@@ -13,12 +13,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 import flow_figures  # noqa: E402
 
 
+KEYS = ("route_log", "drc_report", "sta_slow", "sta_fast", "sta_typ", "electrical_slow", "electrical_fast")
+# electrical_known.rpt: rows of report_check_types on the routed controller at the slow corner with
+# limits tightened to 0.6 ns, 0.02 pF and a fanout of 4, cut to 3, 4 and 2 rows
+KNOWN = {"max slew": 3, "max capacitance": 4, "max fanout": 2}
+
+
 def reports(**changed):
     names = {"route_log": "route_clean.log", "drc_report": "route_clean_drc.rpt", "sta_slow": "sta_slow.log",
-             "sta_fast": "sta_fast.log", "sta_typ": "sta_typ.log"}
+             "sta_fast": "sta_fast.log", "sta_typ": "sta_typ.log", "electrical_slow": "electrical_clean.rpt",
+             "electrical_fast": "electrical_clean.rpt"}
     names.update(changed)
-    return [CASES / names[key] if isinstance(names[key], str) else names[key]
-            for key in ("route_log", "drc_report", "sta_slow", "sta_fast", "sta_typ")]
+    return [CASES / names[key] if isinstance(names[key], str) else names[key] for key in KEYS]
+
+
+def log_counting(folder, corner, counts):
+    """The timing log of one corner with the given electrical counts."""
+    text = (CASES / f"sta_{corner}.log").read_text()
+    for check, number in counts.items():
+        assert f"{check} violations 0\n" in text
+        text = text.replace(f"{check} violations 0\n", f"{check} violations {number}\n")
+    path = folder / f"sta_{corner}.log"
+    path.write_text(text)
+    return path
 
 
 def run(paths):
@@ -33,8 +50,9 @@ def run(paths):
 def test_known_run():
     code, figures = run(reports())
     assert code == 0
-    assert figures == {"route_violations": 0, "slack_slow_ns": 0.343, "slack_fast_ns": 0.107,
-                       "power_uw": pytest.approx(125.238, abs=1e-3), "cells": 562, "area_um2": 8330}
+    assert figures == {"route_violations": 0, "slack_slow_ns": 0.374, "slack_fast_ns": 0.131,
+                       "electrical_violations": 0, "power_uw": pytest.approx(168.243, abs=1e-3), "cells": 869,
+                       "area_um2": 12107}
 
 
 def test_slack_is_the_worse_of_setup_and_hold():
@@ -65,7 +83,7 @@ def test_power_in_microwatts():
 
 @pytest.mark.parametrize("old, new", [
     ("unannotated     0", "unannotated    12"),
-    ("1.252382062e-04 100.0%", "2.504764124e-04 100.0%"),
+    ("1.682431466e-04 100.0%", "3.364862932e-04 100.0%"),
     ("end power\n", ""),
     ("section power\n", "section power\n[WARNING STA-1452] clock CLK vcd period 124.994 differs from SDC clock period 62.500\n"),
 ])
@@ -79,8 +97,8 @@ def test_power_without_full_activity_or_consistent_total_fails(tmp_path, old, ne
 
 
 @pytest.mark.parametrize("old, new", [
-    ("worst slack min 0.343", "worst slack min INF"),
-    ("worst slack max 1.697\n", ""),
+    ("worst slack min 0.374", "worst slack min INF"),
+    ("worst slack max 1.648\n", ""),
     ("end constraints", "Warning: There are 3 unconstrained endpoints.\nend constraints"),
     ("section timing slow", "section timing fast"),
 ])
@@ -90,6 +108,68 @@ def test_garbled_timing_fails(tmp_path, old, new):
     assert old in text
     slow.write_text(text.replace(old, new))
     code, figures = run(reports(sta_slow=slow))
+    assert code != 0 and figures == {}
+
+
+def test_electrical_rows_by_check():
+    assert flow_figures.electrical_rows((CASES / "electrical_known.rpt").read_text()) == KNOWN
+    assert flow_figures.electrical_rows((CASES / "electrical_clean.rpt").read_text()) == {}
+
+
+def test_electrical_violations_sum_both_corners_in_either_order(tmp_path):
+    slow = log_counting(tmp_path, "slow", KNOWN)
+    code, figures = run(reports(sta_slow=slow, electrical_slow="electrical_known.rpt"))
+    assert code == 0 and figures["electrical_violations"] == 9
+    fast = log_counting(tmp_path, "fast", KNOWN)
+    code, figures = run(reports(sta_fast=fast, electrical_fast="electrical_known.rpt"))
+    assert code == 0 and figures["electrical_violations"] == 9
+    code, figures = run(reports(sta_slow=slow, sta_fast=fast, electrical_slow="electrical_known.rpt",
+                                electrical_fast="electrical_known.rpt"))
+    assert code == 0 and figures["electrical_violations"] == 18
+
+
+@pytest.mark.parametrize("counts", [{}, {"max slew": 4, "max capacitance": 4, "max fanout": 2},
+                                    {"max slew": 3, "max capacitance": 2, "max fanout": 4}])
+def test_electrical_report_must_repeat_the_session_counts(tmp_path, counts):
+    slow = log_counting(tmp_path, "slow", counts)
+    code, figures = run(reports(sta_slow=slow, electrical_slow="electrical_known.rpt"))
+    assert code != 0 and figures == {}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-0.47 (VIOLATED)", "-0.47 (MET)"),
+    ("Limit    Slew   Slack", "Limit    Tran   Slack"),
+    ("-----\n_1381_", "_1381_"),
+    ("max fanout\n", "max slew\n"),
+    ("0.60    1.07   -0.47 (VIOLATED)", "0.60    slow   -0.47 (VIOLATED)"),
+    ("max capacitance\n", "Warning: no liberty for some cells\nmax capacitance\n"),
+])
+def test_garbled_electrical_report_fails(tmp_path, old, new):
+    report = tmp_path / "electrical_slow.rpt"
+    text = (CASES / "electrical_known.rpt").read_text()
+    assert old in text
+    report.write_text(text.replace(old, new, 1))
+    slow = log_counting(tmp_path, "slow", KNOWN)
+    code, figures = run(reports(sta_slow=slow, electrical_slow=report))
+    assert code != 0 and figures == {}
+
+
+def test_electrical_table_without_rows_fails(tmp_path):
+    slow = log_counting(tmp_path, "slow", {"max slew": 1})
+    code, figures = run(reports(sta_slow=slow, electrical_slow="electrical_garbled.rpt"))
+    assert code != 0 and figures == {}
+
+
+def test_missing_electrical_report_or_counts_fail(tmp_path):
+    code, figures = run(reports(electrical_fast=tmp_path / "absent.rpt"))
+    assert code != 0 and figures == {}
+    fast = tmp_path / "sta_fast.log"
+    text = (CASES / "sta_fast.log").read_text()
+    fast.write_text(text.replace("max fanout violations 0\n", ""))
+    code, figures = run(reports(sta_fast=fast))
+    assert code != 0 and figures == {}
+    fast.write_text(text.replace("section electrical fast", "section electrical slow"))
+    code, figures = run(reports(sta_fast=fast))
     assert code != 0 and figures == {}
 
 
