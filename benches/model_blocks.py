@@ -11,7 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import controller_drive  # noqa: E402
 
-PARTS = ("weights", "comparator", "offsets", "sampled", "track", "track_check", "leak")
+PARTS = ("weights", "comparator", "offsets", "sampled", "track", "track_check", "leak", "track_settled")
+# track_settled simulates six conversions a ramp and only answers a question outside CI
+DEFAULT_PARTS = [part for part in PARTS if part != "track_settled"]
 PERIOD = {"fast": 62.5e-9, "slow": 625e-9}
 HALVES = "pn"
 BANKS = "ab"
@@ -34,6 +36,10 @@ SINE_AMPLITUDE = 0.49
 SINE_PHASES = (0, 45, 90)
 NYQUIST_FRACTION = (0.98, 0.49)
 LEAK_LEVELS = [round(0.1 * k, 1) for k in range(1, 13)]
+# the table again from the sixth conversion, when VCM has settled (time constant 0.65 us at tt)
+SETTLE_CONVERSIONS = 6
+# sampling at 2.5 periods to the cycle-17 comparison at 16.5
+LONGEST_HOLD_PERIODS = 14
 SAMPLED_STOP = 1e12
 
 KIT_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
@@ -364,10 +370,13 @@ class Runner:
 # vcm and leak
 
 LEAK_STATES = ("precharge", "deciding")
+LEAK_COLUMNS = ["v(plate)", "i(vresetp)", "i(vresetn)", "i(vcomparep)", "i(vcomparen)", "v(xcompare.latp)",
+                "v(xcompare.latn)"]
 
 
-def leak_deck(runner, mode, state):
+def leak_deck(runner, mode, state, vcm=None):
     clock = 1 if state == "deciding" else 0
+    forced = f"VFORCEVCM vcm 0 {vcm:.9g}" if vcm is not None else ""
     # The operating point of a clocked latch is its metastable one more often than not, and undecided the
     # tail stays on and the pair in triode draws nanoamperes of gate current that no decided comparator
     # draws. The latch is therefore held decided by sources.
@@ -386,6 +395,7 @@ VPLATE plate 0 {{0.75 * vref}}
 VRESETP plate topp 0
 VRESETN plate topn 0
 XRESET vref rst_top topp topn vcm vdd 0 vcm_reset
+{forced}
 
 * comparator precharged, or decided with its clock high
 VCLOCK compare_clk 0 {{{clock} * vdd}}
@@ -403,13 +413,13 @@ op
 let vcm_v = v(vcm)
 print vcm_v
 dc vplate {LEAK_LEVELS[0]} {LEAK_LEVELS[-1]} 0.1
-wrdata leak_{state}.dat v(plate) i(vresetp) i(vcomparep) i(vcomparen) v(xcompare.latp) v(xcompare.latn)
+wrdata leak_{state}.dat v(plate) i(vresetp) i(vresetn) i(vcomparep) i(vcomparen) v(xcompare.latp) v(xcompare.latn)
 """
     return runner.deck(f"model_blocks: vcm and top-plate leakage, comparator {state}", body, control)
 
 
 def leak_part(runner, mode, results, figures):
-    columns = ["v(plate)", "i(vresetp)", "i(vcomparep)", "i(vcomparen)", "v(xcompare.latp)", "v(xcompare.latn)"]
+    columns = LEAK_COLUMNS
     tables = {}
     for state in LEAK_STATES:
         # At slow_cold the decided comparator's operating point fails in gmin and source stepping, since
@@ -421,6 +431,7 @@ def leak_part(runner, mode, results, figures):
             results["vcm"] = read_printed(log, ["vcm_v"], "leak_precharge.log")["vcm_v"]
         tables[state] = read_table(runner.corner.folder / f"leak_{state}.dat", columns)
     figures["vcm_v"] = results["vcm"]
+    results["leak_tables"] = tables
     results["leak"] = leak_table(tables["precharge"], tables["deciding"])
     currents = results["leak"]["current"]
     figures["leak_max_pa"] = max(abs(value) for value in currents)
@@ -431,12 +442,13 @@ def leak_part(runner, mode, results, figures):
                                                      for value in tables["deciding"][name])
 
 
-def leak_table(precharge, deciding):
+def leak_table(precharge, deciding, half="p"):
     """Current into a top plate in pA against its level.
 
     The meters read current from the plate into the devices, so the sign is turned. The comparator
     spends about half of each cycle precharged and half decided, and an input draws alike whichever way
-    it decided, so INN's current in the decided sweep stands for INP's with the other decision.
+    it decided, so INN's current in the decided sweep stands for INP's with the other decision. The model
+    takes the table of half p for both plates; half n takes its own reset switch and comparator input.
     """
     levels = precharge["v(plate)"]
     if len(deciding["v(plate)"]) != len(levels) or \
@@ -448,8 +460,8 @@ def leak_table(precharge, deciding):
     current = []
     for k in range(len(levels)):
         decided = (deciding["i(vcomparep)"][k] + deciding["i(vcomparen)"][k]) / 2
-        comparator = (precharge["i(vcomparep)"][k] + decided) / 2
-        current.append(-(precharge["i(vresetp)"][k] + comparator) * 1e12)
+        comparator = (precharge[f"i(vcompare{half})"][k] + decided) / 2
+        current.append(-(precharge[f"i(vreset{half})"][k] + comparator) * 1e12)
     return {"levels": list(expected), "current": current}
 
 
@@ -791,22 +803,29 @@ XCOMPARE topp topn compare_clk fast outp outn vdd 0 comparator
 class Sequence:
     """Times of one conversion's sampling on the controller's edges."""
 
-    def __init__(self, mode):
+    def __init__(self, mode, earlier=0):
         edges = controller_drive.read_timing()
         self.period = PERIOD[mode]
         # the boosters charge within a few ns, so reset lasts two fast periods in either mode
         self.park = 2 * PERIOD["fast"]
-        self.edge = self.park + edges["edge_rst_top_fall"] * self.period + 0.05e-9
+        # park of the conversion that is read, after the earlier ones
+        self.last_park = self.park + earlier * edges["edge_next_park"] * self.period
+        self.previous_hold = self.last_park - (edges["edge_next_park"] - edges["edge_sample_fall"]) * self.period
+        self.edge = self.last_park + edges["edge_rst_top_fall"] * self.period + 0.05e-9
         self.hold = self.edge - 0.5e-9
-        self.read = self.park + edges["edge_sample_fall"] * self.period - 2e-9
+        self.read = self.last_park + edges["edge_sample_fall"] * self.period - 2e-9
         self.stop = self.read + 0.5e-9
         # 2 ns against 0.5 ns moved the plates by under 3 uV, both alike
         self.tmax = "2n" if mode == "fast" else "5n"
 
     def ramp(self, name, level, slope):
-        start = level + slope * (self.park - self.edge)
+        start = level + slope * (self.last_park - self.edge)
         end = level + slope * (self.stop - self.edge)
-        return f"{name} {name.lower()[1:-6]}source 0 PWL(0 {start:.9g} {self.park:.9g} {start:.9g} {self.stop:.9g} {end:.9g})"
+        return (f"{name} {name.lower()[1:-6]}source 0 PWL(0 {start:.9g} {self.last_park:.9g} {start:.9g} "
+                f"{self.stop:.9g} {end:.9g})")
+
+    def start_level(self, level, slope):
+        return level + slope * (self.last_park - self.edge)
 
     def sine(self, name, common, amplitude, frequency, phase):
         """A sine whose phase is phase (degrees) at the sampling edge."""
@@ -819,6 +838,10 @@ def track_deck(runner, mode, sequence, inputs, drive, hold=False, extra=""):
     held = ["xswitchp.cap_top", "xswitchn.cap_top", "xreset.cap_top", "vcm"] if hold else []
     measures = [f"meas tran read_{node.replace('.', '_')} find v({node}) at={sequence.read:.9g}" for node in nodes]
     measures += [f"meas tran hold_{node.replace('.', '_')} find v({node}) at={sequence.hold:.9g}" for node in held]
+    if hold and sequence.last_park > sequence.park:
+        # meas prints an average with its window, which is read through print
+        measures.append(f"meas tran vcm_previous_hold avg v(vcm) from={sequence.previous_hold:.9g} "
+                        f"to={sequence.last_park:.9g}\nprint vcm_previous_hold")
     body = f""".param period={sequence.period:.9g} t_park={sequence.park:.9g}
 .include {controller_drive.TIMING}
 .include {drive}
@@ -851,13 +874,15 @@ def sampled_value(values, results, half):
     return mean - (1 + other / total) * (values[f"read_top{half}"] - results["vcm"])
 
 
-def drive_include(runner):
-    """The controller's drive of one conversion at code 0, its data lines straight from their sources.
+def drive_include(runner, codes=(0,)):
+    """The controller's drive of conversions at these codes, its data lines straight from their sources.
 
     Only SAMPLE, RST_TOP and DRV_EN keep their kit buffers, whose delay belongs to the sampling instant; the
     data lines only park and release the plates, and their buffers were a third of the deck's devices.
     """
-    text = controller_drive.include([0], "benches/model_blocks.py through benches/controller_drive.py --codes 0")
+    listed = " ".join(str(code) for code in codes)
+    text = controller_drive.include(list(codes), "benches/model_blocks.py through benches/controller_drive.py "
+                                    f"--codes {listed}")
     lines = []
     data = [f"{half}{bank}{index}" for half in HALVES for bank in BANKS for index in INDICES]
     for line in text.splitlines():
@@ -867,7 +892,8 @@ def drive_include(runner):
         if words and words[0].upper() in {f"V{name.upper()}_IN" for name in data}:
             line = line.replace(f" {words[1]} ", f" {words[1][:-3]} ", 1)
         lines.append(line)
-    path = runner.corner.folder / "track_drive.inc"
+    name = "track_drive" if list(codes) == [0] else "track_drive_" + "_".join(str(code) for code in codes)
+    path = runner.corner.folder / f"{name}.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -934,6 +960,116 @@ def track_part(runner, mode, results, figures, want_track=True, want_sampled=Tru
         figures[f"track_sine_{frequency / 1e3:.0f}k_peak_mv"] = max(abs(value) for value in measured) * 1e3
         figures[f"track_sine_{frequency / 1e3:.0f}k_misfit_pct"] = misfit
     figures["track_sine_misfit_pct"] = max(misfits)
+
+
+def code_of(difference, vref):
+    """The code of a differential input, within the range."""
+    return min(1023, max(0, math.floor(difference * 512 / vref + 512)))
+
+
+def track_runs(corner, sequence, slope):
+    """Ramp pairs of the tracking table: the levels and slopes of each half at the sampling instant."""
+    for spread in TRACK_SPREADS:
+        for sign in (1, -1):
+            levels = {"p": corner.vicm + spread, "n": corner.vicm - spread}
+            slopes = {"p": sign * slope, "n": -sign * slope}
+            yield levels, slopes
+
+
+def settled_part(runner, mode, results, figures):
+    """The tracking table from the last of SETTLE_CONVERSIONS conversions, and the leak table at that VCM.
+
+    The earlier conversions hold the input at the level where the last one starts to track, and
+    convert it to its own code, so the plates end each conversion where a conversion leaves them.
+    """
+    corner = runner.corner
+    sequence = Sequence(mode, earlier=SETTLE_CONVERSIONS - 1)
+    slope = SINE_AMPLITUDE * 2 * math.pi * NYQUIST_FRACTION[0] / (2 * 16 * sequence.period)
+    errors, vcm_sampled, vcm_held = {}, [], []
+    for index, (levels, slopes) in enumerate(track_runs(corner, sequence, slope)):
+        start = {half: sequence.start_level(levels[half], slopes[half]) for half in HALVES}
+        code = code_of(start["p"] - start["n"], corner.vref)
+        drive = drive_include(runner, [code] * SETTLE_CONVERSIONS)
+        inputs = [sequence.ramp("VINPSOURCE", levels["p"], slopes["p"]),
+                  sequence.ramp("VINNSOURCE", levels["n"], slopes["n"])]
+        text, names = track_deck(runner, mode, sequence, inputs, drive, hold=True)
+        name = f"track_settled_{index}"
+        values = read_printed(runner.run("track_settled", name, text), names, f"{name}.log")
+        vcm_sampled.append(values["hold_vcm"])
+        # with no earlier conversion the hold is this one's own start
+        vcm_held.append(values.get("vcm_previous_hold", values["hold_vcm"]))
+        for half in HALVES:
+            error = sampled_value(values, results, half) - levels[half]
+            errors.setdefault(round(levels[half], 6), {})[(half, slopes[half] > 0)] = error
+    settled = track_table(errors, slope)
+    first = results["track"]
+    lsb = corner.vref / 512
+    figures["vcm_settled_sample_v"] = sum(vcm_sampled) / len(vcm_sampled)
+    figures["vcm_settled_hold_v"] = sum(vcm_held) / len(vcm_held)
+    if "held" in results:
+        figures["vcm_first_sample_v"] = results["held"]["hold_vcm"]
+    for name, value in table_difference(first, settled).items():
+        figures[f"track_settled_{name}"] = value
+    frequency = NYQUIST_FRACTION[0] / (2 * 16 * sequence.period)
+    figures["track_settled_sine_diff_lsb"] = sine_difference(first, settled, corner.vicm, SINE_AMPLITUDE,
+                                                             frequency) / lsb
+    figures["track_settled_dc_diff_lsb"] = sine_difference(first, settled, corner.vicm, SINE_AMPLITUDE, 0.0) / lsb
+    figures["track_settled_thd_dbc"] = sine_distortion(settled, corner.vicm, SINE_AMPLITUDE, frequency)
+    figures["track_settled_sndr_db"] = sndr(2 * SINE_AMPLITUDE, corner.vref, figures["track_settled_thd_dbc"], 0.0)
+    figures["track_first_sndr_db"] = sndr(2 * SINE_AMPLITUDE, corner.vref,
+                                          sine_distortion(first, corner.vicm, SINE_AMPLITUDE, frequency), 0.0)
+    results["track_settled"] = settled
+
+    # leak at the settled VCM of the hold, and the table of half n against that of half p
+    tables = {}
+    for state in LEAK_STATES:
+        text = leak_deck(runner, mode, state, vcm=figures["vcm_settled_hold_v"])
+        text = text.replace(f"leak_{state}.dat", f"leak_settled_{state}.dat")
+        runner.run("leak_settled", f"leak_settled_{state}", text, transient_op=state == "deciding")
+        tables[state] = read_table(corner.folder / f"leak_settled_{state}.dat", LEAK_COLUMNS)
+    settled_leak = leak_table(tables["precharge"], tables["deciding"])
+    own_n = leak_table(results["leak_tables"]["precharge"], results["leak_tables"]["deciding"], "n")
+    hold = LONGEST_HOLD_PERIODS * sequence.period
+    array = min(sum(results["capacitance"][half].values()) for half in HALVES)
+    settled_diff = max(abs(a - b) for a, b in zip(settled_leak["current"], results["leak"]["current"]))
+    half_diff = max(abs(a - b) for a, b in zip(own_n["current"], results["leak"]["current"]))
+    figures["leak_settled_diff_max_pa"] = settled_diff
+    figures["leak_n_diff_max_pa"] = half_diff
+    figures["leak_settled_droop_lsb"] = droop_lsb(settled_diff, hold, array, corner.vref)
+    figures["leak_n_droop_lsb"] = droop_lsb(half_diff, hold, array, corner.vref)
+    results["leak_settled"] = settled_leak
+
+
+def table_difference(first, settled):
+    """Largest differences of static error (mV) and lag (ns), settled less first, at the shared levels."""
+    if [round(level, 6) for level in first["levels"]] != [round(level, 6) for level in settled["levels"]]:
+        raise BlocksError("the two tracking tables do not share their levels")
+    static = [1e3 * (b - a) for a, b in zip(first["static"], settled["static"])]
+    lag = [1e9 * (b - a) for a, b in zip(first["lag"], settled["lag"])]
+    return {"static_diff_max_mv": max(static, key=abs), "lag_diff_max_ns": max(lag, key=abs),
+            "reset_offset_diff_mv": settled["reset_offset_mv"] - first["reset_offset_mv"]}
+
+
+def sine_difference(first, settled, common, amplitude, frequency, points=64):
+    """Largest difference of the differential sampling error that the two tables give over a sine, in V.
+
+    With frequency 0 the sine is swept slowly: the static errors alone across the span.
+    """
+    omega = 2 * math.pi * frequency
+    largest = 0.0
+    for k in range(points):
+        phase = 2 * math.pi * k / points
+        x = amplitude * math.sin(phase)
+        slope = amplitude * omega * math.cos(phase)
+        errors = [predicted_error(table, common + x, slope) - predicted_error(table, common - x, -slope)
+                  for table in (first, settled)]
+        largest = max(largest, abs(errors[1] - errors[0]))
+    return largest
+
+
+def droop_lsb(current_pa, seconds, array_f, vref):
+    """Droop of one plate in input LSB from a current over a hold, with C the array of a half."""
+    return current_pa * 1e-12 * seconds / (array_f * vref / 512)
 
 
 def track_table(errors, slope):
@@ -1094,6 +1230,8 @@ def run_parts(corner, mode, parts, seeds, extra=""):
                    want_check="track_check" in parts)
     if "sampled" in parts:
         sampled_part(runner, mode, results, figures, extra)
+    if "track_settled" in parts:
+        settled_part(runner, mode, results, figures)
     if "track" in parts:
         noise = math.hypot(results.get("cmp_noise_mv", 0.0), results.get("sampled_noise_mv", 0.0)) * 1e-3
         frequency = NYQUIST_FRACTION[0] / (2 * 16 * PERIOD[mode])
@@ -1106,17 +1244,26 @@ def run_parts(corner, mode, parts, seeds, extra=""):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=sorted(PERIOD), required=True)
-    parser.add_argument("--parts", type=parse_parts, default=list(PARTS))
+    parser.add_argument("--parts", type=parse_parts, default=DEFAULT_PARTS)
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--settled-out", help="parameters with the tables of part track_settled")
     args = parser.parse_args(argv)
     if args.seeds < 0:
         parser.error("--seeds must not be negative")
+    if args.settled_out and "track_settled" not in args.parts:
+        parser.error("--settled-out needs part track_settled")
+    if "track_settled" in args.parts and not {"weights", "track", "leak"} <= set(args.parts):
+        parser.error("part track_settled compares with parts weights, track and leak")
 
     try:
         corner = Corner(os.environ)
         runner, results, figures = run_parts(corner, args.mode, args.parts, args.seeds)
         write_params(args.out, params_list(corner, args.parts, args.seeds, results))
+        if args.settled_out:
+            settled = dict(results, track=results["track_settled"], leak=results["leak_settled"],
+                           reset_offset_mv=results["track_settled"]["reset_offset_mv"])
+            write_params(args.settled_out, params_list(corner, args.parts, args.seeds, settled))
     except BlocksError as error:
         print(f"model_blocks: {error}", file=sys.stderr)
         return 1

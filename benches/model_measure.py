@@ -3,7 +3,8 @@ import math
 
 import numpy
 
-COLUMNS = ["index", "vin_diff_v", "code", "dout", "dhalf", "flag", "d0_input_mv"]
+COLUMNS = ["index", "vin_diff_v", "code", "dout", "dhalf", "flag", "d0_input_mv", "swapped_search"]
+INTEGERS = ("index", "code", "dout", "dhalf", "flag", "swapped_search")
 
 
 class MeasureError(Exception):
@@ -28,13 +29,13 @@ def read_conversions(path):
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number")
         record = dict(zip(COLUMNS, values))
-        for name in ("index", "code", "dout", "dhalf", "flag"):
-            if record[name] != int(record[name]):
+        for name in INTEGERS:
+            if not math.isfinite(record[name]) or record[name] != int(record[name]):
                 raise MeasureError(f"{path}:{number}: {name} is not an integer")
             record[name] = int(record[name])
-        if not (0 <= record["code"] <= 1023 and 0 <= record["dout"] <= 1023
+        if not (0 <= record["code"] <= 1023 and 0 <= record["dout"] <= 1023 and 0 <= record["swapped_search"] <= 1023
                 and record["dhalf"] in (0, 1) and record["flag"] in (0, 1)):
-            raise MeasureError(f"{path}:{number}: code, dout, dhalf or flag out of range")
+            raise MeasureError(f"{path}:{number}: code, dout, dhalf, flag or swapped_search out of range")
         records.append(record)
     return records
 
@@ -47,6 +48,44 @@ def flag_rate(records):
     if not records:
         raise MeasureError("no conversions")
     return sum(record["flag"] for record in records) / len(records)
+
+
+def swapped_code(record):
+    """C' as the output gives it, S - C; a flagged conversion has none."""
+    if record["flag"]:
+        return None
+    return 2 * record["dout"] + record["dhalf"] - record["code"]
+
+
+def correction_counts(records, reach):
+    """Counts of a record's conversions by what the correction did.
+
+    corrected: FLAG low and C' != C. at_reach: |C' - C| equals the reach of the mode (1 or 2).
+    saturated: at the reach, with the swapped role's own code further out on the same side.
+    missed: C' is not the swapped role's own code held to the reach, as where that role is not monotonic.
+    beyond_two: |C' - C| above 2, which no mode can give. flagged: FLAG high.
+    """
+    if reach not in (1, 2):
+        raise MeasureError(f"a reach of {reach} codes; the modes reach 1 or 2")
+    if not records:
+        raise MeasureError("no conversions")
+    counts = {"conversions": len(records), "corrected": 0, "at_reach": 0, "reach_two": 0, "saturated": 0,
+              "missed": 0, "beyond_two": 0, "flagged": 0}
+    for record in records:
+        swapped = swapped_code(record)
+        if swapped is None:
+            counts["flagged"] += 1
+            continue
+        step = swapped - record["code"]
+        own = record["swapped_search"] - record["code"]
+        counts["corrected"] += step != 0
+        counts["reach_two"] += abs(step) == 2
+        counts["beyond_two"] += abs(step) > 2
+        counts["missed"] += step != max(-reach, min(reach, own))
+        if abs(step) == reach:
+            counts["at_reach"] += 1
+            counts["saturated"] += step * own > 0 and abs(own) > reach
+    return counts
 
 
 # coherent sampling, so a rectangular window leaves the tone in one bin
@@ -123,6 +162,16 @@ def inl_figures(inputs, codes, corrected, lsb_volts):
         "raw_rms": float(numpy.sqrt(numpy.mean(raw ** 2))),
         "corrected_rms": float(numpy.sqrt(numpy.mean(fixed ** 2))),
     }
+
+
+def median_figures(per_seed):
+    """Medians over seeds of each INL figure, and of the peak-INL gain raw_peak - corrected_peak."""
+    if not per_seed:
+        raise MeasureError("no seeds")
+    names = ["raw_peak", "corrected_peak", "raw_rms", "corrected_rms"]
+    medians = {name: float(numpy.median([figures[name] for figures in per_seed])) for name in names}
+    medians["gain"] = float(numpy.median([figures["raw_peak"] - figures["corrected_peak"] for figures in per_seed]))
+    return medians
 
 
 def worst(values, pick):

@@ -282,13 +282,14 @@ module sar_analog (
 
     // backward difference over the last change, zero once the input has settled
     // The input may change in the same time step as the sampling instant, before or after the
-    // history below has taken it, so both orders give the same slope.
-    function automatic real input_slope(input int half);
+    // history below has taken it, so both orders give the same slope. The caller passes the time:
+    // inside a function Verilator 5.046 rounds $realtime to whole nanoseconds.
+    function automatic real input_slope(input int half, input real now);
         real level;
         level = half == HALF_P ? VINP : VINN;
-        if (level != level_last[half] && $realtime > change_time[half])
-            return (level - level_last[half]) / ($realtime - change_time[half]);
-        if (change_time[half] != $realtime || change_time[half] <= change_time_before[half]) return 0.0;
+        if (level != level_last[half] && now > change_time[half])
+            return (level - level_last[half]) / (now - change_time[half]);
+        if (change_time[half] != now || change_time[half] <= change_time_before[half]) return 0.0;
         return (level_last[half] - level_before[half]) / (change_time[half] - change_time_before[half]);
     endfunction
 
@@ -352,7 +353,7 @@ module sar_analog (
             real level;
             level = half == HALF_P ? VINP : VINN;
             level += interpolate(TABLE_STATIC, level) / 1000.0
-                     - interpolate(TABLE_LAG, level) * input_slope(half);
+                     - interpolate(TABLE_LAG, level) * input_slope(half, $realtime);
             level += (half == HALF_P ? 0.5 : -0.5) * (noise + reset_offset_v);
             sampled_level[half] = level;
             sampled_charge[half] = top_other[half] * vcm;

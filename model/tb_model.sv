@@ -52,8 +52,9 @@ module tb_model;
         if (points.size() == 0) $fatal(1, "tb_model: %s holds no values", path);
     endtask
 
-    function automatic real differential_input();
-        if (shape == STIMULUS_SINE) return amplitude * $sin(2.0 * PI * input_frequency * $realtime);
+    // the caller passes the time, since Verilator 5.046 rounds $realtime to whole nanoseconds in a function
+    function automatic real differential_input(input real now);
+        if (shape == STIMULUS_SINE) return amplitude * $sin(2.0 * PI * input_frequency * now);
         if (shape == STIMULUS_RAMP)
             return conversions == 1 ? ramp_from
                                     : ramp_from + (ramp_to - ramp_from) * index / (conversions - 1);
@@ -103,7 +104,7 @@ module tb_model;
         fork
             forever begin
                 #(period / 2.0);
-                difference = differential_input();
+                difference = differential_input($realtime);
                 vinp = vicm + difference / 2.0;
                 vinn = vicm - difference / 2.0;
                 clk = ~clk;
@@ -112,13 +113,43 @@ module tb_model;
         join
     end
 
+    // bank patterns {P_A, P_B, N_A, N_B} of a search step in either role, as the controller sets them
+    function automatic logic [35:0] search_state(input logic [9:0] bits, input int bit_index, input bit swapped);
+        logic [8:0] msb_p, msb_n, lsb_p, lsb_n;
+        msb_p = bit_index < 9 ? {9{bits[9]}} : 9'h000;
+        msb_n = bit_index < 9 ? {9{~bits[9]}} : 9'h000;
+        for (int group = 1; group <= 8; group++) begin
+            lsb_p[group] = group > bit_index ? bits[group] : 1'b1;
+            lsb_n[group] = group > bit_index ? ~bits[group] : 1'b1;
+        end
+        lsb_p[0] = 1'b1;
+        lsb_n[0] = 1'b1;
+        return swapped ? {lsb_p, msb_p, lsb_n, msb_n} : {msb_p, lsb_p, msb_n, lsb_n};
+    endfunction
+
+    // The swapped role's own code: a noise-free search on the charge sampled for this conversion, each
+    // step with the leak charge of the same step of the conversion.
+    function automatic logic [9:0] swapped_search();
+        logic [9:0] bits;
+        logic [35:0] levels;
+        bits = '0;
+        for (int k = 9; k >= 0; k--) begin
+            levels = search_state(bits, k, 1'b1);
+            bits[k] = adc.analog.comparator_input(levels[35:27], levels[26:18], levels[17:9], levels[8:0],
+                                                  adc.analog.leak_p_record[10 - k],
+                                                  adc.analog.leak_n_record[10 - k]) <= 0.0;
+        end
+        return bits;
+    endfunction
+
     // results at eoc
     always @(clk) begin
         if (clk && rst_n) begin
             if (eoc) begin
                 // the bench reads the controller's search result C from its code register
-                $fdisplay(out_file, "%0d %.9f %0d %0d %0d %0d %.6f", index, adc.analog.sampled_difference_v,
-                          adc.ctrl.code, dout, dhalf, flag, adc.analog.difference_mv[D0_COMPARISON]);
+                $fdisplay(out_file, "%0d %.9f %0d %0d %0d %0d %.6f %0d", index, adc.analog.sampled_difference_v,
+                          adc.ctrl.code, dout, dhalf, flag, adc.analog.difference_mv[D0_COMPARISON],
+                          swapped_search());
                 index++;
                 idle_cycles = 0;
                 if (index == conversions) begin

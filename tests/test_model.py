@@ -56,9 +56,9 @@ def run(model, folder, params, inputs=None, extra=()):
     rows = []
     if result.returncode == 0:
         for line in out.read_text().splitlines():
-            index, vin, code, dout, dhalf, flag, d0 = line.split()
+            index, vin, code, dout, dhalf, flag, d0, swapped = line.split()
             rows.append({"index": int(index), "vin": float(vin), "code": int(code), "dout": int(dout),
-                         "dhalf": int(dhalf), "flag": int(flag), "d0_mv": float(d0)})
+                         "dhalf": int(dhalf), "flag": int(flag), "d0_mv": float(d0), "swapped": int(swapped)})
     return result, rows
 
 
@@ -108,6 +108,7 @@ def test_code_centres_convert_exactly(model, tmp_path):
     assert result.returncode == 0, result.stderr
     assert [row["code"] for row in rows] == CENTRES
     assert [row["dout"] for row in rows] == CENTRES
+    assert [row["swapped"] for row in rows] == CENTRES
     assert all(row["dhalf"] == 0 and row["flag"] == 0 for row in rows)
     for row, code in zip(rows, CENTRES):
         assert row["vin"] == pytest.approx(centre(code, values), abs=1e-9)
@@ -132,6 +133,8 @@ def test_light_msb_group_is_corrected_to_half_an_lsb(model, tmp_path):
     for step, row in zip(steps, rows):
         if abs(step - normal) > 0.006:
             assert row["code"] == (512 if step > normal else 511)
+        if abs(step - swapped) > 0.006:
+            assert row["swapped"] == (512 if step > swapped else 511)
         if abs(step - normal) > 0.006 and abs(step - swapped) > 0.006:
             expected = 511.0 + 0.5 * (step > swapped) + 0.5 * (step > normal)
             assert row["dout"] + row["dhalf"] / 2.0 == expected
@@ -157,6 +160,47 @@ def test_heavy_msb_group_flags_between_transition_and_check(model, tmp_path):
             assert row["code"] == (512 if step > normal else 511)
             if inside:
                 assert (row["dout"], row["dhalf"]) == (512, 0)
+
+
+@pytest.mark.parametrize("corr2", [0, 1])
+def test_two_units_on_a8_reach_two_codes_with_corr2(model, tmp_path, corr2):
+    values = read_params()
+    values["weight_p_a8"] = 130.0
+    path = write_params(tmp_path, values)
+    # across the MSB transition and across code 256, in tenths of an LSB off the code edges
+    steps = [0.1 * k + 0.05 for k in range(-40, 40)] + [0.1 * k + 0.05 - 256 for k in range(-30, 30)]
+    result, rows = run(model, tmp_path, path, [step * lsb(values) for step in steps], [f"+corr2={corr2}"])
+    assert result.returncode == 0, result.stderr
+    reach = 1 + corr2
+    steps_taken, flagged = [], []
+    for input_lsb, row in zip(steps, rows):
+        step = 2 * row["dout"] + row["dhalf"] - 2 * row["code"]
+        if row["flag"]:
+            assert step == 0
+            flagged.append(input_lsb)
+            continue
+        # C' follows the swapped role's own code up to the reach and saturates there
+        own = row["swapped"] - row["code"]
+        assert step == max(-reach, min(reach, own))
+        steps_taken.append(step)
+    assert steps_taken.count(reach) > 0 and steps_taken.count(-reach) > 0
+    # The one-LSB check fails in the far part of every widened bin. With CORR2 only the swapped MSB
+    # transitions, out of order beside mid-scale, contradict each other.
+    assert flagged
+    if corr2:
+        assert all(abs(value) < 1.5 for value in flagged)
+    else:
+        assert any(abs(value) > 100 for value in flagged)
+
+
+@pytest.mark.parametrize("corr2", [0, 1])
+def test_sine_frequency_follows_the_conversion_length(model, tmp_path, corr2):
+    # sixteen cycles over 64 conversions repeat every fourth conversion only at the right rate
+    result, rows = run(model, tmp_path, NOMINAL, None,
+                       ["+stimulus=sine", "+conversions=64", "+cycles=16", "+amplitude=0.9", f"+corr2={corr2}"])
+    assert result.returncode == 0, result.stderr
+    for first, later in zip(rows, rows[4:]):
+        assert later["vin"] == pytest.approx(first["vin"], abs=1e-6)
 
 
 @pytest.mark.parametrize("shift", [3, -2])
@@ -261,8 +305,10 @@ def test_sine_samples_convert_to_their_codes(model, tmp_path):
         assert row["code"] == ideal_code(row["vin"], values)
 
 
-# the model benches build the model with Verilator, these tests run it in Icarus
-def test_verilator_gives_the_same_codes(model, tmp_path):
+# The model benches build the model with Verilator, these tests run it in Icarus. With CORR2 every
+# other sampling instant falls on half a nanosecond, which Verilator once rounded inside functions.
+@pytest.mark.parametrize("corr2", [0, 1])
+def test_verilator_gives_the_same_codes(model, tmp_path, corr2):
     if shutil.which("verilator") is None:
         pytest.fail("Verilator is not installed")
     build = tmp_path / "verilated"
@@ -274,9 +320,10 @@ def test_verilator_gives_the_same_codes(model, tmp_path):
     values["cmp_noise_mv"] = 0.5
     values["sampled_noise_mv"] = 0.1
     values["cmp_offset_seed_3"] = 1.2
+    values["track_lag_ns_0"] = values["track_lag_ns_1"] = 4.5
     params = write_params(tmp_path, values)
     arguments = [f"+params={params}", "+seed=3", "+stimulus=sine", "+conversions=256", "+cycles=127",
-                 "+amplitude=0.98"]
+                 "+amplitude=0.98", f"+corr2={corr2}"]
     records = {}
     for name, command in (("icarus", ["vvp", "-n", str(model)]), ("verilator", [str(build / "model")])):
         out = tmp_path / f"{name}.txt"
@@ -284,6 +331,6 @@ def test_verilator_gives_the_same_codes(model, tmp_path):
         records[name] = [line.split() for line in out.read_text().splitlines()]
     assert len(records["icarus"]) == 256
     for icarus, verilator in zip(records["icarus"], records["verilator"]):
-        assert icarus[2:6] == verilator[2:6]
+        assert icarus[2:6] == verilator[2:6] and icarus[7] == verilator[7]
         assert float(icarus[1]) == pytest.approx(float(verilator[1]), abs=1e-8)
         assert float(icarus[6]) == pytest.approx(float(verilator[6]), abs=1e-5)

@@ -394,3 +394,93 @@ def test_offset_search_other_failures_stand():
     runner = FlakyRunner("offset.log:12: Error: no such vector vos")
     with pytest.raises(blocks.BlocksError):
         blocks.run_offset_deck(runner, "offset", "  tran 0.05n 60n 0 0.1n\n", {})
+
+
+# the tables of a settled conversion
+
+def test_leak_table_of_each_half():
+    levels = blocks.LEAK_LEVELS
+    precharge = {"v(plate)": levels, "i(vresetp)": [1e-12] * 12, "i(vresetn)": [3e-12] * 12,
+                 "i(vcomparep)": [2e-12] * 12, "i(vcomparen)": [6e-12] * 12}
+    deciding = {"v(plate)": levels, "i(vcomparep)": [4e-12] * 12, "i(vcomparen)": [0.0] * 12}
+    assert blocks.leak_table(precharge, deciding, "p")["current"] == pytest.approx([-3.0] * 12)
+    # 3 pA into the n reset switch, (6 + 2) / 2 pA into the n comparator input
+    assert blocks.leak_table(precharge, deciding, "n")["current"] == pytest.approx([-7.0] * 12)
+
+
+def test_code_of_a_differential_input():
+    assert blocks.code_of(0.0, 1.0) == 512
+    assert blocks.code_of(0.5, 1.0) == 768
+    assert blocks.code_of(-0.5 / 512, 1.0) == 511
+    assert blocks.code_of(1.2, 1.0) == 1023
+    assert blocks.code_of(-1.2, 1.0) == 0
+
+
+def table(static_mv, lag_ns, offset_mv=0.0):
+    levels = [0.1, 0.35, 0.6, 0.85, 1.1]
+    return {"levels": levels, "static": [static_mv(level) * 1e-3 for level in levels],
+            "lag": [lag_ns(level) * 1e-9 for level in levels], "reset_offset_mv": offset_mv}
+
+
+def test_table_difference_keeps_the_sign_of_the_largest():
+    first = table(lambda level: 0.0, lambda level: 4.0)
+    later = table(lambda level: -0.3 if level < 0.5 else 0.1, lambda level: 4.0 + (0.02 if level > 1 else -0.01),
+                  offset_mv=0.05)
+    difference = blocks.table_difference(first, later)
+    assert difference["static_diff_max_mv"] == pytest.approx(-0.3)
+    assert difference["lag_diff_max_ns"] == pytest.approx(0.02)
+    assert difference["reset_offset_diff_mv"] == pytest.approx(0.05)
+    backwards = blocks.table_difference(later, first)
+    assert backwards["static_diff_max_mv"] == pytest.approx(0.3)
+    assert backwards["lag_diff_max_ns"] == pytest.approx(-0.02)
+    moved = table(lambda level: 0.0, lambda level: 4.0)
+    moved["levels"] = [level + 0.01 for level in moved["levels"]]
+    with pytest.raises(blocks.BlocksError):
+        blocks.table_difference(first, moved)
+
+
+def test_sine_difference_of_known_tables():
+    first = table(lambda level: 0.0, lambda level: 4.0)
+    # a static error common to both halves leaves the differential input alone
+    common = table(lambda level: 2.0, lambda level: 4.0)
+    assert blocks.sine_difference(first, common, 0.6, 0.49, 490e3) == pytest.approx(0.0, abs=1e-12)
+    # 1 mV a volt above the common mode: 2 mV a volt of differential error, 0.98 mV at the peak
+    tilted = table(lambda level: 1.0 * (level - 0.6), lambda level: 4.0)
+    assert blocks.sine_difference(first, tilted, 0.6, 0.49, 0.0) == pytest.approx(0.98e-3, rel=1e-3)
+    # 1 ns more lag on both halves: twice the slope of one half at the zero crossing
+    later = table(lambda level: 0.0, lambda level: 5.0)
+    expected = 2 * 1e-9 * 0.49 * 2 * math.pi * 490e3
+    assert blocks.sine_difference(first, later, 0.6, 0.49, 490e3) == pytest.approx(expected, rel=1e-3)
+    assert blocks.sine_difference(first, later, 0.6, 0.49, 0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_droop_of_a_known_current():
+    # 10 pA for 1 us on 1.35 pF is 7.4 uV, against an LSB of 1.35 pF * 1 V / 512 of charge
+    assert blocks.droop_lsb(10.0, 1e-6, 1.35e-12, 1.0) == pytest.approx(10e-12 * 1e-6 * 512 / 1.35e-12)
+
+
+def test_sequence_reads_the_last_conversion():
+    first = blocks.Sequence("fast")
+    later = blocks.Sequence("fast", earlier=5)
+    period = blocks.PERIOD["fast"]
+    assert later.park == first.park
+    assert later.last_park == pytest.approx(first.park + 5 * 16 * period)
+    assert later.edge - later.last_park == pytest.approx(first.edge - first.park)
+    assert later.previous_hold == pytest.approx(later.last_park - 13 * period)
+    # the input holds its start level through the earlier conversions
+    line = later.ramp("VINPSOURCE", 0.6, 1e6)
+    points = line.split("PWL(")[1].rstrip(")").split()
+    assert float(points[1]) == pytest.approx(later.start_level(0.6, 1e6))
+    assert float(points[3]) == float(points[1]) and float(points[2]) == pytest.approx(later.last_park)
+
+
+def test_settled_part_is_asked_for_with_its_parts(tmp_path):
+    assert "track_settled" not in blocks.DEFAULT_PARTS
+    for parts in (["track_settled"], ["weights", "track_settled"]):
+        result = subprocess.run([sys.executable, str(SCRIPT), "--mode", "fast", "--parts", ",".join(parts), "--out",
+                                 str(tmp_path / "params.txt")], capture_output=True, text=True)
+        assert result.returncode == 2 and "track_settled" in result.stderr
+    result = subprocess.run([sys.executable, str(SCRIPT), "--mode", "fast", "--parts", "weights,track,leak", "--out",
+                             str(tmp_path / "params.txt"), "--settled-out", str(tmp_path / "settled.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and "track_settled" in result.stderr

@@ -98,12 +98,14 @@ def test_worst_picks_either_order():
 
 def test_reader(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("0 0.1 563 563 1 0 0.5\n1 -0.2 409 408 1 1 -1.25\n")
+    good.write_text("0 0.1 563 563 1 0 0.5 564\n1 -0.2 409 408 1 1 -1.25 407\n")
     records = model_measure.read_conversions(good)
     assert [model_measure.output_lsb(r) for r in records] == [563.5, 408.5]
+    assert [r["swapped_search"] for r in records] == [564, 407]
     assert model_measure.flag_rate(records) == 0.5
-    for text in ["", "0 0.1 563 563 1 0\n", "0 0.1 563 563 1 0 x\n", "0 0.1 1563 563 1 0 0\n",
-                 "0 0.1 563 563 2 0 0\n", "0 0.1 563.5 563 1 0 0\n"]:
+    for text in ["", "0 0.1 563 563 1 0 0.5\n", "0 0.1 563 563 1 0 x 563\n", "0 0.1 1563 563 1 0 0 563\n",
+                 "0 0.1 563 563 2 0 0 563\n", "0 0.1 563.5 563 1 0 0 563\n", "0 0.1 563 563 1 0 0 563.5\n",
+                 "0 0.1 563 563 1 0 0 1024\n", "0 0.1 563 563 1 0 0 nan\n", "0 0.1 563 563 1 0 0 563 1\n"]:
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
         with pytest.raises(model_measure.MeasureError):
@@ -126,3 +128,65 @@ def test_mean_keeps_a_common_error():
     inputs, late = ramp(600, 0.3)
     figures = model_measure.inl_figures(inputs, late, late.astype(float), LSB)
     assert figures["corrected_peak"] == pytest.approx(0.3, abs=0.08)
+
+
+def record(code, swapped, own, flag=0):
+    """A conversion whose output is (C + C') / 2, or C when flagged."""
+    total = 2 * code if flag else code + swapped
+    return {"code": code, "dout": total // 2, "dhalf": total % 2, "flag": flag, "swapped_search": own}
+
+
+def test_swapped_code_from_the_output():
+    assert model_measure.swapped_code(record(600, 602, 603)) == 602
+    assert model_measure.swapped_code(record(600, 598, 598)) == 598
+    assert model_measure.swapped_code(record(600, 599, 599, flag=1)) is None
+
+
+def test_counts_of_the_two_lsb_mode():
+    records = [
+        record(600, 600, 600),
+        record(600, 601, 601),
+        record(600, 602, 602),
+        # saturated above and below, the swapped role's code three and four away
+        record(600, 602, 603),
+        record(600, 598, 596),
+        # at the reach, but the swapped role's code lies on the other side
+        record(600, 602, 597),
+        # the swapped role's code three above, where the edges put the input inside the bin
+        record(600, 600, 603),
+        record(600, 600, 600, flag=1),
+    ]
+    counts = model_measure.correction_counts(records, 2)
+    assert counts == {"conversions": 8, "corrected": 5, "at_reach": 4, "reach_two": 4, "saturated": 2,
+                      "missed": 2, "beyond_two": 0, "flagged": 1}
+
+
+def test_counts_of_the_one_lsb_mode():
+    records = [record(600, 601, 601), record(600, 601, 602), record(600, 599, 597), record(600, 599, 599),
+               record(600, 603, 603)]
+    counts = model_measure.correction_counts(records, 1)
+    assert counts["at_reach"] == 4 and counts["saturated"] == 2
+    assert counts["reach_two"] == 0 and counts["beyond_two"] == 1 and counts["missed"] == 1
+
+
+def test_counts_refuse_bad_input():
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.correction_counts([record(600, 600, 600)], 3)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.correction_counts([], 2)
+
+
+def test_medians_take_the_gain_seed_by_seed():
+    # medians of the peaks give 0.3 - 0.2 = 0.1, the median of the gains 0.05
+    seeds = [{"raw_peak": 0.3, "corrected_peak": 0.25, "raw_rms": 0.1, "corrected_rms": 0.05},
+             {"raw_peak": 0.2, "corrected_peak": 0.3, "raw_rms": 0.2, "corrected_rms": 0.04},
+             {"raw_peak": 0.5, "corrected_peak": 0.2, "raw_rms": 0.3, "corrected_rms": 0.06}]
+    for order in (seeds, seeds[::-1]):
+        medians = model_measure.median_figures(order)
+        assert medians["gain"] == pytest.approx(0.05)
+        assert medians["raw_peak"] == pytest.approx(0.3)
+        assert medians["corrected_peak"] == pytest.approx(0.25)
+        assert medians["raw_rms"] == pytest.approx(0.2)
+        assert medians["corrected_rms"] == pytest.approx(0.05)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.median_figures([])

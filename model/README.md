@@ -100,13 +100,15 @@ offset, tracking error or leakage (VCM 0.75 V, VREF 1.0 V, 2.35 fF units, 30 fF 
 
 ## Stimulus bench
 
-`tb_model` drives CLK, FAST, SWAP_EN and both inputs, holds RST_N low for the first three cycles and
-updates the input at every clock edge. The first conversion after reset is written as index 0.
+`tb_model` drives CLK, FAST, SWAP_EN, CORR2 and both inputs, holds RST_N low for the first three cycles
+and updates the input at every clock edge. The first conversion after reset is written as index 0. A
+conversion takes 16 cycles, or 17 with CORR2 high, and the conversion rate below follows it.
 
 | Plusarg | Default | Effect |
 |---|---|---|
 | `+mode=fast` or `slow` | fast | 62.5 or 625 ns clock, FAST high or low |
 | `+swap=1` or `0` | 1 | SWAP_EN |
+| `+corr2=0` or `1` | 0 | CORR2 |
 | `+vicm=V` | 0.6 | input common mode |
 | `+stimulus=sine` | | `+conversions=N`, `+cycles=M` (fin = M/N of the conversion rate), `+amplitude=V` differential peak |
 | `+stimulus=ramp` | | `+conversions=N`, `+ramp_from=V`, `+ramp_to=V`, one differential value a conversion |
@@ -123,48 +125,122 @@ hold until the next one. Each line of the results holds one conversion:
 | `code` | the search result C, read from the controller's `code` register at EOC |
 | `dout`, `dhalf`, `flag` | the macro's outputs |
 | `d0_input_mv` | V_p - V_n at the D0 decision, mV |
+| `swapped_search` | the swapped role's own code |
+
+The swapped role's own code comes from a noise-free search written in the bench. It compares the
+charge sampled for the conversion in the swapped role's search states, each with the leak charge of
+the same comparison of the conversion, in the model's own arithmetic. The model benches count a
+conversion as saturated where C' lies at the reach of its mode (C +- 1, or C +- 2 with CORR2) and this
+code lies further out on the same side.
 
 4096 fast conversions of a sine took 4.9 to 8.4 s of vvp on this machine, of which the controller alone
 took 2.3 s with its comparator input held and 4.0 s with a random one.
 
+## Model benches
+
+`benches/model_bench.py` runs the block simulations of its corner, builds the model and prints its
+figures. model_fast, model_slow and model_inl run each record in three settings: SWAP_EN low, the
+one-LSB mode, and CORR2 high. The one-LSB mode keeps the plain figure names of the locked rows; the
+other two add `_swap_off` or `_corr2` before the unit, as in `sndr_corr2_db`.
+
+| Bench | Records | Figures in each setting |
+|---|---|---|
+| model_fast, model_slow | a sine of 4096 conversions at 0.98 V peak, 2039 cycles over the record, for each of 20 mismatch seeds, with noise | SNDR as the worst and median of the seeds, FLAG rate as mean and largest, share of conversions with C' != C, count with C' at C +- 2 and, where SWAP_EN is high, count saturated; the input frequency (497.8 kHz fast, 49.8 kHz slow, 468.5 and 46.9 kHz with CORR2) |
+| model_inl | a noise-free ramp of 32 points an LSB for each of the 20 seeds, and the bank-error table | medians of peak and rms INL of C and of the output, the median of the seeds' peak-INL gains, FLAG share, C' != C share, counts at C +- 2, saturated and missed |
+| eight_fast | the eight code centres on transistors, then in the model in Icarus, noise-free with the corner's offset | max_diff_lsb, and the comparator input at D0 of both with their differences |
+
+The bank-error table takes the nominal array with 1.0 and 1.5 units of the array (a 512th of a half)
+added to or taken from group A8 of half P, and of both halves, and prints for each the shares of the
+ramp's conversions that are corrected, saturated, missed and flagged, and the peak INL of the output.
+A missed conversion has FLAG low and a C' that differs from the swapped role's own code held to the
+reach of its mode.
+
 ## Logic bench
 
 `benches/logic_bench.sh [RTL]` builds `model/logic_bench.sv` around the model and the given controller
-(default `rtl/sar_ctrl.sv`) and runs it ten times, two at a time, with `benches/logic_bench.params`
-changed per run. It prints one line for each failing conversion, then `conversions`, `failures` and
-`checked`, and exits non-zero when a run cannot be built or does not finish.
+(default `rtl/sar_ctrl.sv`) and runs it 23 times, one run at a time, with `benches/logic_bench.params`
+changed per run. It prints one line for each failing conversion and one line for each run, then the
+totals below. It exits non-zero when a run cannot be built, does not finish or prints no count. With
+no failures it also exits non-zero when reach_two, saturated or held_at_end is zero, because cycle 17
+was then not exercised. The 23 runs take about 50 s of CPU.
 
-Each run converts 1143 inputs in fast mode: code centres across the span, sweeps of +-2 LSB in
-0.05 LSB steps across the seven major transitions and of +-1.5 LSB in 0.02 LSB steps across the MSB
-transition, inputs inside and beyond both ends, 200 random inputs, 63 conversions with SWAP_EN low,
-and seven resets in mid-conversion (cycles 1, 2, 5, 8, 12, 14 and 15 of the controller's count), each
-followed by a conversion of the same input. SWAP_EN is changed after the sampling instant of the
-conversion before the one it applies to.
+| Figure | Meaning |
+|---|---|
+| `conversions` | conversions of all runs |
+| `failures` | conversions that disagree with a reference or leave FLAG low beyond the span, and resets that do not park |
+| `checked` | conversions also compared with the noise-free conversions in both roles |
+| `checked_corr2` | checked conversions with CORR2 high |
+| `reach_two` | CORR2 conversions that passed with FLAG low and S = 2C + 2 or 2C - 2, that is C' = C + 2 or C - 2 |
+| `saturated` | checked conversions among them whose swapped role's own code lies beyond C + 2 or C - 2 |
+| `held_at_end` | CORR2 conversions that passed at C = 1 with both swapped comparisons below, or at C = 1022 with both above, where cycle 17 compares nothing |
 
-| Run | Seed | Change to `benches/logic_bench.params` | Compared both ways |
-|---|---|---|---|
-| nominal | 0 | none | yes |
-| seed1, seed2, seed3 | 1, 2, 3 | none | yes |
-| skew_a | 1 | bank A 0.4 unit heavy in P, 0.4 unit light in N | yes |
-| skew_a_reversed | 2 | bank A 0.4 unit light in P, 0.4 unit heavy in N | yes |
-| skew_b | 3 | bank B 0.4 unit heavy in P, 0.4 unit light in N | yes |
-| skew_p | 0 | bank A 0.4 unit light and bank B 0.4 unit heavy in P | yes |
-| noisy1 | 1 | comparator noise 0.3 LSB | replica only |
-| noisy2 | 2 | comparator noise 0.3 LSB, skew_a | replica only |
+The runs with CORR2 low convert 1143 inputs each in fast mode: code centres across the span, sweeps
+of +-2 LSB in 0.05 LSB steps across the seven major transitions and of +-1.5 LSB in 0.02 LSB steps
+across the MSB transition, inputs inside and beyond both ends, 200 random inputs, 63 conversions with
+SWAP_EN low, and seven resets in mid-conversion (cycles 1, 2, 5, 8, 12, 14 and 15 of the controller's
+count), each followed by a conversion of the same input.
+
+The runs with CORR2 high convert 666 inputs each: code centres every 16 codes, sweeps of +-3 LSB
+across the MSB transition in 0.05 LSB steps and across codes 256 and 768 in 0.1 LSB steps (where bit 8,
+which drives A8 in the swapped role, changes), five inputs in each of the bins 0, 1, 2, 1021, 1022 and
+1023, eight inputs beyond the ends, resets in cycles 1, 2, 5, 8, 12, 14, 15 and 16 of the controller's
+count (16 is cycle 17), 200 random inputs, and 96 conversions through every order of the four settings
+of SWAP_EN and CORR2. Both pins are changed after the sampling instant of the conversion before the
+one they apply to.
+
+| Run | Seed | Change to `benches/logic_bench.params` | CORR2 | Compared both ways |
+|---|---|---|---|---|
+| nominal | 0 | none | low | yes |
+| seed1, seed2, seed3 | 1, 2, 3 | none | low | yes |
+| skew_a | 1 | bank A 0.4 unit heavy in P, 0.4 unit light in N | low | yes |
+| skew_a_reversed | 2 | bank A 0.4 unit light in P, 0.4 unit heavy in N | low | yes |
+| skew_b | 3 | bank B 0.4 unit heavy in P, 0.4 unit light in N | low | yes |
+| skew_p | 0 | bank A 0.4 unit light and bank B 0.4 unit heavy in P | low | yes |
+| noisy1 | 1 | comparator noise 0.3 LSB | low | replica only |
+| noisy2 | 2 | comparator noise 0.3 LSB, skew_a | low | replica only |
+| corr2_nominal, corr2_seed2 | 0, 2 | none | high | yes |
+| p_a8_plus_1, p_a8_minus_1 | 1, 2 | A8 of P 1.0 unit heavy, light | high | yes |
+| p_a8_plus_1_5, p_a8_minus_1_5 | 3, 0 | A8 of P 1.5 units heavy, light | high | yes |
+| a8_plus_1, a8_minus_1 | 2, 3 | A8 of P and of N 1.0 unit heavy, light | high | yes |
+| a8_plus_1_5, a8_minus_1_5 | 0, 1 | A8 of P and of N 1.5 units heavy, light | high | yes |
+| a0_plus_1_5 | 0 | A0 of P and of N 1.5 units heavy | high | yes |
+| b0_plus_1_5 | 1 | B0 of P and of N 1.5 units heavy | high | yes |
+| corr2_noisy | 3 | comparator noise 0.3 LSB, a8_plus_1_5 | high | replica only |
 
 The base file has a comparator noise of 0.0572 mV (0.03 LSB at the top plates, where an LSB is
 1.906 mV), offsets for seeds 1 to 3, an offset slope, sampled noise, a reset offset, a small tracking
-error and a leak table. A bank skew scales every group of the bank alike.
+error and a leak table. A bank skew scales every group of the bank alike. An error on A8 moves the
+swapped transitions against the normal ones by about its size in one half and by twice its size when
+both halves carry it, so the runs reach C' = C +- 2, and with 1.5 units on both halves beyond it. A8
+leaves T'(1), T'(2), T'(1022) and T'(1023) in place. The D0 units of one bank 1.5 units heavy in both
+halves move every swapped transition by 1.5 codes, up in the lower half of the range and down in the
+upper half for A0 and the other way for B0, which brings both ends into play.
 
 Every conversion is compared with a replica of the conversion sequence written in the bench from the
-bank roles, which evaluates each comparison with the model's own arithmetic and noise draw. Where
-compared both ways, it is also compared with full noise-free conversions in the normal and the
-swapped role: S = C + C', clamped to 0 to 2046, and FLAG with S = 2C when the check fails or both
-swapped comparisons disagree. That comparison counts in `checked` only where the comparator input
-lies more than six noise sigmas from zero in every comparison of both searches, of the check and of
-the two swapped comparisons. A conversion also fails when an input more than 5 LSB beyond either end
-leaves FLAG low, and a reset fails when the controller's outputs are not in the park state 1 ns after
-RST_N falls.
+bank roles, which evaluates each comparison with the model's own arithmetic and noise draw. With
+CORR2 the replica adds cycle 17, which compares at T'(C+2) when cycles 15 and 16 put the input above
+T'(C+1), and at T'(C-1) when both put it below T'(C), but never beyond T'(1) or T'(1023). C' then lies
+in C - 2 to C + 2 and S = C + C'. FLAG with S = 2C marks contradicting swapped comparisons (below T'(C)
+and above T'(C+1)) and over-range (C = 0 or 1023 with a failed check). SWAP_EN low gives S = 2C with
+the same FLAG. In CORR2 conversions the plates of cycles 15 to 17 must also be the swapped edge states
+of the transitions compared, and in a cycle 17 without a comparison they must hold.
 
-`tests/cases/faults/far_edge_bit.patch` is a planted logic fault for the sign-off command. It makes
-cycle 16 count the far bit among the decided bits.
+Where compared both ways, each conversion is also compared with full noise-free conversions in the
+normal and the swapped role. With CORR2 low, S = C + C', clamped to 0 to 2046, and FLAG with S = 2C
+when the check fails or both swapped comparisons disagree. With CORR2 high, C' is the swapped search's
+code limited to C +- 2, S = C + C', and FLAG with S = 2C only at over-range. That comparison counts in
+`checked` only where the comparator input lies more than six noise sigmas from zero in every
+comparison of both searches, of the check and of the swapped comparisons. With CORR2 high it also
+needs the swapped transitions from T'(C-1), or the swapped code if lower, up to T'(C+2), or the one
+above the swapped code if higher, to rise in order, because only then do comparisons near C find the
+code of the swapped search. With CORR2 low the swapped code must lie within C +- 1, which the
+one-LSB sequence can reach and the runs with whole-unit errors exceed. The other conversions are
+judged by the replica alone. For example, 1.5 units on A8 of one half make the swapped transitions
+near mid-scale non-monotonic, and there the swapped comparisons can contradict, so FLAG rises with
+S = 2C. A conversion also fails when an input more than 5 LSB beyond either end leaves FLAG low, and
+a reset fails when the controller's outputs are not in the park state 1 ns after RST_N falls.
+
+Two planted logic faults serve the sign-off command. `tests/cases/faults/far_edge_bit.patch` makes
+cycle 16 count the far bit among the decided bits. `tests/cases/faults/extra_edge_off_by_one.patch`
+makes cycle 17 compare at T'(C+3) in place of T'(C+2), which leaves the runs with CORR2 low without
+failures.
