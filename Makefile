@@ -17,7 +17,8 @@ TEST_PACKAGES := pytest==8.3.4 numpy
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
-        booster_plate_check flow flow_route_check model_fast model_slow model_inl agree logic_bench clean
+        booster_plate_check flow flow_route_check eight_fast_corr2 swap_acts_corr2 \
+        swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check model_fast model_slow model_inl track_settled logic_bench clean
 
 all: cosim netlists drives gds
 
@@ -90,7 +91,8 @@ test: cosim gds venv
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
 
-eight_fast eight_slow cmp_noise cmp_offset swap_levels dac_weights swap_acts model_fast model_slow model_inl agree: all
+eight_fast eight_slow eight_fast_corr2 cmp_noise cmp_offset swap_levels dac_weights swap_acts swap_acts_corr2 \
+        model_fast model_slow model_inl: all
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 logic_bench: cosim
@@ -99,11 +101,12 @@ logic_bench: cosim
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
 
-track track_distortion track_stress vcm_startup reset_leak vref_first_startup eight_split: all
+track track_distortion track_stress vcm_startup reset_leak vref_first_startup: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
-reset_midconversion sampled_distortion: CORNER = fast_hot
-reset_midconversion sampled_distortion: all
+# eight_split holds VDDD at 1.08 V, 0.24 V below VDD only at fast_hot
+reset_midconversion sampled_distortion eight_split: CORNER = fast_hot
+reset_midconversion sampled_distortion eight_split: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 sampling_kick: all
@@ -140,6 +143,32 @@ vref_load_check: all
 	cd build/vref_load_check && signoff sim $(BLOCK_CONFIG) vref_first_startup --corner $(CORNER) \
 		--out ../vref_load_check_run
 
+.PHONY: reset_late_check split_half_check
+
+# reset_midconversion with each reset one cycle later (cycles 9.25 and 15.25), on a copy whose
+# controller stand-in is generated for those cycles
+reset_late_check: CORNER = fast_hot
+reset_late_check: all
+	rm -rf build/reset_late_check && mkdir -p build/reset_late_check/build
+	cp -r benches circuits signoff tests build/reset_late_check/
+	cp -r build/gds build/cosim build/reset_late_check/build/
+	cd build/reset_late_check && python3 benches/controller_drive.py benches/reset_midconversion_drive.inc \
+		--codes 51 51 972 972 --reset 0:9.25:3 --reset 2:15.25:3 --fast 1
+	cd build/reset_late_check && signoff sim $(BLOCK_CONFIG) reset_midconversion --corner $(CORNER) \
+		--at reset_first=9.25 --at reset_second=15.25 --out ../reset_late_check_run
+
+# swap_acts_corr2 on copies with one and with none of its two added units, the post still taking two
+swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check: swap_acts_corr2_%_check: all
+	$(call patched_copy,swap_acts_corr2_$*,swap_acts_corr2_$*.patch)
+	cd build/swap_acts_corr2_$* && signoff sim $(SIGNOFF_CONFIG) swap_acts_corr2 --corner tt \
+		--out ../swap_acts_corr2_$*_run
+
+# eight_split with VDDD 0.12 V below VDD in place of 0.24 V, and with both supplies equal
+split_half_check: CORNER = fast_hot
+split_half_check: all
+	signoff sim $(BLOCK_CONFIG) eight_split --corner $(CORNER) --at vddd=1.2,1.32 -j 2 \
+		--out build/split_half_check_run
+
 # each block's shortest bench at the crossings of the ranges, and three mismatch seeds, outside CI
 crossings: all
 	signoff sim benches/crossings.toml cmp_noise cmp_offset swap_levels track vcm_startup track_stress reset_leak \
@@ -164,6 +193,10 @@ block_check_%: all
 		--out ../block_check_$*_run
 
 block_checks: block_check_clean $(addprefix block_check_,$(BLOCK_CHECKS))
+
+# the tracking and leak tables of the model against those of the sixth conversion, once VCM has settled
+track_settled: all
+	signoff sim benches/model_blocks.toml blocks_settled --corner $(CORNER) --out build/track_settled_run
 
 # the planted booster fault on a copy; the track figures must move
 booster_plate_check: all

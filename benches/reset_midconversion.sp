@@ -4,9 +4,15 @@ reset_midconversion: reset asserted in the search at code 51 and in the swap cyc
 .include controller_timing.inc
 .include reset_midconversion_drive.inc
 
-* conversions at 51 (reset at cycle 8.25), 51, 972 (reset at cycle 14.25) and the park and track of 972
-.param t_third={t_park + (edge_next_park + edges_release_to_park + 11) * period}
-.param t_stop={t_park + (edge_next_park + 2 * edges_release_to_park + 28 + edge_d9_step) * period}
+* conversions at 51 (reset at cycle 8.25), 51, 972 (reset at cycle 14.25) and the park and track of 972;
+* the reset cycles must be those given to controller_drive.py for the include above
+.param reset_first=8.25 reset_second=14.25 reset_cycles=3
+.param cycles_first={floor(reset_first + reset_cycles)}
+.param cycles_second={floor(reset_second + reset_cycles)}
+.param t_reset_first={t_park + reset_first * period}
+.param t_third={t_park + (edge_next_park + edges_release_to_park + cycles_first) * period}
+.param t_reset_second={t_third + reset_second * period}
+.param t_stop={t_park + (edge_next_park + 2 * edges_release_to_park + cycles_first + cycles_second + edge_d9_step) * period}
 .param vd_low={(51 - 511.5) * vref / 512}
 .param vd_high={(972 - 511.5) * vref / 512}
 
@@ -33,6 +39,12 @@ XLOAD_N cmp_n_load cmp_n vdd 0 sg13g2_buf_1
 * the top plates float in reset, so they start from the level of a conversion
 .ic v(xadc.topp)=0.75 v(xadc.topn)=0.75
 
+* times for the control block
+VTIME_RESET_FIRST time_reset_first 0 {t_reset_first}
+RTIME_RESET_FIRST time_reset_first 0 1meg
+VTIME_RESET_SECOND time_reset_second 0 {t_reset_second}
+RTIME_RESET_SECOND time_reset_second 0 1meg
+
 .tran 0.1n {t_stop} 0 1n
 .options method=gear reltol=1e-4
 .control
@@ -50,9 +62,31 @@ save vinp vinn vref vdd sample rst_top fast cmp_p cmp_n xadc.topp xadc.topn xadc
 + xadc.xcompare.clkb xadc.xcompare.slow xadc.xcompare.intp xadc.xcompare.intn xadc.xcompare.tail xadc.xcompare.stop1
 + xadc.xcompare.stop2 xadc.xcompare.taillow xadc.xcompare.fasttail xadc.xcompare.slowcapp xadc.xcompare.slowcapn
 + xadc.xcompare.latchtail xadc.xcompare.xp xadc.xcompare.xn xadc.xcompare.latp xadc.xcompare.latn xadc.xcompare.setb
-+ xadc.xcompare.resetb xadc.xcompare.holdp xadc.xcompare.holdn
++ xadc.xcompare.resetb xadc.xcompare.holdp xadc.xcompare.holdn time_reset_first time_reset_second
 run
-rusage traniter tranpoints
+
+* bottom plates against the start pattern (bank a at VSS, bank b at VREF) 15 ns after each reset,
+* before the next falling clock edge
+let vref_level = v(vref)[length(time) - 1]
+foreach moment first second
+  let t_check = v(time_reset_$moment)[0] + 15n
+  let worst = 0
+  foreach plate pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 na8 na7 na6 na5 na4 na3 na2 na1 na0
+    meas tran level find v(xadc.plate_$plate) at=$&t_check
+    if abs(level) gt worst
+      let worst = abs(level)
+    end
+  end
+  foreach plate pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
+    meas tran level find v(xadc.plate_$plate) at=$&t_check
+    if abs(vref_level - level) gt worst
+      let worst = abs(vref_level - level)
+    end
+  end
+  let start_pattern_error_{$moment}_mv = 1e3 * worst
+  print start_pattern_error_{$moment}_mv
+end
+rusage traniter tranpoints time
 wrdata stress.dat all
 .endc
 .end

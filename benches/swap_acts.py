@@ -87,7 +87,9 @@ class ChargeModel:
         levels[("n", "b")][0] = 1 - (code & 1)
         return self.threshold(levels)
 
-    def expect(self, vd):
+    def expect(self, vd, corr2=False):
+        if corr2:
+            return self.expect_corr2(vd)
         code, normal = self.convert(vd, False)
         swapped_code, swapped = self.convert(vd, True)
         check_level = self.check_threshold(code)
@@ -108,6 +110,48 @@ class ChargeModel:
             flag = 1
         return {"code": code, "swapped": swapped_code, "dout": total >> 1, "dhalf": total & 1,
                 "flag": flag, "margin_lsb": margin}
+
+    # two-LSB mode: cycles 15 to 17 compare at the swapped edges of the bin and one edge beyond it
+    def expect_corr2(self, vd):
+        top = (1 << BITS) - 1
+        code, normal = self.convert(vd, False)
+        swapped_code, swapped = self.convert(vd, True)
+        check_level = self.check_threshold(code)
+        check_ok = (vd > check_level) != bool(code & 1)
+        edges = {k: self.transition(k, True) for k in (code, code + 1) if 0 < k <= top}
+        lower_above = vd > edges[code] if code > 0 else True
+        upper_above = vd > edges[code + 1] if code < top else False
+        move = 0
+        if lower_above and upper_above:
+            move = 1
+            if code + 2 <= top:
+                edges[code + 2] = self.transition(code + 2, True)
+                if vd > edges[code + 2]:
+                    move = 2
+        elif not lower_above and not upper_above:
+            move = -1
+            if code - 1 >= 1:
+                edges[code - 1] = self.transition(code - 1, True)
+                if vd < edges[code - 1]:
+                    move = -2
+        levels = normal + swapped + [check_level] + list(edges.values())
+        margin = min(abs(vd - level) for level in levels) / self.lsb()
+
+        contradict = not lower_above and upper_above
+        over_range = not check_ok and code in (0, top)
+        if contradict or over_range:
+            total = 2 * code
+            flag = 1
+        else:
+            # three comparisons cannot tell C + 2 from C + 3, so the swapped code saturates
+            saturated = min(max(swapped_code, code - 2), code + 2)
+            if code + move != saturated:
+                raise ModelError(f"input {vd:.6f} V: the swapped edges give {code + move}, the swapped "
+                                 f"conversion {swapped_code}; the swapped role is not monotonic here")
+            total = code + saturated
+            flag = 0
+        return {"code": code, "swapped": code + move, "dout": total >> 1,
+                "dhalf": total & 1, "flag": flag, "margin_lsb": margin}
 
 
 def parse_extra(items):
@@ -140,6 +184,7 @@ def main(argv=None):
     parser.add_argument("--vref", type=float)
     parser.add_argument("--vicm", type=float)
     parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--corr2", action="store_true", help="the two-LSB mode, CORR2 high")
     args = parser.parse_args(argv)
 
     try:
@@ -153,7 +198,7 @@ def main(argv=None):
         if len(results) < args.count:
             raise ModelError(f"{len(results)} conversions, {args.count} expected")
         results = results[:args.count]
-        expected = [model.expect(result["vd"]) for result in results]
+        expected = [model.expect(result["vd"], args.corr2) for result in results]
     except (ModelError, TableError) as error:
         print(f"swap_acts: {error}", file=sys.stderr)
         return 2
@@ -163,9 +208,10 @@ def main(argv=None):
         print(f"swap_acts: conversions {narrow} lie within {MIN_MARGIN_LSB} LSB of a threshold", file=sys.stderr)
         return 2
 
-    moves = [item["swapped"] - item["code"] for item in expected]
-    if 1 not in moves or -1 not in moves:
-        print("swap_acts: the inputs do not move the swapped code both up and down", file=sys.stderr)
+    reach = 2 if args.corr2 else 1
+    moves = [item["swapped"] - item["code"] for item in expected if not (args.corr2 and item["flag"])]
+    if reach not in moves or -reach not in moves:
+        print(f"swap_acts: the inputs do not move the swapped code {reach} up and {reach} down", file=sys.stderr)
         return 2
 
     mismatches = 0
@@ -176,8 +222,11 @@ def main(argv=None):
               f"{item['swapped']:4d}  margin {item['margin_lsb']:.2f} LSB  expected {item['dout']:4d} "
               f"{item['dhalf']} {item['flag']}  got {result['code']:4d} {result['half']} {result['flag']}"
               f"{'  wrong' if wrong else ''}")
-    print(f"swapped_above = {moves.count(1)}")
-    print(f"swapped_below = {moves.count(-1)}")
+    print(f"swapped_above = {sum(move > 0 for move in moves)}")
+    print(f"swapped_below = {sum(move < 0 for move in moves)}")
+    if args.corr2:
+        print(f"swapped_two_above = {moves.count(2)}")
+        print(f"swapped_two_below = {moves.count(-2)}")
     print(f"mismatches = {mismatches}")
     return 0
 

@@ -1,7 +1,10 @@
 swap_acts: conversions with one unit added to group a8 of the p half, fast mode
-.param period=62.5n t_reset=3u fast_mode=1 tmax=1n conversions=2 corr2=0
+.param period=62.5n t_reset=1.5u fast_mode=1 tmax=1n conversions=2 corr2=0
 .include ../circuits/sar_adc.spice
 .include converter.inc
+
+* VCM starts at its level, so a reset of 1.5 us charges the boosters; the row needs no power-up
+.ic v(xadc.vcm)={0.75 * vref}
 
 * One unit of the kit's capacitor in parallel with the 128 of group a8 of the p half, whatever the
 * corner. The post takes it as --extra pa8=1.

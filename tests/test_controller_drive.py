@@ -149,3 +149,12 @@ def test_sampled_distortion_codes_are_those_of_its_samples():
     assert GENERATED["sampled_distortion_drive.inc"][1:] == [str(code) for code in codes]
     deck = (ROOT / "benches" / "sampled_distortion.sp").read_text()
     assert "SIN({vicm} 0.49 {frequency} 0 0 0)" in deck and ".param period=62.5n t_park={4 * period}" in deck
+
+
+def test_reset_deck_takes_the_cycles_of_its_drive():
+    arguments = GENERATED["reset_midconversion_drive.inc"]
+    resets = [arguments[k + 1].split(":") for k, word in enumerate(arguments) if word == "--reset"]
+    deck = (ROOT / "benches" / "reset_midconversion.sp").read_text()
+    values = dict(re.findall(r"\b(reset_first|reset_second|reset_cycles)=([0-9.]+)", deck))
+    assert [float(cycle) for _, cycle, _ in resets] == [float(values["reset_first"]), float(values["reset_second"])]
+    assert {float(length) for _, _, length in resets} == {float(values["reset_cycles"])}

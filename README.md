@@ -5,13 +5,14 @@ gom-swapbank-sar is a 10-bit fully differential SAR ADC hard macro for IHP SG13G
 100 kS/s from a 1.6 MHz clock in its low-noise mode. Each half of its capacitor DAC holds two
 identical binary banks. After the search the banks exchange roles, two more comparisons find the code
 of the swapped DAC, and the result is the average of both roles in half-LSB steps, which corrects the
-mismatch of the MSB transition.
+mismatch of the MSB transition. With CORR2 high a seventeenth cycle widens the correction to two
+codes and no longer withholds it when the flip-over check fails.
 
 ```
  VINP ─► bootstrap_switch (P) ─► bottom plates ┐
  VREF ─► cdac_driver (P) ──────► bottom plates ┴ cdac_half (P) ── TOPP ─┐
                                                                          ├─► comparator ─ CMP_P/CMP_N ─► sar_ctrl ─► DOUT[9:0] DHALF FLAG EOC
- VREF ─► vcm_reset ── VCM ── top-plate reset switches ───────────────────┤       ▲ CMP_FAST           ▲ CLK RST_N FAST SWAP_EN
+ VREF ─► vcm_reset ── VCM ── top-plate reset switches ───────────────────┤       ▲ CMP_FAST           ▲ CLK RST_N FAST SWAP_EN CORR2
  VINN ─► bootstrap_switch (N), cdac_driver (N), cdac_half (N) ── TOPN ───┘       └──── controls ◄─────┘
 ```
 
@@ -107,8 +108,9 @@ The feeds of A_i and B_i are turned images too. Every port is labelled on metal.
 | RST_N | in | asynchronous reset, active low |
 | FAST | in | 1 selects 1 MS/s, 0 the low-noise mode at 100 kS/s; sampled in the park cycle |
 | SWAP_EN | in | 1 enables the role-swap correction; sampled in the park cycle |
+| CORR2 | in | 1 selects the two-LSB correction in 17 cycles (941 kS/s at 16 MHz, 94.1 kS/s at 1.6 MHz); sampled in the park cycle |
 | DOUT[9:0], DHALF | out | result in offset binary, with the half-LSB bit from the two roles |
-| FLAG | out | the flip-over check failed, or both swapped comparisons disagreed, and the code is uncorrected |
+| FLAG | out | the code is uncorrected (S = 2C): CORR2 low, the flip-over check failed or both swapped comparisons disagreed; CORR2 high, the swapped comparisons contradict each other or the input lies beyond either end |
 | EOC | out | high for one cycle when DOUT, DHALF and FLAG are new |
 
 RST_N must stay low for at least 3 us after VDD and VREF are valid, and for at least 2 clock cycles.
@@ -129,7 +131,8 @@ wells of the DAC drivers' PMOS sit on VDD. RST_N must be free of glitches: an as
 aborts the conversion and clears DOUT, DHALF and FLAG. DOUT, DHALF and FLAG are valid from the cycle
 in which EOC is high. FAST and the clock frequency may change only while RST_N is low, because the
 comparator's mode is taken at the park cycle and a slow-mode comparator cannot decide within a
-16 MHz clock's low phase.
+16 MHz clock's low phase. SWAP_EN and CORR2 may change at any time and take effect at the next park
+cycle.
 
 VDDD may lie at most 0.24 V below VDD and never above it. The controller drives gates inside the macro
 from VDDD, so with VDDD 0.24 V below VDD (1.08 against 1.32 V at fast_hot) all eight code centres still
@@ -147,6 +150,17 @@ Cycles 15 and 16 compare in the swapped images of the states in which D0 and the
 were decided, which gives the swapped code C' as C - 1, C or C + 1. The output is S = C + C' as
 DOUT = S[10:1] and DHALF = S[0]. With a failed check, both swapped comparisons disagreeing, or SWAP_EN
 low, S = 2C, and FLAG rises on the first two.
+
+With CORR2 high the conversion takes seventeen cycles. Cycles 1 to 16 run as above, and the check's
+result is kept only to mark an input beyond either end. When cycles 15 and 16 put the input above the
+swapped transition into C + 1, cycle 17 compares at the swapped transition into C + 2, and when they
+put it below the one into C, at the swapped transition into C - 1, each in the swapped image of the
+state in which the search compares there. Otherwise the DAC holds and cycle 17 decides nothing. C' is
+then C - 2 to C + 2, held at C + 2 or C - 2 when the input lies further, and no comparison is made
+beyond either end of the range. S = C + C', except that S = 2C with FLAG high when the swapped
+comparisons contradict each other (below the transition into C and above the one into C + 1) or
+when C is 0 or 1023 and the check did not flip. DOUT, DHALF, FLAG and EOC change at the edge that ends
+cycle 17.
 
 ## Set-up and use
 
