@@ -440,9 +440,8 @@ Checks of the new figures
         - -60.00 and -60.00 dBc in bin 2, against -100.9 and -101.9 dBc without it
 
    With the leak the attenuation that hold takes from the 1 mV start differential of code 511 reads
-   0.893 instead of 0.944, so the check compares microvolts. reset_midconversion and eight_split have
-   had no such check, so their figures are records only (``unchecked_block_figures`` on
-   ``signoff/pending``). The measurement scripts have tests with known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
+   0.893 instead of 0.944, so the check compares microvolts. reset_midconversion and eight_split had
+   their causes changed later (Two-LSB correction mode, Block figures with a changed cause). The measurement scripts have tests with known answers (``tests/test_switch_stress.py``, ``tests/test_leak_droop.py``,
    ``tests/test_controller_drive.py``).
 
 Reset, power-up and sampling on the controller's order
@@ -1344,3 +1343,174 @@ Netlist results one conversion late
 Comparator constraint from the wrong edge
    The first constraint let CMP_P and CMP_N change after the rising edge, but the comparator's SR
    latch holds them through the high phase. They are now constrained from the falling edge.
+
+Two-LSB correction mode
+-----------------------
+
+The sixteen-cycle sequence withholds its correction wherever the two roles differ, because a bank
+error that widens a bin also makes the check of cycle 14 fail in the far part of that bin. With
+CORR2 high a seventeenth cycle compares at the swapped transition one code further out, the check
+only marks an input beyond either end, and C' is measured from C - 2 to C + 2 (README, Conversion).
+With CORR2 low the controller repeats the sixteen-cycle sequence: ``tests/rtl/tb_corr2_low.sv`` runs
+it beside the earlier controller, kept in ``tests/cases/sar_ctrl_sixteen_cycle.sv``, on random
+comparator decisions, mode pins and resets, and every output agrees after every clock edge of 20,000
+cycles (1,210 conversions). With CORR2 high the same bench finds 37,710 differences, so it sees the
+pin.
+
+Controller
+   All three swapped comparisons use one function, the swapped image of the state in which the
+   search compares at a transition m, which holds the bits of m above its lowest set bit. Cycles 15
+   and 16 give it the near and far edges of the bin, cycle 17 the transition into C + 2 or C - 1.
+   When cycle 17 compares nothing (C' = C, a contradiction, or an end of the range) the DAC holds its
+   pattern, which switches no plate. Over-range is C at 0 or 1023 with a failed check, the one case
+   in which the check still tells something. ``circuits/sar_adc.spice`` gains no pin, because the
+   controller sits outside it in d_cosim, like FAST, SWAP_EN and RST_N; CORR2 enters the benches
+   through ``benches/converter.inc`` and the wrapper's input vector. The flow gives 869 cells
+   (562 before) on 12,107 um2, about twice the 150 cells that the plan expected, with slack of
+   0.374 ns (slow) and 0.131 ns (fast) and 168.2 uW at 16 MHz (flow, stock flow).
+
+RTL against both roles
+   ``tests/rtl/tb_swap.sv`` with ``+corr2=1`` converts 3,402 inputs with bank skews up to 1.5 units
+   a half on a charge model of both halves and compares S with C + C', C' being the independent
+   swapped conversion held to C +- 2. Every conversion agrees with FLAG low; 1,025 reach C +- 2 and 124
+   are saturated. The 56 misses of the one-LSB run with a 0.8-unit skew a half are corrected in this
+   mode.
+
+Model with the time rounded to nanoseconds
+   With 17-cycle conversions the model's fast-mode SNDR with CORR2 read 60.56 dB and showed a tone of
+   0.72 mV at bin 9. Verilator 5.046 rounds ``$realtime`` to whole nanoseconds inside a function, and
+   every other sampling instant of a 17-cycle conversion falls on a half nanosecond, so those
+   conversions lost their tracking-lag term. The caller now passes the time in, and the test that
+   holds Verilator to Icarus runs with a tracking lag and with CORR2 high; the earlier sources fail
+   it in both modes. The same rounding had made the input slope slightly wrong in the sixteen-cycle
+   mode, so sndr_fast at tt moved from 61.71 to 61.86 dB and CORR2 reads 62.20 dB.
+
+INL ramp too coarse
+   At 8 ramp points an LSB a transition is found within 1/16 LSB, which moved the median peak-INL gain
+   by up to 0.04 LSB (0.066 against 0.101 LSB with CORR2). model_inl now takes 32 points an LSB; 64
+   points agree within 0.002 LSB. The one-LSB gain reads 0.014 LSB at that resolution, where 0.0035 LSB
+   was recorded before.
+
+Bank errors in kit units
+   The parameter file holds group weights in kit units, and the array holds 1.121 kit units an LSB
+   (2.637 fF an array unit against the kit's 2.352 fF), so the first bank-error table was 11% short.
+   Its errors are now given in array units.
+
+Settled deck without a value
+   ``meas avg`` prints its window on the same line as its value, so the reader of the settled
+   tracking deck found none. The deck prints the average again on a line of its own.
+
+What the model's tracking tables leave out
+   The block decks start from an operating point with VCM at its DC level and a 125 ns reset, not
+   after a 3 us reset. ``make track_settled`` runs six conversions and compares the sixth with the
+   first, at tt (358 s): VCM lies 3.9 mV above its level at the first sampling instant and 2.7 mV
+   below at the sixth, the static error moves by up to 7.07 mV common to both halves (0.0036 LSB
+   differential), and the lag is 0.04 to 0.51 ns shorter, which acts as a delay. The leak table at
+   the settled VCM differs by 0.0002 pA, and any weighting of the precharged and decided comparator
+   moves it by at most 0.092 pA (3e-4 LSB over the longest hold). The model with the settled tables
+   gives 61.72 and 62.24 dB (one-LSB and CORR2, worst of 20 seeds, against 61.86 and 62.20 dB), gains
+   of 0.0137 and 0.0997 LSB (against 0.0142 and 0.1013), the same eight codes and D0 inputs within
+   0.0066 mV, so the row ``model_track_first_conversion`` is closed.
+
+Bank errors against the reach
+   model_inl converts a noise-free ramp of 32,641 points with the nominal extracted array and whole
+   array units added to group A8 of one half or of both, in each setting. With 1.0 unit on both
+   halves the one-LSB mode saturates half the conversions; CORR2 saturates 0.13 to 0.18%, which lie
+   on its reach, and none with 1.0 or 1.5 units on one half. With 1.5 units heavy on one half 16
+   conversions within 0.47 LSB of mid-scale raise FLAG with S = 2C. A light A8 makes the swapped role
+   non-monotonic at its D8 transitions, where a few conversions give C' = C where the swapped search
+   gives C + 2 (R6-7). The peak INL with SWAP_EN low follows 0.5, 0.75, 1 and 1.5 times the error,
+   and with CORR2 and one half in error it is 0.281 times the error, as a step model of both roles
+   predicts within 0.004 LSB.
+
+Inputs of swap_acts_corr2
+   With two units on A8 of the P half, inputs in the middle of the window of each role give the same
+   DOUT and DHALF as the converter without them, because the sum of both roles cancels the error, so a
+   cause change could not move the figure there. The inputs (+252.87 and -252.89 LSB) sit where the
+   normal role's transitions move by half an LSB and keep 0.37 LSB from every threshold of both roles
+   with one and with two units, and at least 0.34 LSB for a top-plate parasitic of 0 to 40 units and a
+   common mode of 0.5 to 0.7 V. At tt they convert to 765.0 (C 764, C' 766) and 258.0 (C 259, C' 257),
+   0 mismatches. With one of the two units taken out they give 764.5 and 258.5 as the charge model of
+   one unit predicts, and with none 764.0 and 259.0, two mismatches each
+   (``make swap_acts_corr2_one_unit_check``, ``make swap_acts_corr2_no_unit_check``). The post told of
+   one unit on the deck of two refuses the inputs, since they no longer move C' by two both ways.
+
+Shorter start of the project's converter decks
+   eight_fast_corr2, swap_acts and swap_acts_corr2 start with VCM at its level and a 1.5 us reset, as
+   the former agree deck did, since their rows need no power-up; eight_fast and eight_slow keep the
+   3 us start from zero. eight_fast_corr2 gave the same codes and FLAG both ways at tt, 78,540 against
+   85,453 timepoints (801 against 949 s), swap_acts 25,661 against 32,968 (250 against 313 s) with the
+   same outputs, and swap_acts_corr2 26,428 against 33,804 (302 against 362 s).
+
+Block figures with a changed cause
+   reset_midconversion at fast_hot with each reset one cycle later (cycles 9.25 and 15.25, ``make
+   reset_late_check``) reset at 0.828 and 3.141 us against 0.766 and 3.016 us, from other bank
+   patterns, and every plate was within 0.120 mV of the start pattern 15 ns after each reset in both
+   runs; the largest device voltages stayed the same (1.478 V sampling booster, 1.386 V reset switch,
+   1.421 V sampling switch) and the comparator input's 1.174 V became 1.180 V. eight_split at fast_hot
+   (``make split_half_check``) draws 18.26 uA from VDD in reset with VDDD at 1.08 V, 5.52 uA at 1.20 V
+   and 3.96 uA with both at 1.32 V, so the extra current is 14.30 uA at a 0.24 V shortfall and 1.56 uA
+   at 0.12 V, about a ninth, as subthreshold current through gates held short of their supply
+   should; every code was exact in all three. The 1.08 V run gives 1.07 uA into VDDD and 42.0 uW,
+   where the earlier notes give 1.35 uA and 40.0 uW, and the current with equal supplies now comes
+   from the whole deck rather than from one cut to a conversion.
+
+Logic bench in the two-LSB mode
+   ``model/logic_bench.sv`` converts 20,088 inputs in 23 runs, one at a time, in about 50 s of CPU.
+   The ten earlier runs keep CORR2 low and give the same counts as before. Thirteen set it high: no
+   error, 1.0 and 1.5 units of both signs on A8 of one half and of both halves, 1.5 units on the D0
+   units of either bank (which move the swapped transitions next to both ends), and a noisy run.
+   They include codes 0, 1, 2, 1021, 1022 and 1023, inputs beyond both ends, a reset in cycle 17 and
+   CORR2 and SWAP_EN changed between conversions in every order. Every conversion is judged against a
+   replica of the sequence on the model's own noise draws, the DAC patterns of cycles 15 to 17, and,
+   where margins exceed six noise sigmas and the swapped transitions rise in order, the noise-free
+   swapped search held to C +- 2. The result is 0 failures, 7,923 conversions checked against both
+   roles (3,455 with CORR2), 2,340 at C +- 2, 219 saturated (only with 1.5 units on both halves) and
+   13 held at an end. The planted fault ``extra_edge_off_by_one`` (cycle 17 compares at the transition
+   into C + 3) gives 2,287 failures, all with CORR2, and ``far_edge_bit`` 16,270.
+
+One-LSB reference beyond its reach
+   With whole units on A8 the two-role reference of the CORR2-low conversions failed in a few
+   conversions (2, 7 and 8 in three runs) while the controller matched the replica, because the
+   reference took S = C + C' with C' two codes from C, which the one-LSB sequence cannot reach. Such
+   conversions are compared against both roles only where the swapped code lies within C +- 1.
+
+Electrical reports of the flow
+   A clean ``report_check_types -violators`` report is an empty file, which cannot be told from a
+   report never written, so ``flow/sta.tcl`` also prints the timing session's own slew, capacitance
+   and fanout counts and the reader requires the report's rows to match them. A fanout limit of 4 in
+   a copy of the constraints gave 318 violations, the 159 drivers with more than four loads at each of
+   the two corners. CORR2 was missing from the constraints' mode inputs, so it had no input delay; it
+   was found by reading the file and added before the first flow run. The logic's power rose from
+   125.2 to 168.2 uW, 167.4 uW on the earlier stimulus, so the rise comes from the larger logic,
+   mostly its clock tree (72 against 38 uW).
+
+CI time with the two-LSB mode
+   ``.ci/run`` on a clean clone of commit 5a5da91 (8 cores, empty HOME, PATH without pyenv) took
+   1,859 s and 151.4 CPU-minutes (user and system of every process it ran, which ``.ci/run`` now
+   prints): ``signoff/cdac_half.toml`` in about 15 s, the 28 rows of ``signoff/sar_adc.toml`` in
+   1,482 s and its five faults in 350 s, with 367 tests in 506 s beside them. The run before the
+   two-LSB mode took 228 CPU-minutes. The agree bench's three transistor runs are gone, eight_fast
+   runs the model on its own inputs for about 38 s a corner, and the two new transistor decks and
+   the larger logic bench add about 1,250 s. eight_fast_corr2, whose row comes after the locked ones,
+   started when the first eight-point decks ended and set the end of the spec phase. The times below
+   are each run's analysis time where ngspice prints it, else the CPU time that the bench prints,
+   else the time from its deck to its last file, with up to eight runs side by side.
+
+   .. csv-table::
+      :header: "Bench", "Corner", "Time"
+
+      "eight_fast (transistors, then the model)", "tt, slow_cold, fast_hot", "1,006 s + 38 s; 1,001 s + 40 s; 985 s + 34 s"
+      "eight_slow", "tt", "984 s"
+      "eight_fast_corr2", "tt", "834 s"
+      "track_stress", "tt, slow_cold, fast_hot", "236 s; 454 s; 188 s"
+      "swap_acts, swap_acts_corr2", "tt", "289 s; 294 s"
+      "cmp_offset, 30 samples", "tt", "314 s in all"
+      "model_fast", "tt, slow_cold, fast_hot", "132 s; 134 s; 128 s"
+      "model_slow", "tt, slow_cold, fast_hot", "147 s; 161 s; 159 s"
+      "model_inl", "tt", "109 s"
+      "flow (2 threads)", "", "225 s wall, 227 s CPU"
+      "dac_weights, swap_levels, logic_bench", "tt", "131 s; 81 s; 72 s"
+      "cmp_noise", "tt, slow_cold, fast_hot", "5 s; 8 s; 6 s"
+
+   The rows add up to about 8,150 s and the faults to 350 s of wall time on their workers.

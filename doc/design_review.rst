@@ -13,7 +13,10 @@ switches, the drawn ``cdac_half`` with its trim tabs, and the kit inverters of t
 to a fresh reviewer, who worked them by calculation, Magic extractions of the drawn array with one
 layer moved, and three block decks of ``vcm_reset``, and added R5-1 and R5-2. Every finding below
 held. R5-1 rests on the reviewer's extractions, which were not repeated; R5-2 was repeated with the
-vcm_startup bench. The fix column says what was changed, or that nothing is changed yet. The last
+vcm_startup bench. The built converter was then read and run again, at eight further code centres and
+with a behavioural charge model of both roles kept apart from the project, and the two-LSB mode that
+answers it went to a fresh reviewer with a copy of the controller's pattern logic, which gave R6-1 to
+R6-6. R6-7 was found by the model's bank-error table while building that mode. The fix column says what was changed, or that nothing is changed yet. The last
 column says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
 
@@ -231,4 +234,73 @@ column says what covers it today; "later" means the part that covers it is not b
      - README rule: VREF from 0.9 to 1.0 V. vcm_startup at slow_cold leaves the top plates 0.2 uV,
        83 uV and 87 mV apart at the first sampling instant with VREF at 1.0, 0.9 and 0.8 V.
      - ``vcm_startup`` at slow_cold with VREF 1.0, 0.9 and 0.8 V (design notes).
-
+   * - R6-1
+     - A bank error widens the bin of one code beyond one D0 unit and moves the swapped transition
+       into it. Inputs in the far part of that bin fail the check of cycle 14, so FLAG rises and
+       S = 2C in the very conversions where C' differs from C. The median peak-INL gain was 0.0035 LSB
+       where the average of both roles gives about 0.1 LSB, and the stated cause (peak INL at
+       transitions that both roles share) was not the cause. The same check under comparator noise
+       gives the 3 to 7% FLAG rate.
+     - costs the technique
+     - The two-LSB mode (pin CORR2), in which the check only marks an input beyond either end. The
+       sixteen-cycle mode stays as specified. model_inl at tt, 32 ramp points an LSB: median peak-INL
+       gain 0.014 LSB with CORR2 low and 0.101 LSB with CORR2 high; FLAG rate on the sine near Nyquist
+       4.8% against 0 in fast mode.
+     - model_fast, model_slow and model_inl in three settings (SWAP_EN low, CORR2 low, CORR2 high);
+       rows ``flag_rate_corr2`` and ``inl_gain_corr2``; the reason of ``stretch_inl_gain`` on
+       ``signoff/pending``.
+   * - R6-2
+     - Bank A 1.5 units heavy in both halves moves the roles about three codes apart. An input at
+       +2.2 LSB gives C = 512 and, read as far as three comparisons reach, C' = 514, so S = 1026 where
+       the swapped DAC's own code gives 1027, with FLAG low, in 16% of the span.
+     - silent wrong code beyond the reach
+     - C' is held at C + 2 or C - 2 without FLAG, and the reach is stated: an error common to both
+       halves moves the roles apart by twice its size, so the mode corrects up to 1 unit a half, the
+       one-LSB mode up to 0.5 unit. Saturated conversions are counted.
+     - ``tests/test_rtl_swap.py`` (the RTL against both roles on a charge model, skews to 1.5 units a
+       half); logic_bench (219 saturated conversions, all with 1.5 units on both halves); model_inl's
+       bank-error table (49% saturated at 1.5 units on both halves, none at 1 unit on one half).
+   * - R6-3
+     - At the kit's matching |C' - C| = 2 occurs about once in 300,000 conversions, so a cycle 17 that
+       compared one transition too far out would pass model_inl, the FLAG rate and a logic bench with
+       0.4-unit skews.
+     - costs the evidence
+     - Bank errors of 1.0 and 1.5 units of both signs on group A8 of one half and of both halves in
+       the logic bench and the model, the C +- 2 and saturated conversions counted, and a transistor
+       run with two kit units on A8 of the P half.
+     - logic_bench (2,340 conversions at C +- 2; the planted fault ``extra_edge_off_by_one`` gives
+       2,287 failures); ``swap_acts_corr2`` at tt (C' = C + 2 and C - 2, 0 mismatches; one and no
+       added unit give 2 mismatches, ``make swap_acts_corr2_one_unit_check``).
+   * - R6-4
+     - Rows 4 and 5 of the specification say schematic, but once the comparator is drawn and has its
+       layout key, cmp_noise and cmp_offset simulate its extracted netlist.
+     - blocks a row's wording
+     - The locked rows now read "the comparator as the converter simulates it", schematic until drawn
+       and extracted after, with the same limits. The datasheet is to keep the last schematic figures
+       beside the extracted ones.
+     - ``signoff lock``. The comparator is not drawn yet.
+   * - R6-5
+     - A systematic comparator offset of 0.5 mV is 0.26 LSB against the 0.2 LSB of offset in the
+       static budget, which then sums to 1.01 LSB against the 1 LSB row.
+     - margin
+     - The drawn comparator's systematic offset is held to 0.3 mV (0.15 LSB) in both modes.
+     - later: the drawn comparator's own row.
+   * - R6-6
+     - With C = 1022 and the input above the swapped transitions into 1022 and 1023, cycle 17 asks for
+       the one into 1024. C + 2 has no set bit, the edge state becomes the D9 state, and the converter
+       gives S = 2046 in place of 2045; the mirror case at C = 1 gives 0 in place of 1.
+     - minor
+     - At C = 1022 above the transition into 1023, C' = 1023, and at C = 1 below the one into 1, C' = 0,
+       with no comparison. The DAC then holds.
+     - logic_bench at both ends of the range (codes 0, 1, 2, 1021, 1022 and 1023, inputs beyond both
+       ends, D0 units of both banks 1.5 units heavy): 13 conversions held at an end, 0 failures.
+   * - R6-7
+     - A light MSB group makes the swapped role non-monotonic at its D8 transitions, where A8 acts as
+       the 128-unit group. With A8 1.0 unit light in both halves, at the edge of the reach, two of
+       32,641 ramp conversions (inputs 255.0 and 768.0 LSB) give C' = C where the swapped search gives
+       C + 2, with FLAG low; at 1.5 units light in both halves 34 do, and at 1.5 units light in one half
+       5 near 254.8 LSB. The output is then 1 LSB off.
+     - minor (10 sigma of the kit's matching of a 128-unit group)
+     - None. The reach is stated as below 1 unit a half, and the datasheet's error table lists these
+       conversions as missed.
+     - model_inl's bank-error table at tt.

@@ -22,13 +22,13 @@ The converter is simulated on transistors: every block from its schematic, excep
 `cdac_half`, which is drawn and simulated from its extracted netlist. Longer records (spectra, INL)
 use the real-number model, whose parameters come from block simulations at the same corner. The
 table follows the datasheet (`doc/datasheet.rst`), which names the run of every figure: the rows of
-the specification come from the CI run of commit 61ab407, on a clean clone.
+the specification come from the CI run of commit 5a5da91, on a clean clone.
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | eight_fast: largest code error, fast mode (convert_typ, eight_fast_all, eight_fast_typ) | 2 LSB every corner, 1 LSB at tt | 0 LSB | 0 LSB | 0 LSB |
 | eight_slow: largest code error, slow mode (eight_slow_typ) | 1 LSB at tt | 0 LSB | | |
-| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 18.53 uW | | |
+| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 18.53 uW | 17.15 uW | 21.85 uW |
 | power from VDD and VREF, slow mode (power_slow) | 60 uW at tt | 10.87 uW | | |
 | comparator noise, fast mode, estimate from .noise (cmp_noise_fast) | 1.0 mV | 0.161 mV | 0.117 mV | 0.231 mV |
 | comparator noise, slow mode, estimate from .noise (cmp_noise_slow) | 0.6 mV | 0.103 mV | 0.072 mV | 0.161 mV |
@@ -40,15 +40,31 @@ the specification come from the CI run of commit 61ab407, on a clean clone.
 | largest deviation of a DAC group from its nominal weight, extracted array with its drivers (dac_weights) | 0.1 unit at tt | 0.011 unit | | |
 | conversions with one unit added to bank A's MSB group that differ from the charge model of both roles (swap_acts) | 0 at tt | 0 | | |
 | cdac_half alone, extracted: \|sum A - sum B\| (bank_sum_difference) | 0.2 unit | 4.3e-14 unit | | |
-| model: SNDR at 497.8 kHz in fast mode, worst of 20 mismatch seeds (sndr_fast) | 55 dB | 61.71 dB | 62.01 dB | 61.50 dB |
-| model: SNDR at 49.8 kHz in slow mode, worst of 20 seeds (sndr_slow, stretch) | 58 dB | 61.93 dB | 62.02 dB | 61.82 dB |
-| model: median peak-INL gain from the correction, 20 seeds (inl_gain, stretch) | 0.3 LSB | 0.0035 LSB, unmet | | |
+| model: SNDR at 497.8 kHz in fast mode, worst of 20 mismatch seeds (sndr_fast) | 55 dB | 61.86 dB | 61.88 dB | 61.32 dB |
+| model: SNDR at 49.8 kHz in slow mode, worst of 20 seeds (sndr_slow, stretch) | 58 dB | 61.93 dB | 62.03 dB | 61.82 dB |
+| model: median peak-INL gain from the correction, 20 seeds (inl_gain, stretch) | 0.3 LSB | 0.014 LSB, unmet | | |
 | model against transistors, eight code centres (model_agreement) | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 | logic: conversions that disagree, self-checking bench (logic_bench) | 0 | 0 | | |
-| logic: conversions compared against both roles (logic_checked) | 1000 min | 4255 | | |
+| logic: conversions compared against both roles (logic_checked) | 1000 min | 7923 | | |
 | logic: routing and antenna violations after the stock flow (flow_route) | 0 | 0 | | |
-| logic: worst slack, slow and fast Liberty, 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns min | 0.343 ns, 0.107 ns | | |
-| logic: power at 16 MHz, typical Liberty (logic_power, stretch) | | 125.2 uW | | |
+| logic: worst slack, slow and fast Liberty, 5% derate (flow_slack_slow, flow_slack_fast) | 0 ns min | 0.374 ns, 0.131 ns | | |
+| logic: power at 16 MHz, typical Liberty (logic_power, stretch) | | 168.2 uW | | |
+
+The two-LSB mode has project rows of its own, from the same run:
+
+| Project row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| transistors, CORR2 high: largest code error of the eight code centres, and conversions with FLAG high (eight_fast_corr2, eight_fast_corr2_flags) | 1 LSB, 0 at tt | 0 LSB, 0 | | |
+| transistors, CORR2 high: conversions with two units added to bank A's MSB group that differ from the charge model of both roles, C' = C + 2 and C - 2 (swap_acts_corr2) | 0 at tt | 0 | | |
+| model, CORR2 high: FLAG rate on the sine near Nyquist, fast mode, mean of 20 seeds (flag_rate_corr2) | 0.5 % | 0 % | 0 % | 0 % |
+| model, CORR2 high: median peak-INL gain from the correction, 20 seeds (inl_gain_corr2) | 0.06 LSB min at tt | 0.101 LSB | | |
+| logic: max slew, capacitance and fanout violations after the stock flow, slow and fast Liberty (flow_electrical) | 0 | 0 | | |
+
+With CORR2 high the model's SNDR rises to 62.20, 62.33 and 62.05 dB (fast mode, worst of 20 seeds
+at tt, slow_cold and fast_hot), FLAG falls from 3.6 to 6.9% to 0, and the median peak INL of the
+output falls from 0.185 to 0.125 LSB against 0.220 LSB for the search code. The datasheet's section
+"What the correction buys" gives each setting at each corner and what each mode does with bank errors
+of 1 and 1.5 units.
 
 Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819, 972) converted to its own code
 with FLAG low, in both modes and at every corner run, counting the first conversion after a power-up
@@ -58,10 +74,12 @@ each) and every pair's difference; dac_weights prints every group's weight. The 
 (bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
 planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.634 LSB) and by
 bank_sum_difference (0.317 unit). The planted fault of the sampling booster (its capacitor's lower
-plate on VSS) is caught by sndr_fast through the model's tracking error (18.8 to 32.7 dB over the corners, where 55 dB is the limit), and the
-planted logic fault (cycle 16 takes the far bit itself among the decided bits) by logic_bench. The
-FLAG rate on a sine near Nyquist is 3.4 to 6.8% in fast mode and 2.2 to 4.8% in slow mode over the
-corners, and the model's comparator input at the D0 decision lies within 0.13 mV of the transistors'.
+plate on VSS) is caught by sndr_fast through the model's tracking error (18.8 to 32.7 dB over the
+corners, where 55 dB is the limit), and the planted logic faults (cycle 16 takes the far bit itself
+among the decided bits; cycle 17 compares at the swapped transition into C + 3 in place of C + 2) by
+logic_bench (16,270 and 2,287 failures). With CORR2 low the FLAG rate on a sine near Nyquist is 3.6
+to 6.9% in fast mode and 2.2 to 4.8% in slow mode over the corners, and the model's comparator input
+at the D0 decision lies within 0.13 mV of the transistors'.
 
 | Block figure | Result | Run |
 |---|---|---|
@@ -69,9 +87,9 @@ corners, and the model's comparator input at the D0 decision lies within 0.13 mV
 | VCM within 20 mV after the supply ramp | 1.58 to 2.10 us over the four crossings | `make crossings`, schematic with the extracted half before its trim tabs |
 | eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.82 and 15.99 uW | `make eight_slow CORNER=...`, schematic with the extracted half |
 | eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, schematic with the extracted half |
-| VDDD at 1.08 V with VDD at 1.32 V, fast_hot | every code exact, FLAG low | `make eight_split`, schematic with wire loads |
+| VDDD at 1.08 V with VDD at 1.32 V, fast_hot | every code exact, FLAG low; 14.3 uA more from VDD in reset than with equal supplies, 1.56 uA more with VDDD at 1.20 V | `make eight_split`, `make split_half_check` |
 | distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode | THD -100.9 dBc at fast_hot, -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
-| reset asserted in mid-conversion (cycles 8 and 14), fast_hot | plates held in the start pattern at once; largest gate-to-terminal voltage 1.48 V (boosters), 1.38 V (reset switches) | `make reset_midconversion`, schematic |
+| reset asserted in mid-conversion (cycles 8 and 14, and one cycle later), fast_hot | plates within 0.12 mV of the start pattern 15 ns after each reset; largest gate-to-terminal voltage 1.48 V (boosters), 1.39 V (reset switches), the same one cycle later | `make reset_midconversion`, `make reset_late_check`, schematic |
 
 Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The unmet
 stretch row inl_gain, the open questions of the design and the eight-point deck's CPU time are listed
@@ -171,11 +189,11 @@ under `$PDK_ROOT`, and `signoff`, the sign-off command. The datasheet plots need
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 on the pending list.
 
-    make eight_fast      # builds the logic, converts the eight code centres at tt, prints the codes
+    make eight_fast      # builds the logic, converts the eight code centres on transistors at tt, then in the model
     make model_fast      # block simulations at tt, then the model's SNDR over twenty mismatch seeds
     make logic_bench     # the controller's self-checking bench around the model
     make flow            # the controller through the stock OpenROAD flow, with timing and power
-    make test            # the project's own tests
+    make test            # the project's own tests, in a virtual environment under build/ that it makes
     make signoff         # signoff run on signoff/sar_adc.toml
 
 Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make dac_weights`, ...), at
@@ -184,10 +202,14 @@ Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make 
 hold bench with a known leak added), `sampling_kick`, `reset_midconversion`, `vref_first_startup`,
 `eight_split`, `distortion_check` (sampled_distortion with a known harmonic added), `vref_load_check`
 (vref_first_startup with a known load), `bank_sums`, `crossings` (each block's shortest bench at the
-four crossings of the ranges) and `mismatch` (eight_fast with three mismatch seeds).
+four crossings of the ranges), `mismatch` (eight_fast with three mismatch seeds), `track_settled` (the
+model's tracking and leak tables from a later conversion), `reset_late_check` (reset_midconversion with
+each reset one cycle later), `split_half_check` (eight_split with VDDD 0.12 V below VDD and equal to
+it), and `swap_acts_corr2_one_unit_check` and `swap_acts_corr2_no_unit_check` (swap_acts_corr2 with one
+and with none of its two added units).
 
-`.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it needs, runs `make test` beside `signoff run` on every configuration in
+`signoff/`, prints `signoff/pending`, and ends with its wall time and the CPU time of all that it ran.
 
 | Folder | Contents |
 |---|---|
