@@ -113,7 +113,8 @@ because the VCM divider needs that time to come within 20 mV of its level. Durin
 RST_TOP are low and the drivers hold the start pattern, so both boosters charge and the floating top
 plates stay within the range of a conversion. The first conversion after reset is valid. An
 assertion of RST_N of any length aborts the conversion and clears DOUT, DHALF and FLAG. FAST and the
-clock frequency may change only while RST_N is low. VDD must come up no later than VREF, because the
+clock frequency may change only while RST_N is low, and SWAP_EN and CORR2 at any time, taking effect
+at the next park cycle. VDD must come up no later than VREF, because the
 wells of the drivers' PMOS devices sit on VDD.
 
 Electrical characteristics

@@ -1514,3 +1514,8 @@ CI time with the two-LSB mode
       "cmp_noise", "tt, slow_cold, fast_hot", "5 s; 8 s; 6 s"
 
    The rows add up to about 8,150 s and the faults to 350 s of wall time on their workers.
+
+   The same ``.ci/run`` on a clean clone of commit 67987dd, pinned to two cores with ``taskset``,
+   passed in 4,690 s (78 minutes, within CI's 120) and 144.7 CPU-minutes: the 28 rows in 4,146 s, the
+   five faults in 511 s and the 367 tests in 952 s beside them. The eight-point decks took 866 to
+   1,264 s of analysis there, the longer ones while the tests shared the two cores.
