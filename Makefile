@@ -7,7 +7,7 @@ GDS := build/gds/cdac_half.gds
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
-DRIVE := benches/controller_drive.py benches/controller_timing.inc
+DRIVE := benches/controller/controller_drive.py benches/controller/controller_timing.inc
 
 # the tests' own packages, in a virtual environment under build/ since a distribution's python refuses pip
 VENV := build/venv
@@ -48,31 +48,31 @@ layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$(GDS) -rd png=doc/cdac_half_layout.png
 
 # controller stand-ins of the block benches
-drives: benches/track_drive.inc benches/track_stress_drive.inc benches/vcm_startup_drive.inc \
-        benches/reset_midconversion_drive.inc benches/vref_first_drive.inc benches/sampling_kick_drive.inc \
-        benches/sampled_distortion_drive.inc
+drives: benches/switches/track_drive.inc benches/switches/track_stress_drive.inc benches/switches/vcm_startup_drive.inc \
+        benches/converter/reset_midconversion_drive.inc benches/converter/vref_first_drive.inc benches/switches/sampling_kick_drive.inc \
+        benches/switches/sampled_distortion_drive.inc
 
-benches/track_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 0
+benches/switches/track_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 0
 
-benches/track_stress_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 0 1023 0 0
+benches/switches/track_stress_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 0 1023 0 0
 
-benches/vcm_startup_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 0 0
+benches/switches/vcm_startup_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 0 0
 
-benches/reset_midconversion_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 51 51 972 972 --reset 0:8.25:3 --reset 2:14.25:3 --fast 1
+benches/converter/reset_midconversion_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 51 51 972 972 --reset 0:8.25:3 --reset 2:14.25:3 --fast 1
 
-benches/vref_first_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 0
+benches/converter/vref_first_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 0
 
-benches/sampling_kick_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 0
+benches/switches/sampling_kick_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 0
 
 # the codes of the sine's samples in sampled_distortion.sp
-benches/sampled_distortion_drive.inc: $(DRIVE)
-	python3 benches/controller_drive.py $@ --codes 962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179
+benches/switches/sampled_distortion_drive.inc: $(DRIVE)
+	python3 benches/controller/controller_drive.py $@ --codes 962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179
 
 venv: $(VENV)/installed
 
@@ -152,7 +152,7 @@ reset_late_check: all
 	rm -rf build/reset_late_check && mkdir -p build/reset_late_check/build
 	cp -r benches circuits signoff tests build/reset_late_check/
 	cp -r build/gds build/cosim build/reset_late_check/build/
-	cd build/reset_late_check && python3 benches/controller_drive.py benches/reset_midconversion_drive.inc \
+	cd build/reset_late_check && python3 benches/controller/controller_drive.py benches/converter/reset_midconversion_drive.inc \
 		--codes 51 51 972 972 --reset 0:9.25:3 --reset 2:15.25:3 --fast 1
 	cd build/reset_late_check && signoff sim $(BLOCK_CONFIG) reset_midconversion --corner $(CORNER) \
 		--at reset_first=9.25 --at reset_second=15.25 --out ../reset_late_check_run
@@ -179,41 +179,41 @@ mismatch: all
 
 # block simulations behind the real-number model, both modes
 model_blocks: all
-	signoff sim benches/model_blocks.toml blocks_fast blocks_slow --corner $(CORNER) -j 2
+	signoff sim benches/model/model_blocks.toml blocks_fast blocks_slow --corner $(CORNER) -j 2
 
 # cause checks of the block figures, each on a patched copy, beside a clean run; outside CI
 BLOCK_CHECKS := known_group_capacitor known_leak known_input_resistor known_comparator_source known_top_capacitance
 
 block_check_clean: all
-	signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) --out build/block_check_clean_run
+	signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) --out build/block_check_clean_run
 
 block_check_%: all
 	$(call patched_copy,block_check_$*,model_blocks/$*.patch)
-	cd build/block_check_$* && signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) \
+	cd build/block_check_$* && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../block_check_$*_run
 
 block_checks: block_check_clean $(addprefix block_check_,$(BLOCK_CHECKS))
 
 # the tracking and leak tables of the model against those of the sixth conversion, once VCM has settled
 track_settled: all
-	signoff sim benches/model_blocks.toml blocks_settled --corner $(CORNER) --out build/track_settled_run
+	signoff sim benches/model/model_blocks.toml blocks_settled --corner $(CORNER) --out build/track_settled_run
 
 # the planted booster fault on a copy; the track figures must move
 booster_plate_check: all
 	$(call patched_copy,booster_plate_check,faults/booster_plate.patch)
-	cd build/booster_plate_check && signoff sim benches/model_blocks.toml blocks_check --corner $(CORNER) \
+	cd build/booster_plate_check && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../booster_plate_check_run
 
 # the controller through the stock OpenROAD flow, with timing and power, into build/flow
 flow:
-	bash benches/flow.sh
+	bash benches/logic/flow.sh
 
 # the flow on a copy whose detailed router stops after its second pass, so violations are left
 flow_route_check:
 	rm -rf build/flow_route_check && mkdir -p build/flow_route_check
 	cp -r benches flow rtl tests build/flow_route_check/
 	cd build/flow_route_check && patch -p1 < tests/cases/flow_two_route_passes.patch
-	cd build/flow_route_check && SIGNOFF_DIR=../flow_route_check_run bash benches/flow.sh
+	cd build/flow_route_check && SIGNOFF_DIR=../flow_route_check_run bash benches/logic/flow.sh
 
 clean:
 	rm -rf build

@@ -279,8 +279,8 @@ Block benches on the controller's order
 ---------------------------------------
 
 The block benches that stand in for the controller (track, track_stress, vcm_startup and hold) take
-their edges from ``benches/controller_timing.inc``. Their bank patterns come from
-``benches/controller_drive.py``, which follows the controller's pattern of every cycle and is held to
+their edges from ``benches/controller/controller_timing.inc``. Their bank patterns come from
+``benches/controller/controller_drive.py``, which follows the controller's pattern of every cycle and is held to
 it in Icarus for twelve codes (``tests/test_controller_drive.py``).
 
 Reset switches at 1.90 V gate to plate at track start
@@ -315,7 +315,7 @@ reset_leak's sign followed the time step
    The old bench let a released plate float for 8.3 us and read its droop, which changed sign with the
    time step and integration method. reset_leak is now a .dc sweep of the current into the off reset
    switches and into the precharged comparator inputs, plate from 0.15 to 1.15 V, and
-   ``benches/leak_droop.py`` turns the largest current into droop over the longest hold with the DAC
+   ``benches/switches/leak_droop.py`` turns the largest current into droop over the longest hold with the DAC
    capacitance that the deck measures by .ac. The droop in LSB is I t / (C VREF / 512), C being the
    capacitance from the bottom plates of a half to its top plate, so the top plate's parasitics need
    not be known. The comparator's current is taken in its precharge phase only; its integrating and
@@ -503,7 +503,7 @@ Tracking distortion on the controller's sequence
    drive sags further. sampled_distortion instead runs 18 fast conversions on the controller's
    sequence, with the codes of their samples, of a 0.98 V differential sine at 437.5 kHz, seven
    periods in sixteen conversions. Each sample is the top-plate difference in the start pattern
-   before the D9 step, and ``benches/sampled_thd.py`` takes the harmonics from the DFT of the last
+   before the D9 step, and ``benches/switches/sampled_thd.py`` takes the harmonics from the DFT of the last
    sixteen. At fast_hot the THD is -100.7 dBc and the largest spur -101.4 dBc (sampled_distortion,
    fast_hot, schematic). The check of this figure adds a second harmonic of -60 dBc to the inputs of
    a copy of the deck (``tests/cases/sampled_known_harmonic.patch``, ``make distortion_check``).
@@ -599,7 +599,7 @@ Mismatch
    trim tabs, with the kit's transistor and capacitor mismatch for three fixed seeds (``benches/mismatch.toml``). After
    the eighth conversion the same deck forces both top plates through 1 ohm to a slow differential
    ramp and reads the comparator's flip level, so the offset belongs to the very sample that
-   converted (``benches/comparator_flip.py``). A positive offset makes the comparator call the input
+   converted (``benches/comparator/comparator_flip.py``). A positive offset makes the comparator call the input
    high, so every code moves up by the offset over 1.88 mV, one LSB at the top plates.
 
    .. list-table:: eight_fast_mismatch, tt, extracted array with mismatch
@@ -708,7 +708,7 @@ DRC and LVS
    array in under a second.
 
 Extracted bank sums
-   From ``benches/bank_sums.sp`` at tt on the extracted array with the trim tabs (below). Each group
+   From ``benches/array/bank_sums.sp`` at tt on the extracted array with the trim tabs (below). Each group
    is driven alone with the top plate held at ac ground, and the unit is the mean of all 512
    (2.637 fF, of which the MIM model gives 2.353 fF and the wiring the rest).
 
@@ -1006,11 +1006,11 @@ Capacitor weights and the role swap
 
 ``dac_weights`` measures every group of both banks in both halves on the ``sar_adc`` top level, its
 controls from sources through kit buffers. The supplies ramp from zero, the top plates are parked,
-tracked and released on the edges of ``benches/controller_timing.inc``, and then each group rises by
+tracked and released on the edges of ``benches/controller/controller_timing.inc``, and then each group rises by
 one step in its own clock period and falls in the next, one half after the other. Bank A is stepped
 from the start pattern and bank B from the exchanged start pattern (bank A at VREF, bank B at VSS), so
 the two groups of a pair move the top plate over the same range. Each step is read before the rise,
-after the rise and after the fall, which cancels a linear droop. ``benches/dac_weights.py`` scales each
+after the rise and after the fall, which cancels a linear droop. ``benches/array/dac_weights.py`` scales each
 half's steps to 512 units. The clock is held high, so the comparator stays precharged and never kicks
 the floating top plates. The deck runs with reltol = 1e-5, because a hundredth of a unit is 19 uV on the
 top plate.
@@ -1066,10 +1066,10 @@ reversed order. From a scratch configuration holding only the dac_weights row an
 ``signoff run --only faults`` reported it caught at 127.0086 unit (244 s). ``--only faults`` on
 ``signoff/sar_adc.toml`` first reruns every row on the clean copy, the eight-point decks included.
 
-``swap_acts`` runs two fast conversions of the whole converter with the logic (``benches/converter.inc``,
-the harness that ``benches/eight_point.inc`` now includes; after the split, eight_fast at tt converted the
+``swap_acts`` runs two fast conversions of the whole converter with the logic (``benches/converter/converter.inc``,
+the harness that ``benches/converter/eight_point.inc`` now includes; after the split, eight_fast at tt converted the
 same eight codes with FLAG low and 16.485 uW in 1,135 s) and one ``cap_cmim`` unit added from
-``xadc.topp`` to ``xadc.plate_pa8``. ``benches/swap_acts.py`` is a charge model of both halves with the
+``xadc.topp`` to ``xadc.plate_pa8``. ``benches/converter/swap_acts.py`` is a charge model of both halves with the
 added unit, a top-plate parasitic of 18.5 units (the 128-unit step of dac_weights is 0.965 of ideal),
 and the input common mode. It converts each input independently in each role, finds the D0-unit check,
 and expects DOUT and DHALF from C + C' with FLAG low. It refuses an input within 0.25 LSB of any
@@ -1124,7 +1124,7 @@ Code centres left 0.12 LSB with the added unit
 
 Logic supply below the analog supply
    The harness takes the logic supply from the parameter ``vddd`` (default ``vdd``), which feeds the
-   logic-side sources, bridges and kit buffers. ``benches/eight_split.sp`` runs the eight points in
+   logic-side sources, bridges and kit buffers. ``benches/converter/eight_split.sp`` runs the eight points in
    fast mode at fast_hot with VDD at 1.32 V from the corner and VDDD at 1.08 V (``make eight_split
    CORNER=fast_hot``, 970 s). Every code converted exactly (51 to 972) with FLAG low. Over the last
    microsecond of reset the VDD current was 18.27 uA, against 3.97 uA with both supplies at 1.32 V
@@ -1150,7 +1150,7 @@ Real-number model
 ``model/sar_analog.sv`` models the sampling network, both DAC halves unit by unit, the top-plate reset
 with its hold leakage, and the comparator, and ``model/sar_adc_model.sv`` joins it to the unchanged
 ``rtl/sar_ctrl.sv``. ``model/README.md`` gives its equations. Each model bench first runs
-``benches/model_blocks.py`` at its own corner, which simulates the blocks through the sign-off header
+``benches/model/model_blocks.py`` at its own corner, which simulates the blocks through the sign-off header
 and netlist (the array extracted) and writes the parameter file that the model reads. The figures
 below come from those runs at tt in fast mode (``make model_blocks``), unless said.
 
@@ -1290,7 +1290,7 @@ Model parameter reader under Verilator
 Logic bench
 -----------
 
-``model/logic_bench.sv`` converts 11,430 inputs around the model in ten runs (``benches/logic_bench.sh``):
+``model/logic_bench.sv`` converts 11,430 inputs around the model in ten runs (``benches/logic/logic_bench.sh``):
 three mismatch seeds and the nominal array, bank skews of 0.4 unit a half in both directions, and two
 runs with 0.3 LSB of comparator noise. Every conversion is compared with a replica of the sequence
 written in the bench, which takes the model's own comparator decisions in order, and, where the input
@@ -1324,7 +1324,7 @@ deck with both copies took 161 s.
 Stock flow
 ----------
 
-``benches/flow.sh`` runs ``sar_ctrl`` through the stock OpenROAD flow for IHP SG13G2 at 62.5 ns
+``benches/logic/flow.sh`` runs ``sar_ctrl`` through the stock OpenROAD flow for IHP SG13G2 at 62.5 ns
 (``flow/config.mk``, ``flow/constraint.sdc``), then times the routed design with the flow's
 extracted parasitics one Liberty corner a session with a 5% derate, and takes power at typical from
 the activity of 300 conversions of the routed netlist in Icarus, which must give the same results as
@@ -1365,7 +1365,7 @@ Controller
    pattern, which switches no plate. Over-range is C at 0 or 1023 with a failed check, the one case
    in which the check still tells something. ``circuits/sar_adc.spice`` gains no pin, because the
    controller sits outside it in d_cosim, like FAST, SWAP_EN and RST_N; CORR2 enters the benches
-   through ``benches/converter.inc`` and the wrapper's input vector. The flow gives 869 cells
+   through ``benches/converter/converter.inc`` and the wrapper's input vector. The flow gives 869 cells
    (562 before) on 12,107 um2, about twice the 150 cells that the plan expected, with slack of
    0.374 ns (slow) and 0.131 ns (fast) and 168.2 uW at 16 MHz (flow, stock flow).
 

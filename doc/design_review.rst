@@ -65,9 +65,9 @@ column says what covers it today; "later" means the part that covers it is not b
      - blocks swap_levels
      - Budget the bank sums (0.2 unit) and each group pair (0.1 unit); route A and B feeds as mirror
        images.
-     - ``benches/swap_levels.sp`` prints the bank sums and each pair's difference beside
+     - ``benches/array/swap_levels.sp`` prints the bank sums and each pair's difference beside
        msb_delta_lsb, with tests that add 0.2 unit to either bank, and is judged on the extracted
-       array. ``benches/bank_sums.sp`` (row bank_sum_difference of ``signoff/cdac_half.toml``)
+       array. ``benches/array/bank_sums.sp`` (row bank_sum_difference of ``signoff/cdac_half.toml``)
        gives each group's capacitance to the top plate. The planted layout fault b8_centre_feed
        fails both rows.
    * - DR-5
@@ -180,8 +180,8 @@ column says what covers it today; "later" means the part that covers it is not b
      - vcm_startup and track_stress opened the top plates a cycle late, after the drivers had made the
        start pattern, and vcm_startup held bank A at VREF in reset.
      - silent
-     - The block benches take their edges from ``benches/controller_timing.inc`` and their bank
-       patterns from ``benches/controller_drive.py``, both held to the controller in Icarus.
+     - The block benches take their edges from ``benches/controller/controller_timing.inc`` and their bank
+       patterns from ``benches/controller/controller_drive.py``, both held to the controller in Icarus.
      - ``tests/test_controller_timing.py``, ``tests/test_controller_drive.py``; vcm_startup prints both
        plates at the sampling instant.
    * - R4-2

@@ -38,7 +38,7 @@ def run_bench(half, folder):
         f'schematic = "{half}"\n'
         "[[bench]]\n"
         'name = "bank_sums"\n'
-        'deck = "benches/bank_sums.sp"\n'
+        'deck = "benches/array/bank_sums.sp"\n'
     )
     result = subprocess.run(
         ["signoff", "sim", str(config), "bank_sums", "--corner", "tt", "--out", str(folder / "out")],

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "cmp_offset.sp"
+DECK = ROOT / "benches" / "comparator" / "cmp_offset.sp"
 COMPARATOR = ROOT / "circuits" / "comparator.spice"
 STUCK = ROOT / "tests" / "cases" / "cmp_stuck_comparator.spice"
 FEED = "RINP sourcep inp 100k"

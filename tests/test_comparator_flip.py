@@ -5,7 +5,7 @@ import pytest
 from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "comparator_flip.py"
+SCRIPT = ROOT / "benches" / "comparator" / "comparator_flip.py"
 PERIOD = 62.5e-9
 START = 1e-6
 

@@ -8,20 +8,20 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "controller"))
 
 import controller_drive  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 GENERATED = {
-    "track_stress_drive.inc": ["--codes", "0", "1023", "0", "0"],
-    "track_drive.inc": ["--codes", "0"],
-    "vcm_startup_drive.inc": ["--codes", "0", "0"],
-    "reset_midconversion_drive.inc": ["--codes", "51", "51", "972", "972", "--reset", "0:8.25:3", "--reset",
+    "switches/track_stress_drive.inc": ["--codes", "0", "1023", "0", "0"],
+    "switches/track_drive.inc": ["--codes", "0"],
+    "switches/vcm_startup_drive.inc": ["--codes", "0", "0"],
+    "converter/reset_midconversion_drive.inc": ["--codes", "51", "51", "972", "972", "--reset", "0:8.25:3", "--reset",
                                       "2:14.25:3", "--fast", "1"],
-    "vref_first_drive.inc": ["--codes", "0"],
-    "sampling_kick_drive.inc": ["--codes", "0"],
-    "sampled_distortion_drive.inc": ["--codes"] + "962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179".split(),
+    "converter/vref_first_drive.inc": ["--codes", "0"],
+    "switches/sampling_kick_drive.inc": ["--codes", "0"],
+    "switches/sampled_distortion_drive.inc": ["--codes"] + "962 179 675 542 291 887 37 1012 61 844 348 481 732 136 986 11 962 179".split(),
 }
 ROW = re.compile(r"^code (\d+) cycle (\d+) pa (\w+) pb (\w+) na (\w+) nb (\w+)$")
 
@@ -68,8 +68,8 @@ def test_code_out_of_range_fails():
 
 @pytest.mark.parametrize("name", sorted(GENERATED))
 def test_committed_drive_is_the_generated_one(name, tmp_path):
-    target = tmp_path / name
-    subprocess.run([sys.executable, str(ROOT / "benches" / "controller_drive.py"), str(target), *GENERATED[name]],
+    target = tmp_path / Path(name).name
+    subprocess.run([sys.executable, str(ROOT / "benches" / "controller" / "controller_drive.py"), str(target), *GENERATED[name]],
                    check=True)
     assert target.read_text() == (ROOT / "benches" / name).read_text()
 
@@ -146,15 +146,15 @@ def test_sampled_distortion_codes_are_those_of_its_samples():
         when = (4 + 16 * conversion + 2.5) * period
         vd = 0.98 * math.sin(2 * math.pi * (7 / 16e-6) * when)
         codes.append(min(1023, max(0, math.floor(vd * 512 + 512))))
-    assert GENERATED["sampled_distortion_drive.inc"][1:] == [str(code) for code in codes]
-    deck = (ROOT / "benches" / "sampled_distortion.sp").read_text()
+    assert GENERATED["switches/sampled_distortion_drive.inc"][1:] == [str(code) for code in codes]
+    deck = (ROOT / "benches" / "switches" / "sampled_distortion.sp").read_text()
     assert "SIN({vicm} 0.49 {frequency} 0 0 0)" in deck and ".param period=62.5n t_park={4 * period}" in deck
 
 
 def test_reset_deck_takes_the_cycles_of_its_drive():
-    arguments = GENERATED["reset_midconversion_drive.inc"]
+    arguments = GENERATED["converter/reset_midconversion_drive.inc"]
     resets = [arguments[k + 1].split(":") for k, word in enumerate(arguments) if word == "--reset"]
-    deck = (ROOT / "benches" / "reset_midconversion.sp").read_text()
+    deck = (ROOT / "benches" / "converter" / "reset_midconversion.sp").read_text()
     values = dict(re.findall(r"\b(reset_first|reset_second|reset_cycles)=([0-9.]+)", deck))
     assert [float(cycle) for _, cycle, _ in resets] == [float(values["reset_first"]), float(values["reset_second"])]
     assert {float(length) for _, _, length in resets} == {float(values["reset_cycles"])}

@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-INCLUDE = ROOT / "benches" / "controller_timing.inc"
+INCLUDE = ROOT / "benches" / "controller" / "controller_timing.inc"
 CASES = ROOT / "tests" / "cases"
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "controller"))
 from controller_drive import DriveError, read_params as read_include  # noqa: E402
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "dac_weights.py"
+SCRIPT = ROOT / "benches" / "array" / "dac_weights.py"
 CASES = ROOT / "tests" / "cases"
 NOMINAL = {8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
 NAMES = [f"{half}{bank}{index}" for half in "pn" for bank in "ab" for index in range(8, -1, -1)]

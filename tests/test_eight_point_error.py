@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "eight_point_error.py"
+SCRIPT = ROOT / "benches" / "converter" / "eight_point_error.py"
 CASES = ROOT / "tests" / "cases"
 CODES = [51, 204, 358, 511, 512, 665, 819, 972]
 VREF = 1.0

@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "flow_figures.py"
+SCRIPT = ROOT / "benches" / "logic" / "flow_figures.py"
 CASES = ROOT / "tests" / "cases" / "flow"
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import flow_figures  # noqa: E402
 
@@ -192,6 +192,6 @@ def test_flow_script_without_its_tools_or_flow_fails(tmp_path, missing):
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
     if missing == "flow":
         env = {"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path), "FLOW_HOME": str(tmp_path / "absent")}
-    result = subprocess.run(["bash", str(ROOT / "benches" / "flow.sh")], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run(["bash", str(ROOT / "benches" / "logic" / "flow.sh")], cwd=ROOT, capture_output=True, text=True,
                             env=env)
     assert result.returncode != 0 and " = " not in result.stdout

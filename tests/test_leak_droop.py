@@ -5,7 +5,7 @@ import pytest
 from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "leak_droop.py"
+SCRIPT = ROOT / "benches" / "switches" / "leak_droop.py"
 CASES = ROOT / "tests" / "cases" / "leak_droop"
 CAPACITANCE = 1.0e-12
 VREF = 1.0

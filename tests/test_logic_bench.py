@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "logic_bench.sh"
+SCRIPT = ROOT / "benches" / "logic" / "logic_bench.sh"
 FAULTS = ROOT / "tests" / "cases" / "faults"
 ONE_LSB_RUNS = ["nominal", "seed1", "seed2", "seed3", "skew_a", "skew_a_reversed", "skew_b", "skew_p", "noisy1",
                 "noisy2"]

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "logic_reset.sh"
+SCRIPT = ROOT / "benches" / "logic" / "logic_reset.sh"
 PATCH = ROOT / "tests" / "cases" / "reset_keeps_flag.patch"
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 import model_bench  # noqa: E402
 
 PERIOD = 62.5e-9
@@ -70,7 +70,7 @@ def test_inline_writes_out_relative_includes(tmp_path):
 
 
 def test_bench_fails_outside_signoff():
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), "fast"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "model_bench.py"), "fast"],
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 2
     assert "not run by the sign-off command" in result.stderr
@@ -186,7 +186,7 @@ def test_eight_fast_fails_on_a_bad_transistor_run(tmp_path, case):
     tools = fake_ngspice(tmp_path, LOG, table)
     if case == "failed":
         (tools / "ngspice").write_text("#!/bin/sh\necho 'Error: cannot open file'\nexit 1\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), "eight_fast"],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "model_bench.py"), "eight_fast"],
                             capture_output=True, text=True, env=signoff_environment(tmp_path, tools))
     assert result.returncode == 2
     assert "max_diff_lsb" not in result.stdout and "power_uw" not in result.stdout

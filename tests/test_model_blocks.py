@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 import model_blocks as blocks  # noqa: E402
 
-SCRIPT = ROOT / "benches" / "model_blocks.py"
+SCRIPT = ROOT / "benches" / "model" / "model_blocks.py"
 CASES = ROOT / "tests" / "cases" / "model_blocks"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "model"))
 import model_measure  # noqa: E402
 
 VREF = 1.0

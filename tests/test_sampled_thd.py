@@ -6,7 +6,7 @@ import pytest
 from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "sampled_thd.py"
+SCRIPT = ROOT / "benches" / "switches" / "sampled_thd.py"
 CASES = ROOT / "tests" / "cases" / "sampled_thd"
 COUNT = 16
 CYCLES = 7

@@ -8,9 +8,9 @@ import pytest
 from test_eight_point_error import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "swap_acts.py"
+SCRIPT = ROOT / "benches" / "converter" / "swap_acts.py"
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "converter"))
 from swap_acts import ChargeModel, ModelError, parse_extra  # noqa: E402
 
 VREF = 1.0

@@ -42,7 +42,7 @@ def run_bench(half, folder):
         'schematic = "circuits/cdac_driver.spice"\n'
         "[[bench]]\n"
         'name = "swap_levels"\n'
-        'deck = "benches/swap_levels.sp"\n'
+        'deck = "benches/array/swap_levels.sp"\n'
     )
     result = subprocess.run(
         ["signoff", "sim", str(config), "swap_levels", "--corner", "tt",

@@ -7,7 +7,7 @@ import pytest
 from printed import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "switch_stress.py"
+SCRIPT = ROOT / "benches" / "switches" / "switch_stress.py"
 CASES = ROOT / "tests" / "cases" / "switch_stress"
 NODES = ["vin", "sample", "rst_top", "vcm", "vdd", "xdut.plate", "xdut.top", "xdut.xs.gate", "xdut.xs.cap_top",
          "xdut.xr.gate"]

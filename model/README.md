@@ -138,7 +138,7 @@ took 2.3 s with its comparator input held and 4.0 s with a random one.
 
 ## Model benches
 
-`benches/model_bench.py` runs the block simulations of its corner, builds the model and prints its
+`benches/model/model_bench.py` runs the block simulations of its corner, builds the model and prints its
 figures. model_fast, model_slow and model_inl run each record in three settings: SWAP_EN low, the
 one-LSB mode, and CORR2 high. The one-LSB mode keeps the plain figure names of the locked rows; the
 other two add `_swap_off` or `_corr2` before the unit, as in `sndr_corr2_db`.
@@ -157,8 +157,8 @@ reach of its mode.
 
 ## Logic bench
 
-`benches/logic_bench.sh [RTL]` builds `model/logic_bench.sv` around the model and the given controller
-(default `rtl/sar_ctrl.sv`) and runs it 23 times, one run at a time, with `benches/logic_bench.params`
+`benches/logic/logic_bench.sh [RTL]` builds `model/logic_bench.sv` around the model and the given controller
+(default `rtl/sar_ctrl.sv`) and runs it 23 times, one run at a time, with `benches/logic/logic_bench.params`
 changed per run. It prints one line for each failing conversion and one line for each run, then the
 totals below. It exits non-zero when a run cannot be built, does not finish or prints no count. With
 no failures it also exits non-zero when reach_two, saturated or held_at_end is zero, because cycle 17
@@ -188,7 +188,7 @@ count (16 is cycle 17), 200 random inputs, and 96 conversions through every orde
 of SWAP_EN and CORR2. Both pins are changed after the sampling instant of the conversion before the
 one they apply to.
 
-| Run | Seed | Change to `benches/logic_bench.params` | CORR2 | Compared both ways |
+| Run | Seed | Change to `benches/logic/logic_bench.params` | CORR2 | Compared both ways |
 |---|---|---|---|---|
 | nominal | 0 | none | low | yes |
 | seed1, seed2, seed3 | 1, 2, 3 | none | low | yes |
