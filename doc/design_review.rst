@@ -220,11 +220,12 @@ column says what covers it today; "later" means the part that covers it is not b
        for 50 nm in x). The 0.2-unit bank-sum budget is spent at about 0.11 um of misalignment, and the
        rows read only the nominal drawing.
      - minor (the swap averages it away; FLAG-marked codes and SWAP_EN low carry it)
-     - None yet. Each bank should get as many feeds above its row centres as below them, for example
-       by mirroring each row of the upper half about its own centre line after the turn, with that
-       balance added to the script's pattern check.
-     - later: an extraction with TopMetal1 moved by 50 nm each way in y, within 0.01 unit
-       (``array_mask_shift`` on ``signoff/pending``).
+     - The right half of every row is mirrored about the row's centre line after the turn, so each bank
+       has as many feeds above its row centres as below them; the script's pattern check refuses a bank
+       or a pair of groups out of that balance. Mirroring the upper rows instead left -0.119 unit on
+       the nominal drawing.
+     - ``tests/test_mask_shift.py``: topmetal1 moved 50 nm up and down gives -0.0029 and +0.0010 unit
+       (within 0.01 unit; the test holds 0.05 unit).
    * - R5-2
      - The reset switches' gate drive now follows VREF. At slow_cold the stack is 3.6 kohm at the
        0.83 V boost of VREF 1.0 V, but 12 kohm at 0.69 V and 33 kohm at 0.63 V, and a deck of

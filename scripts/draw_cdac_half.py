@@ -57,8 +57,8 @@ PAD_HALF = 200
 STRAP_HALF = 300
 
 # The bottom-plate via sits in a tab at the plate corner, 0.81 um from the MIM, because a via
-# closer to a MIM is refused by the kit's Magic rule MIM.i. Bank A uses the lower right corner, bank B
-# the upper left.
+# closer to a MIM is refused by the kit's Magic rule MIM.i. Bank A uses a right corner, bank B a left
+# one, lower for A and upper for B in the left half of a row and the other way round in the right half.
 VIA_CORNER = 1270
 TAB_INNER = 1000
 TAB_OUTER = VIA_CORNER + VIA // 2 + CAP
@@ -97,6 +97,11 @@ def other(net):
 # lower half; the upper half is the lower half turned by 180 degrees with the banks exchanged
 # A group of four units or more sits in pairs about the vertical axis, with as many A as B units in
 # each row, so its centroid is the array centre.
+# The feeds of the right half of every row are then mirrored about the row's centre line. The turn
+# alone puts every bank A feed below its row centre and every bank B feed above, so a shift of
+# topmetal1 in y moves the bank sums apart. Mirrored this way, each bank has as many feeds above its
+# row centres as below, and every gap between rows and both outer gaps meet feeds of both banks.
+# Mirroring whole upper rows instead left both outer gaps to bank A and the sums 0.12 unit apart.
 
 
 def alternating(group):
@@ -134,8 +139,17 @@ TRACKS_OF_ROW = {
 }
 
 
+def feed_side(net, column):
+    """Side of the row centre line that holds a unit's via tab and track: -1 below, 1 above."""
+    side = -1 if net[0] == "A" else 1
+    return side if column < HALF_COLUMNS else -side
+
+
 def pattern():
-    """Net of each core cell (column, row), and the track of each net in each row (nm from the row centre)."""
+    """Net of each core cell (column, row), and the track of each net in each row (nm from the row centre).
+
+    The tracks are those of the left half; the right half mirrors them.
+    """
     cells, tracks = {}, {}
     for row, pairs in ROWS_OF_PAIRS.items():
         for column, net in enumerate(pairs):
@@ -172,6 +186,25 @@ def check_pattern(cells, tracks):
         used = {net for (_, r), net in cells.items() if r == row}
         assert used == set(tracks[row]), f"row {row} has no track for {used ^ set(tracks[row])}"
         assert len(set(tracks[row].values())) == len(used), f"row {row} has a track twice"
+        for net, y in tracks[row].items():
+            assert y * feed_side(net, 0) > 0, f"the track of {net} in row {row} is not on its feeds' side"
+
+    # feeds above and below the row centres
+    sides = defaultdict(int)
+    for (column, _), net in cells.items():
+        sides[net, feed_side(net, column)] += 1
+    for bank in "AB":
+        above = sum(count for (net, side), count in sides.items() if net[0] == bank and side > 0)
+        below = sum(count for (net, side), count in sides.items() if net[0] == bank and side < 0)
+        assert above == below, f"bank {bank} has {above} feeds above its row centres and {below} below"
+    for position in range(len(GROUPS)):
+        a, b = group_net("A", position), group_net("B", position)
+        assert sides[a, 1] == sides[b, 1], f"{a} and {b} have unlike numbers of feeds above their row centres"
+
+
+def unmirror(row, side):
+    """The transformation that takes a half row's feeds back to where the turn alone puts them."""
+    return db.Trans() if side < 0 else db.Trans(db.Trans.M0, 0, 2 * y_of(row))
 
 
 class Drawing:
@@ -181,14 +214,14 @@ class Drawing:
         self.top = self.layout.create_cell("cdac_half")
         self.feeds = defaultdict(lambda: defaultdict(db.Region))
 
-    def box(self, layer, left, bottom, right, top, net=None):
+    def box(self, layer, left, bottom, right, top, net=None, frame=db.Trans()):
         shape = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
         self.top.shapes(self.layout.layer(*layer)).insert(shape)
         if net:
-            self.feeds[net][layer].insert(shape)
+            self.feeds[net][layer].insert(shape.transformed(frame))
 
-    def square(self, layer, x, y, half, net=None):
-        self.box(layer, x - half, y - half, x + half, y + half, net)
+    def square(self, layer, x, y, half, net=None, frame=db.Trans()):
+        self.box(layer, x - half, y - half, x + half, y + half, net, frame)
 
     def ring(self, layer, outer, inner):
         for polygon in (db.Region(db.Box(*outer)) - db.Region(db.Box(*inner))).each():
@@ -229,34 +262,36 @@ def draw_core(drawing, cells, tracks):
         unit(drawing, x, y)
         drawing.square(METAL5, x, y, PLATE_HALF)
 
-        sign = 1 if net[0] == "A" else -1
+        side = -1 if x < 0 else 1
+        sign, vertical, frame = (1 if net[0] == "A" else -1), feed_side(net, column), unmirror(row, side)
         trim = TRIM_REACH.get(int(net[1:]))
         if trim:
-            drawing.box(METAL5, x + sign * PLATE_HALF, y - TRIM_HALF, x + sign * (PLATE_HALF + trim), y + TRIM_HALF, net)
+            drawing.box(METAL5, x + sign * PLATE_HALF, y - TRIM_HALF, x + sign * (PLATE_HALF + trim), y + TRIM_HALF,
+                        net, frame)
 
-        via_x, via_y = x + sign * VIA_CORNER, y - sign * VIA_CORNER
-        drawing.box(METAL5, x + sign * TAB_INNER, y - sign * TAB_INNER, x + sign * TAB_OUTER, y - sign * TAB_OUTER, net)
-        drawing.square(VIA4, via_x, via_y, VIA // 2, net)
+        via_x, via_y = x + sign * VIA_CORNER, y + vertical * VIA_CORNER
+        drawing.box(METAL5, x + sign * TAB_INNER, y + vertical * TAB_INNER, x + sign * TAB_OUTER,
+                    y + vertical * TAB_OUTER, net, frame)
+        drawing.square(VIA4, via_x, via_y, VIA // 2, net, frame)
 
         # a stub to a near track is lengthened towards the row centre to the least metal4 area
-        track = y + tracks[row][net]
+        track = y - side * tracks[row][net]
         end = VIA // 2 + CAP
         low, high = min(via_y, track) - end, max(via_y, track) + end
         if high - low < STUB_LENGTH:
             low, high = (low, low + STUB_LENGTH) if via_y < y else (high - STUB_LENGTH, high)
-        drawing.box(METAL4, via_x - end, low, via_x + end, high, net)
-        drawing.square(VIA3, via_x, track, VIA // 2, net)
-        side = -1 if x < 0 else 1
+        drawing.box(METAL4, via_x - end, low, via_x + end, high, net, frame)
+        drawing.square(VIA3, via_x, track, VIA // 2, net, frame)
         inner = reach[row].get((net, side), via_x)
         reach[row][net, side] = min(inner, via_x) if side > 0 else max(inner, via_x)
 
     ends = defaultdict(list)
     for row, pieces in reach.items():
         for (net, side), inner in pieces.items():
-            track = y_of(row) + tracks[row][net]
+            track, frame = y_of(row) - side * tracks[row][net], unmirror(row, side)
             x, end = trunk_x(net, side), VIA // 2 + CAP
-            drawing.square(VIA3, x, track, VIA // 2, net)
-            drawing.box(METAL3, x + side * end, track - WIRE // 2, inner - side * end, track + WIRE // 2, net)
+            drawing.square(VIA3, x, track, VIA // 2, net, frame)
+            drawing.box(METAL3, x + side * end, track - WIRE // 2, inner - side * end, track + WIRE // 2, net, frame)
             ends[net, side].append(track)
     return ends
 
@@ -274,6 +309,11 @@ def draw_trunks(drawing, ends):
             for side in sides:
                 x = trunk_x(net, side)
                 far = max(ends[net, side]) if bank == "A" else min(ends[net, side])
+
+                # each trunk reaches as far as its turned partner, whose last track the mirror may put on
+                # the other side of its row centre, so both banks keep equal trunks
+                partner = -(min(ends[other(net), -side]) if bank == "A" else max(ends[other(net), -side]))
+                far = max(far, partner) if bank == "A" else min(far, partner)
                 drawing.box(METAL4, x - WIRE // 2, join - (end if bank == "A" else -end),
                             x + WIRE // 2, far + (end if bank == "A" else -end), net)
                 drawing.square(VIA3, x, join, VIA // 2, net)
@@ -347,9 +387,10 @@ def draw_ties(drawing, band):
 
 
 # every B group and its feed is the A group and its feed turned by 180 degrees about the
-# array centre, so both banks see the same wiring to the top plate and the same gradients
+# array centre, once the right halves are mirrored back, so both banks see the same gradients and
+# nearly the same wiring to the top plate
 def check_mirror(drawing):
-    """Each B feed must be its A feed turned by 180 degrees."""
+    """Each B feed must be its A feed turned by 180 degrees, with the right halves mirrored back."""
     turn = db.Trans(db.Trans.R180)
     for position in range(len(GROUPS)):
         a, b = group_net("A", position), group_net("B", position)

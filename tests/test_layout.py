@@ -6,6 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "cases" / "faults" / "b8_centre_feed.patch"
 
+# metal3, via3, metal4, via4 and metal5 carry the feeds, which are drawn mirrored in the right halves
+FEED_LAYERS = ["30/0", "49/0", "50/0", "66/0", "67/0"]
+
 
 def klayout(script, **values):
     command = ["klayout", "-zz", "-r", str(script)]
@@ -24,11 +27,12 @@ def turned(gds):
     return klayout(ROOT / "tests" / "turned_layout.py", gds=gds)
 
 
-def test_drawn_half_is_its_own_turned_image(tmp_path):
+def test_drawn_half_is_its_own_turned_image_with_right_halves_mirrored_back(tmp_path):
     done = turned(draw(ROOT / "scripts", tmp_path / "cdac_half.gds"))
     assert done.returncode == 0
     lines = done.stdout.splitlines()
     assert not [line for line in lines if line.startswith(("asymmetric", "labels"))]
+    assert {line for line in lines if line.startswith("mirrored")} == {f"mirrored {layer}" for layer in FEED_LAYERS}
     assert int(re.search(r"^checked (\d+) shapes$", done.stdout, re.M)[1]) > 5000
 
 
