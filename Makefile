@@ -18,7 +18,7 @@ TEST_PACKAGES := pytest==8.3.4 numpy
         reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
         booster_plate_check flow flow_route_check eight_fast_corr2 swap_acts_corr2 \
-        swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check model_fast model_slow model_inl track_settled logic_bench clean
+        swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check model_fast model_slow model_inl model_static track_settled logic_bench clean
 
 all: cosim netlists drives gds
 
@@ -180,6 +180,10 @@ mismatch: all
 # block simulations behind the real-number model, both modes
 model_blocks: all
 	signoff sim benches/model/model_blocks.toml blocks_fast blocks_slow --corner $(CORNER) -j 2
+
+# offset error, gain error, DNL and missing codes of the datasheet, from the model over its mismatch seeds
+model_static: all
+	signoff sim benches/model/model_blocks.toml model_static --corner $(CORNER) --out build/model_static_run
 
 # cause checks of the block figures, each on a patched copy, beside a clean run; outside CI
 BLOCK_CHECKS := known_group_capacitor known_leak known_input_resistor known_comparator_source known_top_capacitance

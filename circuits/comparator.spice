@@ -10,19 +10,25 @@ XSLOWP SLOW FAST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XINP INTP INP TAIL VSS sg13_lv_nmos w=6u l=1.2u ng=2
 XINN INTN INN TAIL VSS sg13_lv_nmos w=6u l=1.2u ng=2
 
+* tail, slow mode alone, about 25 ns integration at tt
+XTAILSLOW TAIL CLK TAILLOW VSS sg13_lv_nmos w=0.15u l=4u
+* tail, added in fast mode, about 5 ns integration at tt
+XTAILFAST TAIL CLK FASTTAIL VSS sg13_lv_nmos w=0.3u l=3u
+XTAILMODE FASTTAIL FAST TAILLOW VSS sg13_lv_nmos w=0.5u l=0.13u
+
 * The tail opens as soon as either latch output has passed its inverter. Left on, the pair rests in deep
 * triode with its gates at up to 1.15 V, and gate tunnelling (nanoamperes) droops the floating top plates.
+* The stop legs sit below the long tail devices, so the node that their channel charge moves at each clock
+* edge is TAIL, loaded by the input pair, and not a node fed only through the stop legs.
 * two legs in opposite order, so SETB and RESETB see the same load
-XSTOPSET1 TAIL SETB STOP1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XSTOPRESET1 STOP1 RESETB TAILLOW VSS sg13_lv_nmos w=0.5u l=0.13u
-XSTOPRESET2 TAIL RESETB STOP2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XSTOPSET2 STOP2 SETB TAILLOW VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* tail, slow mode alone, about 25 ns integration at tt
-XTAILSLOW TAILLOW CLK VSS VSS sg13_lv_nmos w=0.15u l=4u
-* tail, added in fast mode, about 5 ns integration at tt
-XTAILFAST TAILLOW CLK FASTTAIL VSS sg13_lv_nmos w=0.3u l=3u
-XTAILMODE FASTTAIL FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 2 um wide, so the tail's channel charge at the falling clock edge does not pull TAILLOW below ground
+XSTOPSET1 TAILLOW SETB STOP1 VSS sg13_lv_nmos w=2u l=0.13u
+XSTOPRESET1 STOP1 RESETB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XSTOPRESET2 TAILLOW RESETB STOP2 VSS sg13_lv_nmos w=2u l=0.13u
+XSTOPSET2 STOP2 SETB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* After a decision the stop legs leave TAILLOW to float, and the tail's channel charge pulls it below
+* ground as the clock falls. The clear halves that dip and keeps XTAILMODE within its gate voltage.
+XTAILCLEAR TAILLOW CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * integration node precharge
 XPRECHARGEP INTP CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u

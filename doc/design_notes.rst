@@ -459,14 +459,39 @@ Reset in mid-conversion
    gate to source or drain, the reset switches 1.38 V, the sampling switches 1.27 V and the boosters
    1.48 V (reset_midconversion, fast_hot, schematic).
 
-The comparator's tail node jumps at every clock edge
-   The same run, taken over every device of the comparator, shows the tail node TAILLOW at 3.2 to
+The comparator's tail node jumped at every clock edge
+   The same run, taken over every device of the comparator, showed the tail node TAILLOW at 3.2 to
    5.1 V for about 50 ps at each rising edge of the comparator's clock, in reset and in conversion
-   alike, so 3.9 V from gate to drain across XTAILSLOW. The two tail devices are 4 and 3 um long, and
-   as their channels form the quasi-static model takes part of the channel charge from TAILLOW, a node
-   of a few femtofarads. A lone 0.15 by 4 um device with 3 fF on its drain at 1.0 V jumps to 1.63 V
-   when its gate rises by 1.32 V in 0.3 ns (ff, 125 C). Whether the jump is physical or an effect of the
-   quasi-static charge model is not settled, and the comparator is not changed here.
+   alike, so 3.9 V from gate to drain across XTAILSLOW. TAILLOW then lay between the stop legs and the
+   two long tail devices (4 and 3 um), and was fed only through the stop legs, whose gates sit one
+   threshold above it. A deck of the comparator alone clocked at 16 MHz in fast mode (tt, schematic)
+   showed the jump from 0.54 to 2.71 V. With a known capacitor added from TAILLOW to ground the jump
+   fell as a fixed charge over the node's capacitance: 2.18, 0.91, 0.50, 0.28 and 0.14 V with 0, 2, 5,
+   10 and 20 fF added, which a charge of 3.1 fC on 1.43 fF gives within 0.01 V at every point. That is
+   about half the channel charge of the two tail devices at their gate swing, the share that the
+   quasi-static charge model draws from the drain the instant the gate rises. The kit holds a
+   non-quasi-static build of the same model (pspnqs103va, parameter swnqs). With the two tail devices
+   on that build with three collocation points, and every other parameter of the typical card, the
+   jump fell to 0.15 V (to 0.68 V), and with one point to 0.79 V. A lone 0.15 by 4 um device with 1 fF
+   on an open drain at 0.5 V rose to 2.19 V on the quasi-static model and to 0.73 V on the
+   non-quasi-static one. The jump was mostly an artefact of the quasi-static model, which hands the
+   channel its charge in the gate's 0.1 ns edge, where a 4 um channel takes about 0.5 ns to fill.
+
+   The comparator was changed all the same, because every deck that clocks it runs on the
+   quasi-static model, and because the same node dipped to -0.64 V as the clock fell after a
+   decision, which the non-quasi-static build confirmed (-0.59 V). The stop legs now sit below the
+   tail devices, whose drains are on TAIL, a node loaded by the input pair. In the same deck TAILLOW
+   then peaked at 0.47 V and TAIL at 0.89 V at tt. The dip stayed: -0.31 V at tt, and in
+   reset_midconversion at fast_hot XTAILMODE saw 1.73 V from gate to drain on FASTTAIL at a falling
+   clock edge. A clear device (XTAILCLEAR, 0.3 by 0.13 um, gate on CLKB) that holds TAILLOW at ground
+   while the clock is low halved the dip after a decision (-0.16 V at tt), but not where both stop
+   legs were still on at the falling edge, as in reset, where the 30 ps edge drew the tail's charge
+   through the two 0.5 um legs in series (1.72 V on XTAILMODE). The legs are now 2 um wide, and with
+   equal inputs at fast_hot the dip fell from -0.15 to -0.005 V. reset_midconversion at fast_hot now
+   gives at most 1.58 V across a comparator device (XTAILMODE, gate to drain) and 1.35 V across the
+   input pair (schematic). cmp_noise after the change: 0.165 and 0.105 mV at tt, 0.121 and 0.074 mV at
+   slow_cold, 0.233 and 0.160 mV at fast_hot in fast and slow mode (schematic), against 0.161 and
+   0.103 mV at tt before; cmp_offset over six samples at tt gave a sigma of 1.56 and 1.70 mV.
 
 VREF ahead of VDD
    vref_first_startup holds VDD at 0 V through its 1 ohm source while VREF ramps to 1.0 V in 1 us,
@@ -659,7 +684,8 @@ Capacitor array layout
 The 512 units sit in a core of 32 columns by 16 rows at a pitch of 3.5 um in both directions, inside
 one ring of 100 dummy units whose plates are both on VSS. Each unit is a 1.2 um MIM square on its own
 metal5 plate of 2.4 um. The bottom-plate via sits in a tab at a corner of the plate, 0.81 um from the
-MIM (lower right for bank A, upper left for bank B), and a metal4 stub takes it down to a metal3 track
+MIM (at a right corner for bank A, at a left one for bank B, below the row centre for bank A and
+above it for bank B in the left half of a row, the other way round in the right half), and a metal4 stub takes it down to a metal3 track
 of its group in the same row. Each unit of A8, A7 and A6 also has a metal5 trim tab that evens the
 wiring to the top plate per unit (below). The top plate is one topmetal1 strip of 1.64 um along each
 row, the strips joined at both ends, so no topmetal1 lies over the gaps between rows. The dummies share
@@ -673,6 +699,12 @@ its centroid is the array centre. The groups of one and two units hold columns 3
 rows 5 and 10, placed so that the centroid of each whole bank is also the array centre. A and B
 sums therefore match under linear gradients, and under quadratic ones because each B unit is the
 turned image of an A unit.
+
+The feeds of each row's right half (tab, stubs, vias and track) are then mirrored about the row's
+centre line. Each bank so has as many feeds above its row centres as below them, and every gap
+between rows and both outer gaps meet feeds of both banks, so a shift of topmetal1 in y moves both
+bank sums alike. Each trunk reaches as far as its turned partner's, which the mirror can put on the
+other side of a row centre.
 
 .. list-table::
    :header-rows: 1
@@ -699,8 +731,11 @@ track lies under the plates. Units in the left half feed a trunk left of the arr
 right half one on the right, and the two trunks of a group are joined below the array (bank A) or
 above it (bank B). The joins carry the port labels A8 to A0 and B8 to B0 on metal3, TOP is on
 topmetal1 and VSS on the metal1 of the tie ring. The script refuses a pattern that breaks these rules
-and a B feed that is not the turned A feed, and ``tests/test_layout.py`` checks that the whole
-drawing is its own turned image and holds the schematic's 612 units.
+a B feed that is not the turned A feed, a bank with unequal feeds above and below its row centres,
+and a pair of A and B groups with unequal feeds above. ``tests/test_layout.py`` checks that the
+drawing, with the right halves mirrored back, is its own turned image and holds the schematic's 612
+units. ``tests/test_mask_shift.py`` extracts the array with every topmetal1 shape moved by 50 nm up
+and down and requires the two bank sums within 0.05 unit (below).
 
 DRC and LVS
    ``signoff run signoff/cdac_half.toml`` finds no violation in the kit's KLayout decks (density
@@ -710,7 +745,11 @@ DRC and LVS
 Extracted bank sums
    From ``benches/array/bank_sums.sp`` at tt on the extracted array with the trim tabs (below). Each group
    is driven alone with the top plate held at ac ground, and the unit is the mean of all 512
-   (2.637 fF, of which the MIM model gives 2.353 fF and the wiring the rest).
+   (2.637 fF, of which the MIM model gives 2.353 fF and the wiring the rest). The table is from the
+   drawing before the right halves were mirrored. After the mirror the bank sums are 675.152 and
+   675.155 fF, sum A - sum B is -0.00094 unit with pair 5 the largest at -0.00079 unit, swap_levels
+   gives 0.0018 LSB and dac_weights 0.0122 unit (pb5 at 16.011), and the planted fault
+   b8_centre_feed reads 0.318 unit in bank_sums and 0.635 LSB in swap_levels (all tt, extracted).
 
    .. list-table::
       :header-rows: 1
@@ -984,15 +1023,18 @@ Bank B stepped before the exchange had settled
    extracted array. The exchange now comes 25 ns before.
 
 Bank A's feeds all on one side of the rows
-   A fresh review found that every feed of bank A (via tab, stub and track) lies below its row's
+   A fresh review found that every feed of bank A (via tab, stub and track) lay below its row's
    centre line and every feed of bank B above it, because the upper half is the lower half turned
    with the banks exchanged. The turn cancels gradients but not a shift of one mask against the
-   others: in Magic extractions made for the review, with TopMetal1 drawn 50 nm higher, sum A less
-   sum B was -0.093 unit, and the 0.2-unit budget is spent at about 0.11 um. The nominal rows cannot
-   see it. The fix is to give each bank as many feeds above its row centres as below them, for example
-   by mirroring the upper half's rows about their own centre lines, with the balance added to the
-   script's pattern check and an extraction with TopMetal1 shifted both ways as its test. It is not
-   drawn yet (``array_mask_shift`` on ``signoff/pending``, review R5-1).
+   others: with topmetal1 drawn 50 nm higher sum A less sum B was -0.093 unit, and -0.182 unit at
+   100 nm (Magic extraction, bank_sums, tt), so the 0.2-unit budget was spent at about 0.11 um.
+   Mirroring the rows of the upper half about their own centre lines cancelled the shift (-0.120 and
+   -0.117 unit at +50 and -50 nm) but left -0.119 unit on the nominal drawing, because both outer
+   dummy gaps then met only bank A's feeds and bank B's feeds faced each other across the gap between
+   rows 7 and 8. The right half of every row is mirrored instead (above). sum A - sum B is now
+   -0.0009 unit as drawn, -0.0029 and +0.0010 unit with topmetal1 50 nm up and down, -0.0048 unit at
+   100 nm up, and -0.0002 and -0.0016 unit for 50 nm in x. ``tests/test_mask_shift.py`` holds the
+   first two within 0.05 unit, and on the drawing before the change it fails at +50 and -50 nm.
 
 ``>`` in a ``let`` of ngspice
    ``let start = ... * (count > 8)`` was taken as output redirection. The deck uses ``gt``.

@@ -128,3 +128,32 @@ def test_missing_reference_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "t.dat")],
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("shift", [3, -3])
+def test_line_gives_an_offset_with_its_sign(tmp_path, shift):
+    vds = [centre(code) for code in CODES]
+    write_table(tmp_path / "t.dat", [(quantise(vd) + shift, 0, 0) for vd in vds], vds)
+    result = run(tmp_path / "t.dat")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "offset_error_lsb") == pytest.approx(shift, abs=1e-6)
+    assert figure(result.stdout, "gain_error_lsb") == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain", [1.004, 0.996])
+def test_line_gives_a_gain_error_with_its_sign(tmp_path, gain):
+    # codes of 1 + g over 8 code centres: g times 1024 LSB over the full scale, within the output's step
+    vds = [centre(code) for code in CODES]
+    write_table(tmp_path / "t.dat", [(quantise(vd, gain=gain), 0, 0) for vd in vds], vds)
+    result = run(tmp_path / "t.dat")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "gain_error_lsb") == pytest.approx((gain - 1) * 1024, abs=0.6)
+    assert abs(figure(result.stdout, "offset_error_lsb")) < 0.3
+
+
+def test_one_input_gives_no_line(tmp_path):
+    vds = [centre(511)] * 8
+    write_table(tmp_path / "t.dat", [(511, 0, 0)] * 8, vds)
+    result = run(tmp_path / "t.dat")
+    assert result.returncode != 0
+    assert "offset_error_lsb" not in result.stdout

@@ -190,3 +190,58 @@ def test_medians_take_the_gain_seed_by_seed():
         assert medians["corrected_rms"] == pytest.approx(0.05)
     with pytest.raises(model_measure.MeasureError):
         model_measure.median_figures([])
+
+
+def transfer(offset_lsb=0.0, gain_lsb=0.0, step_lsb=1 / 32):
+    inputs = numpy.arange(-1.0 + 2 * LSB, 1.0 - 2 * LSB, step_lsb * LSB)
+    scale = 1 + gain_lsb / 1024
+    levels = (numpy.arange(1, 1024) - 512) * LSB * scale + offset_lsb * LSB
+    return inputs, numpy.searchsorted(levels, inputs, side="right"), levels
+
+
+# transitions moved up by an offset, and spread by a gain, give an output that is low by both
+@pytest.mark.parametrize("offset, gain", [(0.3, 2.0), (-0.3, -2.0), (1.5, 0.0)])
+def test_static_figures_find_offset_and_gain_with_their_signs(offset, gain):
+    inputs, codes, _ = transfer(offset, gain)
+    figures = model_measure.static_figures(inputs, codes, LSB)
+    assert figures["offset"] == pytest.approx(-offset, abs=0.03)
+    assert figures["gain"] == pytest.approx(-gain, abs=0.1)
+    assert figures["missing"] == 0
+    assert figures["dnl_peak"] < 0.1
+
+
+@pytest.mark.parametrize("wide", [300, 700])
+def test_static_figures_find_a_wide_code_and_a_missing_one(wide):
+    inputs = numpy.arange(-1.0 + 2 * LSB, 1.0 - 2 * LSB, LSB / 32)
+    levels = (numpy.arange(1, 1024) - 512) * LSB
+    levels[wide] += 0.5 * LSB
+    codes = numpy.searchsorted(levels, inputs, side="right")
+    assert model_measure.static_figures(inputs, codes, LSB)["dnl_peak"] == pytest.approx(0.5, abs=0.07)
+    codes = numpy.where(codes == wide, wide + 1, codes)
+    figures = model_measure.static_figures(inputs, codes, LSB)
+    assert figures["missing"] == 1
+    assert figures["dnl_peak"] == pytest.approx(1.0, abs=0.07)
+
+
+def test_static_figures_refuse_a_flat_ramp():
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.static_figures([0.0, 0.1, 0.2], [5, 5, 5], LSB)
+
+
+@pytest.mark.parametrize("near, far", [(1e-3, 3e-4), (3e-4, 1e-3)])
+def test_sfdr_takes_the_larger_spur(near, far):
+    phase = 2 * math.pi * numpy.arange(COUNT) / COUNT
+    values = 500 * numpy.sin(BIN * phase) + 500 * near * numpy.sin(3 * phase) + 500 * far * numpy.sin(1500 * phase)
+    expected = -20 * math.log10(max(near, far))
+    assert model_measure.sfdr_db(values, BIN) == pytest.approx(expected, abs=0.05)
+
+
+def test_sfdr_refuses_short_or_empty_records():
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.sfdr_db(numpy.ones(32), 5)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.sfdr_db(numpy.zeros(COUNT), BIN)
+
+
+def test_enob_of_an_ideal_ten_bit_quantiser():
+    assert model_measure.enob_bits(61.96) == pytest.approx(10.0, abs=0.01)

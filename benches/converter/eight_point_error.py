@@ -80,6 +80,20 @@ def code_error(result, vref):
     return abs(result["code"] + result["half"] / 2.0 - ideal_code(result["vd"], vref))
 
 
+def line_errors(results, vref):
+    """Offset at mid-scale and gain error over the full scale, in LSB at the output, from a least-squares line
+    through the output's error at each input; the output's half-LSB step limits both."""
+    ideals = [ideal_code(result["vd"], vref) - 512 for result in results]
+    errors = [result["code"] + result["half"] / 2.0 - ideal - 512 for result, ideal in zip(results, ideals)]
+    count = len(results)
+    mean_ideal = sum(ideals) / count
+    spread = sum((ideal - mean_ideal) ** 2 for ideal in ideals)
+    if count < 2 or spread == 0:
+        raise TableError("a line needs two different inputs")
+    slope = sum((ideal - mean_ideal) * error for ideal, error in zip(ideals, errors)) / spread
+    return sum(errors) / count - slope * mean_ideal, slope * 1024
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("table", nargs="?")
@@ -117,6 +131,13 @@ def main(argv=None):
         print(f"code_{number} = {result['code'] + result['half'] / 2.0:g}")
     print(f"flags = {sum(result['flag'] for result in results)}")
     print(f"max_error_lsb = {max(errors):g}")
+    try:
+        offset, gain = line_errors(results, vref)
+    except TableError as error:
+        print(f"eight_point_error: {error}", file=sys.stderr)
+        return 2
+    print(f"offset_error_lsb = {offset:.3f}")
+    print(f"gain_error_lsb = {gain:.3f}")
     return 0
 
 

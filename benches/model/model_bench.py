@@ -149,9 +149,12 @@ def spectrum_bench(mode):
 
     for setting in SETTINGS:
         sndr, flags, counts = {}, {}, []
+        sfdr = {}
         for seed in range(1, SEEDS + 1):
             records = sine(binary, folder, params, mode, seed, setting)
-            sndr[seed] = model_measure.sndr_db([model_measure.output_lsb(r) for r in records], SINE_CYCLES)
+            outputs = [model_measure.output_lsb(r) for r in records]
+            sndr[seed] = model_measure.sndr_db(outputs, SINE_CYCLES)
+            sfdr[seed] = model_measure.sfdr_db(outputs, SINE_CYCLES)
             flags[seed] = model_measure.flag_rate(records)
             counts.append(model_measure.correction_counts(records, setting.reach))
             print(f"{setting.name} seed {seed:2d}: sndr {sndr[seed]:6.2f} dB  flag rate {100 * flags[seed]:5.2f} %"
@@ -166,6 +169,10 @@ def spectrum_bench(mode):
             print(f"{setting.figure('input', 'khz')} = {input_khz(mode, setting):.3f}")
         print(f"{setting.figure('sndr', 'db')} = {worst:.3f}")
         print(f"{setting.figure('sndr_median', 'db')} = {statistics.median(sndr.values()):.3f}")
+        print(f"{setting.figure('sfdr', 'db')} = {min(sfdr.values()):.3f}")
+        print(f"{setting.figure('sfdr_median', 'db')} = {statistics.median(sfdr.values()):.3f}")
+        print(f"{setting.figure('enob', 'bits')} = {model_measure.enob_bits(worst):.3f}")
+        print(f"{setting.figure('enob_median', 'bits')} = {model_measure.enob_bits(statistics.median(sndr.values())):.3f}")
         print(f"{setting.figure('flag_rate', 'pct')} = {100 * statistics.mean(flags.values()):.3f}")
         print(f"{setting.figure('flag_rate_max', 'pct')} = {100 * max(flags.values()):.3f}")
         print_counts(setting, total)
@@ -198,9 +205,9 @@ def ramp_inputs(vref):
     return [-vref + 2 * lsb + index * lsb / RAMP_STEPS_PER_LSB for index in range(count + 1)]
 
 
-def ramp_records(binary, folder, params, points, count, name, seed, setting):
+def ramp_records(binary, folder, params, points, count, name, seed, setting, mode="fast"):
     records = simulate(binary, folder, name, {
-        "params": params, "seed": seed, "mode": "fast", "swap": setting.swap, "corr2": setting.corr2, "noise": 0,
+        "params": params, "seed": seed, "mode": mode, "swap": setting.swap, "corr2": setting.corr2, "noise": 0,
         "mismatch": int(seed > 0), "stimulus": "points", "points": points})
     if len(records) != count:
         raise BenchError(f"{name}: {len(records)} conversions, {count} expected")
@@ -286,6 +293,44 @@ def inl_bench():
             print(f"{setting.figure('missed')} = {total['missed']}")
 
     bank_table(binary, folder, params, points, inputs, lsb)
+    print(f"bench_cpu_s = {time.process_time() - started + children_cpu():.1f}")
+
+
+def static_bench():
+    """Offset error, gain error, DNL and missing codes over the mismatch seeds, in both modes."""
+    folder, vref = environment()
+    started = time.process_time()
+    lsb = vref / 512
+    inputs = ramp_inputs(vref)
+    points = folder / "ramp.points"
+    points.write_text("".join(f"{value:.9f}\n" for value in inputs))
+    setting = SETTINGS[1]
+    print(f"note: noise-free ramp of {RAMP_STEPS_PER_LSB} points an LSB, {len(inputs)} conversions, {setting.about},"
+          f" seeds 1 to {SEEDS} with each seed's comparator offset, line fitted through the transitions")
+    for mode in ("fast", "slow"):
+        params = block_parameters(folder, mode, ["weights", "offsets", "track", "leak"], SEEDS)
+        with_zeros(params, ["cmp_noise_mv", "sampled_noise_mv"], "because the ramp is noise-free")
+        binary = compile_model(folder)
+        per_seed = []
+        for seed in range(SEEDS + 1):
+            records = ramp_records(binary, folder, params, points, len(inputs), f"static_{mode}_{seed}", seed,
+                                   setting, mode)
+            figures = model_measure.static_figures([r["vin_diff_v"] for r in records], [r["dout"] for r in records],
+                                                   lsb)
+            if seed == 0:
+                for name in ("offset", "gain"):
+                    print(f"{name}_error_{mode}_nominal_lsb = {figures[name]:.4f}")
+                continue
+            per_seed.append(figures)
+            print(f"{mode} seed {seed:2d}: offset {figures['offset']:+.3f} LSB, gain {figures['gain']:+.3f} LSB,"
+                  f" peak DNL {figures['dnl_peak']:.3f} LSB, missing codes {figures['missing']}")
+        for name in ("offset", "gain"):
+            values = [figures[name] for figures in per_seed]
+            print(f"{name}_error_{mode}_mean_lsb = {statistics.mean(values):.4f}")
+            print(f"{name}_error_{mode}_sigma_lsb = {statistics.stdev(values):.4f}")
+        print(f"dnl_peak_{mode}_median_lsb = {statistics.median(f['dnl_peak'] for f in per_seed):.4f}")
+        print(f"dnl_peak_{mode}_worst_lsb = {max(f['dnl_peak'] for f in per_seed):.4f}")
+        print(f"missing_codes_{mode} = {sum(f['missing'] for f in per_seed)}")
     print(f"bench_cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
 
@@ -469,13 +514,15 @@ def eight_fast_bench():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["fast", "slow", "inl", "eight_fast"])
+    parser.add_argument("bench", choices=["fast", "slow", "inl", "static", "eight_fast"])
     args = parser.parse_args(argv)
     try:
         if args.bench in ("fast", "slow"):
             spectrum_bench(args.bench)
         elif args.bench == "inl":
             inl_bench()
+        elif args.bench == "static":
+            static_bench()
         else:
             eight_fast_bench()
     except (BenchError, model_measure.MeasureError) as error:

@@ -164,6 +164,46 @@ def inl_figures(inputs, codes, corrected, lsb_volts):
     }
 
 
+def static_figures(inputs, outputs, lsb_volts, mid_code=512):
+    """Offset and gain error after a least-squares line through the transitions, peak DNL and missing codes.
+
+    The transition to code k lies ideally at (k - mid_code) LSB. Both errors are taken at the output, after
+    a line fitted through the transitions: the offset is the output's shift at zero input, and the gain
+    error the output's span over the full scale less 1024 LSB. A code that no input of the ramp reaches
+    has width 0 and counts as missing.
+    """
+    levels, found = transitions(inputs, outputs)
+    if len(levels) < 3:
+        raise MeasureError("too few transitions for a line fit")
+    slope, intercept = numpy.polyfit(levels, found, 1)
+    widths = numpy.diff(found) / lsb_volts
+    return {
+        "offset": float(-(slope * mid_code + intercept) / slope),
+        "gain": float((lsb_volts / slope - 1) * 1024),
+        "dnl_peak": float(numpy.abs(widths - 1).max()),
+        "missing": int(numpy.count_nonzero(widths <= 1e-9)),
+    }
+
+
+def sfdr_db(values, signal_bin):
+    """Signal over the largest other bin of the spectrum, in dB, DC left out."""
+    samples = numpy.asarray(values, dtype=float)
+    count = len(samples)
+    if count < 64:
+        raise MeasureError(f"{count} samples are too few for a spectrum")
+    if not 0 < signal_bin < count // 2:
+        raise MeasureError(f"signal bin {signal_bin} outside the spectrum of {count} samples")
+    power = numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+    others = numpy.delete(power[1:], signal_bin - 1)
+    if power[signal_bin] <= 0 or others.max() <= 0:
+        raise MeasureError("no signal or no spur in the spectrum")
+    return 10 * math.log10(power[signal_bin] / others.max())
+
+
+def enob_bits(sndr):
+    return (sndr - 1.76) / 6.02
+
+
 def median_figures(per_seed):
     """Medians over seeds of each INL figure, and of the peak-INL gain raw_peak - corrected_peak."""
     if not per_seed:

@@ -217,7 +217,14 @@ and with none of its two added units).
 | rtl/ | `sar_ctrl.sv`, and the d_cosim wrapper |
 | model/ | the real-number model of the analog blocks, its stimulus bench and the logic's self-checking bench |
 | flow/ | the stock OpenROAD flow's settings, constraints and timing script for `sar_ctrl` |
-| benches/ | ngspice decks, the controller's timing include, and the scripts that read their results |
+| benches/converter/ | decks of the whole converter (eight points, role swap, reset, start-up) and their readers |
+| benches/comparator/ | the comparator's offset, noise and systematic-offset benches |
+| benches/switches/ | the sampling and reset switches: tracking, stress, hold, leak, distortion and kick |
+| benches/array/ | the capacitor array's bank sums, swap levels and group weights |
+| benches/controller/ | the controller's cycle timing and the generator of the block benches' drive patterns |
+| benches/model/ | the model's benches, the block simulations behind its parameters and its measurements |
+| benches/logic/ | the logic's benches and the stock flow's script |
+| benches/*.toml | configurations of the block, crossing and mismatch runs outside CI |
 | scripts/ | the generator of `circuits/cdac_half.spice` and the KLayout script that draws `cdac_half` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurements, the drawn array and the role-swap logic; cases and planted faults in `tests/cases/` |
