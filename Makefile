@@ -3,7 +3,9 @@ BLOCK_CONFIG := benches/block_benches.toml
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT ?= klayout
-GDS := build/gds/cdac_half.gds
+# the kit's PCells, which the comparator and the switch are drawn with
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/cdac_half.gds build/gds/comparator.gds build/gds/bootstrap_switch.gds
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
@@ -40,12 +42,18 @@ circuits/cdac_half.spice: scripts/gen_cdac_half.py
 
 gds: $(GDS)
 
-$(GDS): scripts/draw_cdac_half.py scripts/gen_cdac_half.py
+build/gds/cdac_half.gds: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$@
 
-# the datasheet's picture, committed; remade only on request
-layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
-	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$(GDS) -rd png=doc/cdac_half_layout.png
+build/gds/comparator.gds build/gds/bootstrap_switch.gds: build/gds/%.gds: scripts/draw_%.py
+	$(KLAYOUT) -zz -r scripts/draw_$*.py -rd gds=$@
+
+# the datasheet's pictures, committed; remade only on request
+layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py scripts/draw_comparator.py scripts/draw_bootstrap_switch.py
+	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=build/gds/cdac_half.gds -rd png=doc/cdac_half_layout.png
+	$(KLAYOUT) -zz -r scripts/draw_comparator.py -rd gds=build/gds/comparator.gds -rd png=doc/comparator_layout.png
+	$(KLAYOUT) -zz -r scripts/draw_bootstrap_switch.py -rd gds=build/gds/bootstrap_switch.gds \
+		-rd png=doc/bootstrap_switch_layout.png
 
 # controller stand-ins of the block benches
 drives: benches/switches/track_drive.inc benches/switches/track_stress_drive.inc benches/switches/vcm_startup_drive.inc \
@@ -118,9 +126,14 @@ hold: all
 # a copy of the project under build/$(1) with the check patch tests/cases/$(2) applied
 define patched_copy
 	rm -rf build/$(1) && mkdir -p build/$(1)/build
-	cp -r benches circuits signoff tests build/$(1)/
+	cp -r benches circuits scripts signoff tests build/$(1)/
 	cp -r build/gds build/cosim build/$(1)/build/
 	cd build/$(1) && patch -p1 < tests/cases/$(2)
+endef
+
+# a copy's model configuration with a drawn block taken back to its schematic
+define schematic_of
+	sed -i '/^layout = "build\/gds\/$(2)\.gds"$$/d' build/$(1)/benches/model/model_blocks.toml
 endef
 
 # the hold bench on a copy with a known 10 Gohm leak on TOPP, slow mode at code 511
@@ -188,11 +201,18 @@ model_static: all
 # cause checks of the block figures, each on a patched copy, beside a clean run; outside CI
 BLOCK_CHECKS := known_group_capacitor known_leak known_input_resistor known_comparator_source known_top_capacitance
 
+# the checks and their clean run take the comparator's schematic, into which one check puts a source
 block_check_clean: all
-	signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) --out build/block_check_clean_run
+	rm -rf build/block_check_clean && mkdir -p build/block_check_clean/build
+	cp -r benches circuits scripts signoff tests build/block_check_clean/
+	cp -r build/gds build/cosim build/block_check_clean/build/
+	$(call schematic_of,block_check_clean,comparator)
+	cd build/block_check_clean && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
+		--out ../block_check_clean_run
 
 block_check_%: all
 	$(call patched_copy,block_check_$*,model_blocks/$*.patch)
+	$(call schematic_of,block_check_$*,comparator)
 	cd build/block_check_$* && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../block_check_$*_run
 
@@ -205,6 +225,7 @@ track_settled: all
 # the planted booster fault on a copy; the track figures must move
 booster_plate_check: all
 	$(call patched_copy,booster_plate_check,faults/booster_plate.patch)
+	cd build/booster_plate_check && $(KLAYOUT) -zz -r scripts/draw_bootstrap_switch.py -rd gds=build/gds/bootstrap_switch.gds
 	cd build/booster_plate_check && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../booster_plate_check_run
 
