@@ -17,7 +17,7 @@ TEST_PACKAGES := pytest==8.3.4 numpy
 
 .PHONY: all cosim netlists drives gds layout_png venv test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
-        reset_leak hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
+        reset_leak decision_time hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
         booster_plate_check flow flow_route_check eight_fast_corr2 swap_acts_corr2 \
         swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check model_fast model_slow model_inl model_static track_settled logic_bench clean
@@ -109,7 +109,7 @@ logic_bench: cosim
 bank_sums: all
 	signoff sim signoff/cdac_half.toml $@ --corner $(CORNER)
 
-track track_distortion track_stress vcm_startup reset_leak vref_first_startup: all
+track track_distortion track_stress vcm_startup reset_leak vref_first_startup decision_time: all
 	signoff sim $(BLOCK_CONFIG) $@ --corner $(CORNER)
 
 # eight_split holds VDDD at 1.08 V, 0.24 V below VDD only at fast_hot

@@ -1043,6 +1043,112 @@ Summary line cut short
    ``signoff sim`` prints only the first thirty figures on its summary line, so the tests read the
    figures from the run's log.
 
+Comparator layout
+-----------------
+
+.. image:: comparator_layout.png
+
+``scripts/draw_comparator.py`` draws the comparator, 27.2 by 90.87 um (2,471.5 um2), with the kit's
+PCells in rows joined by straight metal segments. The right half of every row is the left half
+mirrored with the P and N nets exchanged. The input pair, the latch input pair and both cross-coupled
+pairs are each split in two and drawn as cross quads with a dummy at both ends, the dummies' gate,
+source and drain on their rail, so that LVS drops them. The clock and mode inverters and the latch
+tail are split in halves too, so only the tail row has devices on the axis, and that row is last,
+away from the integration nodes. The four capacitors share one metal5 bottom plate at VSS above the
+devices. Every row has substrate or well ties at both ends, and the eight ports are labelled on
+metal3. Magic extracts 295.7 fF of wiring in all.
+
+``signoff run signoff/comparator.toml`` finds no DRC violation, matches the schematic, and gives a
+systematic offset of -0.0078 mV in both modes at tt with no mismatch, one half-step of the search,
+against 0.3 mV. A 0.5 mV source in series with INP moved both modes to -0.5078 mV. The planted fault
+``intn_track_to_edge`` runs INTN's metal3 track under the first row of the input quad about 10 um
+further, with nothing on INTP, and reads -1.023 mV in fast mode and -0.305 mV in slow mode. A
+capacitor drawn 0.1 um smaller was caught by LVS instead (16 against 15.6 um2), and 0.75% smaller
+moved the offset by only 0.195 mV.
+
+Failures met while drawing it:
+
+Offset of 0.87 mV in the first cut
+   The first cut coupled INTP by 6.2 fF to SLOW and 4.9 fF to FAST, the centre devices sat beside the
+   integration nodes, and crossing P and N tracks had unequal neighbours (0.87 mV fast, 0.41 mV slow).
+   The integration-node rows now lie beside the capacitors, the tail row is last, the inverters are
+   split, and crossing pairs of INTP/INTN, XP/XN and LATP/LATN get rail tracks on both sides, their
+   stubs running to the farther track. The last 0.27 to 0.29 mV came from rail tracks that spanned
+   only their own pair, which left XP with 0.66 fF more to VDD than XN. Each rail track now spans all
+   crossing pairs of its band.
+
+Shorts of INP to INN and OUTP to OUTN
+   When P took its own track, N could still claim a shared track on P's side. The script now checks
+   both nets' sides and whether the partner is placed, and refuses a drawing where two nets touch on
+   one layer.
+
+DRC
+   pSD spacing between PMOS devices (one pSD box now covers each row), the pSD area of the ptap ties
+   (taller ties), the minimum areas of metal1 to metal3 (longer pads, a minimum track length) and
+   metal1 spacing at the 0.15 um devices (gate contact raised).
+
+Integration time 60% longer, not corrected
+   The wiring adds 13.8 fF to each integration node beside its 24 fF capacitor and 11.7 and 18.3 fF
+   to the latch nodes XP and LATP. The fast-mode integration time at tt is 7.70 ns against 4.74 ns on
+   the schematic (34.1 against 24.8 ns slow), and the noise falls with it (cmp_noise extracted: 0.128
+   and 0.089 mV at tt, 0.094 and 0.064 mV at slow_cold, 0.184 and 0.137 mV at fast_hot). Taking the
+   INTP and INTN wiring out of an extraction gave 6.91 ns, and the latch-node wiring 6.38 ns. Merging
+   rows and moving the spines each raised the latch-node wiring (31 and 33 fF on LATP). The
+   comparator's decision at 0.1 LSB of input (``make decision_time``, extracted) takes 8.90, 11.84
+   and 7.84 ns in fast mode at tt, slow_cold and fast_hot, and 36.2, 48.5 and 28.4 ns in slow mode,
+   within the plan's 20 ns in fast mode and the half clock period of both modes. With 20 and 40 fF
+   added to each integration node the fast decision at tt grew by 1.83 and 3.61 ns and the slow one
+   by 4.63 and 9.17 ns, twice as much for twice the capacitor.
+
+Bootstrap switch layout
+-----------------------
+
+.. image:: bootstrap_switch_layout.png
+
+``scripts/draw_bootstrap_switch.py`` draws one half's switch, 55.68 by 35.82 um (1,994.5 um2), with
+the kit's PCells: the 22 um booster capacitor on the left, the booster's NMOS and PMOS rows on a
+channel of metal3 tracks, one track a net, and the eighteen sampling switches in a column on the
+right. The array's feeds leave bank A below the array and bank B above it, the MSB groups nearest the
+array, so the outputs leave the right edge on metal2 from B0 at the top through B8 and A8 to A0 at the
+bottom. Bank A is drawn as bank B mirrored about the cell's centre line, and the script refuses an A
+output that is not its B output mirrored. Magic gives each pair the same wiring, 3.78 fF on A8 and
+B8 and 0.41 fF on A0 and B0, and 97.6 fF in all. VIN is labelled on metal2 at the bottom of the input
+feed, SAMPLE and VDD on their metal3 tracks inside the cell, so the level above reaches them through a
+via from above, and VSS on the metal1 of the substrate tie.
+
+``signoff run signoff/bootstrap_switch.toml`` finds no DRC violation (density and antenna rules are
+not run), matches every device and 22 ports, and holds its row: the largest error of a sampled group
+at the sampling instant after the park at VREF and a full-scale input, fast mode, into the array's
+own netlist with the drivers off and the reset switch on, is 0.0056 LSB at tt, 0.0079 at slow_cold and
+0.0123 at fast_hot (A0, A0 and B2), against 0.0027, 0.0030 and 0.0093 LSB on the schematic. With a
+known 30 and 60 kohm at each input the figure rose to 56.93 and 161.95 LSB at tt. One pole with the
+4.48 ns of track.sp's errors at 20 and 40 ns and the 30 kohm run's capacitance of 1.273 pF predicts
+160.7 LSB at 60 kohm. In the converter at tt the extracted switch gives switch_stress 1.467 V
+(1.469 V on the schematic) and the track bench 0.00020 and 0.0020 LSB on A8 and B0 (0.00013 and 0.0016
+LSB), with 0.968 V of gate drive against 1.005 V.
+
+Failures met while drawing it:
+
+Gate drive fell by 67 mV
+   The first drawing put 59 fF of wiring on GATE, 33 fF of it to VIN from gate lines beside the source
+   bars of the next switch row, and the drive at tt fell to 0.938 V. Every other switch row is now
+   drawn upside down, so gates face gates and source bars face source bars; GATE carries 32 fF and the
+   drive is 0.968 V.
+
+The smallest groups had the longest outputs
+   A0 carried 1.07 fF of wiring on a 2.35 fF unit. The switch rows now end flush with the right edge,
+   and A0 carries 0.41 fF.
+
+VDD port on the wrong net
+   The label went to the leftmost stub of any net, off the VDD track, and LVS found the well net
+   without its port. Labels sit on their own net's track.
+
+Minimum areas and spacings of the metals
+   Gate pads of 0.29 um and single via pads broke M1.d, M2.d and M4.d, a substrate tie 0.145 um from a
+   gate pad broke M1.b, and via pads narrower than their track left notches on metal3 (M3.b). Pads are
+   0.31 um square, drain pads 0.33 um wide, stack pads 0.4 um, the tie 0.25 um below the lowest pad and
+   via pads as tall as their track.
+
 Capacitor weights and the role swap
 -----------------------------------
 
