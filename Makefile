@@ -15,14 +15,14 @@ DRIVE := benches/controller/controller_drive.py benches/controller/controller_ti
 VENV := build/venv
 TEST_PACKAGES := pytest==8.3.4 numpy
 
-.PHONY: all cosim netlists drives gds layout_png venv test signoff eight_fast eight_slow cmp_noise cmp_offset \
+.PHONY: all cosim netlists drives gds merged layout_png venv test signoff eight_fast eight_slow cmp_noise cmp_offset \
         dac_weights swap_acts swap_levels bank_sums track track_distortion track_stress vcm_startup \
         reset_leak decision_time hold hold_leak_check eight_split reset_midconversion vref_first_startup sampling_kick \
         sampled_distortion distortion_check vref_load_check crossings mismatch model_blocks block_checks \
         booster_plate_check flow flow_route_check eight_fast_corr2 swap_acts_corr2 \
         swap_acts_corr2_one_unit_check swap_acts_corr2_no_unit_check model_fast model_slow model_inl model_static track_settled logic_bench clean
 
-all: cosim netlists drives gds
+all: cosim netlists drives gds merged
 
 cosim: $(COSIM)
 
@@ -47,6 +47,16 @@ build/gds/cdac_half.gds: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
 
 build/gds/comparator.gds build/gds/bootstrap_switch.gds: build/gds/%.gds: scripts/draw_%.py
 	$(KLAYOUT) -zz -r scripts/draw_$*.py -rd gds=$@
+
+# Magic's netlists of the comparator and the switch with each transistor's fingers joined, which the
+# converter's decks simulate; the blocks' own configurations judge Magic's netlists as they are
+MERGED := build/extracted/merged/comparator.spice build/extracted/merged/bootstrap_switch.spice
+
+merged: $(MERGED)
+
+build/extracted/merged/%.spice: build/gds/%.gds circuits/%.spice scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $* > build/extract_$*.log 2>&1 || { cat build/extract_$*.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # the datasheet's pictures, committed; remade only on request
 layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py scripts/draw_comparator.py scripts/draw_bootstrap_switch.py
@@ -133,7 +143,8 @@ endef
 
 # a copy's model configuration with a drawn block taken back to its schematic
 define schematic_of
-	sed -i '/^layout = "build\/gds\/$(2)\.gds"$$/d' build/$(1)/benches/model/model_blocks.toml
+	sed -i -e '/^layout = "build\/gds\/$(2)\.gds"$$/d' -e '/^extracted = "build\/extracted\/merged\/$(2)\.spice"$$/d' \
+		build/$(1)/benches/model/model_blocks.toml
 endef
 
 # the hold bench on a copy with a known 10 Gohm leak on TOPP, slow mode at code 511
@@ -226,6 +237,8 @@ track_settled: all
 booster_plate_check: all
 	$(call patched_copy,booster_plate_check,faults/booster_plate.patch)
 	cd build/booster_plate_check && $(KLAYOUT) -zz -r scripts/draw_bootstrap_switch.py -rd gds=build/gds/bootstrap_switch.gds
+	cd build/booster_plate_check && signoff extract signoff/bootstrap_switch.toml bootstrap_switch > /dev/null \
+		&& python3 scripts/merge_fingers.py build/extracted/bootstrap_switch.spice build/extracted/merged/bootstrap_switch.spice
 	cd build/booster_plate_check && signoff sim benches/model/model_blocks.toml blocks_check --corner $(CORNER) \
 		--out ../booster_plate_check_run
 

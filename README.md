@@ -198,12 +198,14 @@ on the pending list.
 
 Every bench of `signoff/sar_adc.toml` is a make target (`make swap_acts`, `make dac_weights`, ...), at
 `CORNER=tt` unless given. The block benches outside CI are targets too: `track`, `track_stress`,
-`track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `hold`, `hold_leak_check` (the
+`track_distortion`, `sampled_distortion`, `vcm_startup`, `reset_leak`, `decision_time` (the comparator's
+decision at 0.1 LSB of input), `hold`, `hold_leak_check` (the
 hold bench with a known leak added), `sampling_kick`, `reset_midconversion`, `vref_first_startup`,
 `eight_split`, `distortion_check` (sampled_distortion with a known harmonic added), `vref_load_check`
 (vref_first_startup with a known load), `bank_sums`, `crossings` (each block's shortest bench at the
 four crossings of the ranges), `mismatch` (eight_fast with three mismatch seeds), `track_settled` (the
-model's tracking and leak tables from a later conversion), `reset_late_check` (reset_midconversion with
+model's tracking and leak tables from a later conversion), `model_static` (offset error, gain error, DNL
+and missing codes over the model's mismatch seeds), `reset_late_check` (reset_midconversion with
 each reset one cycle later), `split_half_check` (eight_split with VDDD 0.12 V below VDD and equal to
 it), and `swap_acts_corr2_one_unit_check` and `swap_acts_corr2_no_unit_check` (swap_acts_corr2 with one
 and with none of its two added units).
@@ -225,7 +227,7 @@ and with none of its two added units).
 | benches/model/ | the model's benches, the block simulations behind its parameters and its measurements |
 | benches/logic/ | the logic's benches and the stock flow's script |
 | benches/*.toml | configurations of the block, crossing and mismatch runs outside CI |
-| scripts/ | the generator of `circuits/cdac_half.spice` and the KLayout script that draws `cdac_half` |
+| scripts/ | the generator of `circuits/cdac_half.spice`, and the KLayout scripts that draw `cdac_half`, `comparator` and `bootstrap_switch` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the measurements, the drawn array and the role-swap logic; cases and planted faults in `tests/cases/` |
 | doc/ | datasheet, design review, design notes, and the plots with their generator in scripts/ |
