@@ -316,9 +316,45 @@ Curves
    Peak INL without and with the correction over the twenty mismatch seeds (model_inl at tt, model,
    same tree).
 
+The plots are made by ``scripts/datasheet_plots.py`` from the run folders of model_fast, model_slow
+and model_inl.
+
+Layout
+------
+
+Three of the five analog blocks are drawn, each by a KLayout script with the kit's PCells, and each
+passes the kit's DRC deck (density and antenna rules are not run on the blocks), LVS and Magic's
+capacitance extraction in its own sign-off (``signoff/cdac_half.toml``, ``signoff/comparator.toml``,
+``signoff/bootstrap_switch.toml``). The converter is simulated with all three extracted.
+
+.. csv-table::
+   :header: "Block", "Drawn size", "Area", "Placed", "Row of its own configuration"
+   :widths: 18, 18, 12, 10, 42
+
+   "cdac_half", "153.06 by 89.06 um", "13,632 um2", "2", "bank_sum_difference, extracted: 0.00094 unit (0.2 max)"
+   "comparator", "27.2 by 90.87 um", "2,471.5 um2", "1", "systematic_offset, extracted, no mismatch: 0.0078 mV (0.3 mV max)"
+   "bootstrap_switch", "55.68 by 35.82 um", "1,994.5 um2", "2", "track_settling, extracted: AREA_SETTLING"
+
+The figures of the rows come from the CI run named under Electrical characteristics. The macro's
+area is estimated at about 0.09 mm2 from the drawn blocks (33,700 um2 as placed) and estimates for
+the rest: the logic's 12,107 um2 of cells at the flow's 40% utilisation (30,300 um2), the two
+driver banks (about 800 um2 each for 202 small devices, 4 um2 a device),
+``vcm_reset`` (about 4,000 um2, 3,000 um2 of it the gates of its five decoupling devices) and a
+quarter more for the wiring between blocks and the supply rings.
+
 .. figure:: cdac_half_layout.png
 
-   One half of the capacitor DAC, 153.1 by 89.1 um.
+   One half of the capacitor DAC, 153.1 by 89.1 um. Each row's right half has its feeds mirrored
+   about the row's centre line, so a shift of topmetal1 moves both banks alike.
 
-The plots are made by ``scripts/datasheet_plots.py`` from the run folders of model_fast, model_slow
-and model_inl, and the layout picture by ``make layout_png``.
+.. figure:: comparator_layout.png
+
+   The comparator, 27.2 by 90.9 um: capacitors at the top, the input and latch pairs as cross quads
+   with dummies, the tail row at the bottom.
+
+.. figure:: bootstrap_switch_layout.png
+
+   The bootstrap switch of one half, 55.7 by 35.8 um: booster capacitor, booster, and the eighteen
+   sampling switches with outputs B0 to B8 and A8 to A0 from top to bottom.
+
+The layout pictures are made by ``make layout_png``.

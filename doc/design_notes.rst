@@ -151,6 +151,21 @@ extracted half. That aim is not reached. With the extracted half eight_fast take
 at tt with one other run beside it and 956 to 1,195 s in CI, where up to eight runs share the
 machine. It stays on ``signoff/pending`` (``eight_point_cpu_time``).
 
+Fingers of the drawn blocks
+   Magic extracts every finger of a multi-finger transistor as a device of its own, and the drawn
+   comparator keeps its 16 dummies, so the switch came out with 84 devices for the schematic's 32
+   and the comparator with 78 for 49 (with its four capacitors). The device evaluations set the
+   time of a deck, and eight_fast at slow_cold took 1,291 s of analysis on those netlists (83,566
+   timepoints, five runs beside it). The converter's configurations now simulate both blocks from
+   ``scripts/merge_fingers.py``'s copy of Magic's netlist (``make merged``), in which the fingers of
+   one transistor (same model, length, gate, bulk and pair of diffusion nets) are one device with
+   their widths, areas and perimeters summed, and the dummies, whose four terminals lie on one rail,
+   are dropped. Every capacitor is kept, and signoff matches the copy to the schematic as it does
+   Magic's. The blocks' own configurations judge Magic's netlists as they are. track_stress at tt
+   took 257 s on the joined netlists against 285 s beside it on Magic's, with switch_stress 1.4668
+   against 1.4658 V; the comparator's fast integration time at tt is 7.55 against 7.70 ns, its noise
+   0.131 against 0.128 mV and its decision at 0.1 LSB 8.74 against 8.90 ns.
+
 Where the eight-point deck's time goes
    A one-conversion cut of eight_fast at tt (schematic with wire loads, 4.4 us) took 367 s of
    analysis on one core: 85,825 iterations over 18,913 accepted and 6,035 rejected timepoints, on
