@@ -268,7 +268,7 @@ CPU time per bench
    all. The same runs on commit e7408b9, with the same counts, took 7,711 s, because the machine's
    speed follows its load. cmp_noise's transient at tt and fast_hot takes several times the
    timepoints of slow_cold (6,182 rows at fast_hot against 858) around the comparator's tail-node
-   jumps (``comparator_tail_spike`` on ``signoff/pending``). track_stress at slow_cold takes 10 ms an
+   jumps (then on ``signoff/pending``; the tail was changed since, see the comparator's tail node below). track_stress at slow_cold takes 10 ms an
    iteration against 4 ms at the other corners.
 
 CI wall time
@@ -1412,7 +1412,7 @@ Leak sweep at slow_cold
 
 Offset search stopped by the time step
    In slow mode at fast_hot one comparison of the nominal offset search stopped with "timestep too
-   small" at node vdd (the comparator's tail spike, ``signoff/pending``). A search that stops so runs
+   small" at node vdd (the comparator's tail jump, changed since). A search that stops so runs
    once more with half the step, which passed, and the retries are printed.
 
 CI time over 30 minutes
@@ -1682,3 +1682,32 @@ CI time with the two-LSB mode
    passed in 4,690 s (78 minutes, within CI's 120) and 144.7 CPU-minutes: the 28 rows in 4,146 s, the
    five faults in 511 s and the 367 tests in 952 s beside them. The eight-point decks took 866 to
    1,264 s of analysis there, the longer ones while the tests shared the two cores.
+
+CI time with the drawn comparator and switches
+   ``.ci/run`` on a clean clone of commit 86dd98e (8 cores, empty HOME, PATH without pyenv) passed in
+   2,007 s and 157.2 CPU-minutes: ``signoff/bootstrap_switch.toml`` in about 30 s,
+   ``signoff/cdac_half.toml`` in about 17 s and ``signoff/comparator.toml`` in about 35 s, each SIGNOFF
+   PASS, the 28 rows of ``signoff/sar_adc.toml`` in 1,560 s and its five faults in 362 s (SIGNOFF
+   PASS), with 407 tests in 518 s beside them. The run of the commit before, 8a99e78, took 1,767 s
+   and 155.4 CPU-minutes and failed only because the planted booster fault had lost its first lines.
+   Against the run of 5a5da91 the drawn blocks add about 6 CPU-minutes, over the aim of 150. The
+   times below are taken as in the table above.
+
+   .. csv-table::
+      :header: "Bench", "Corner", "Time"
+
+      "eight_fast (transistors, then the model)", "tt, slow_cold, fast_hot", "1,022 s; 999 s; 981 s of analysis"
+      "eight_slow", "tt", "1,001 s"
+      "eight_fast_corr2", "tt", "858 s"
+      "track_stress", "tt, slow_cold, fast_hot", "270 s; 465 s; 209 s"
+      "swap_acts, swap_acts_corr2", "tt", "301 s; 297 s"
+      "cmp_offset, 30 samples", "tt", "347 s in all"
+      "model_fast", "tt, slow_cold, fast_hot", "132 s; 143 s; 127 s"
+      "model_slow", "tt, slow_cold, fast_hot", "156 s; 156 s; 154 s"
+      "model_inl", "tt", "109 s"
+      "flow (2 threads)", "", "215 s"
+      "dac_weights, swap_levels, logic_bench", "tt", "147 s; 82 s; 75 s"
+      "cmp_noise", "tt, slow_cold, fast_hot", "5 s; 7 s; 5 s"
+
+   The rows add up to about 8,260 s of wall time on their workers. The two-core run was not repeated
+   on this commit; at 157 CPU-minutes it should take about 85 minutes, within CI's 120.
