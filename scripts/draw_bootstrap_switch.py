@@ -1,27 +1,15 @@
-import os
+import sys
 from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
 
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TEXT = 25
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_layers import (  # noqa: E402
+    ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3, NWELL, VIA3, METAL4, VIA4, METAL5,
+    TOPVIA1, TOPMETAL1, TEXT, write,
+)
+
 
 # sizes in nm
 VIA = 190
@@ -402,22 +390,7 @@ def draw():
 
 
 def main(gds, png=None):
-    layout = draw()
-    Path(gds).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    if png:
-        save_png(layout, png)
-
-
-def save_png(layout, path):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    index = view.show_layout(layout, False)
-    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"), index, False)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image_with_options(str(path), 900, 600, 0, 0, 0, db.DBox(), False)
+    write(draw(), gds, png, (900, 600))
 
 
 if __name__ == "__main__":

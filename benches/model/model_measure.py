@@ -89,7 +89,7 @@ def correction_counts(records, reach):
 
 
 # coherent sampling, so a rectangular window leaves the tone in one bin
-def sndr_db(values, signal_bin):
+def power_spectrum(values, signal_bin):
     samples = numpy.asarray(values, dtype=float)
     count = len(samples)
     if count < 64:
@@ -98,7 +98,12 @@ def sndr_db(values, signal_bin):
         raise MeasureError(f"signal bin {signal_bin} outside the spectrum of {count} samples")
     if math.gcd(signal_bin, count) != 1:
         raise MeasureError(f"bin {signal_bin} and {count} samples are not coprime, so the codes repeat")
-    power = numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+    return numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+
+
+def sndr_db(values, signal_bin):
+    power = power_spectrum(values, signal_bin)
+    count = len(values)
     signal = power[signal_bin]
     rest = power[1:].sum() - signal
     if count % 2 == 0:
@@ -187,13 +192,7 @@ def static_figures(inputs, outputs, lsb_volts, mid_code=512):
 
 def sfdr_db(values, signal_bin):
     """Signal over the largest other bin of the spectrum, in dB, DC left out."""
-    samples = numpy.asarray(values, dtype=float)
-    count = len(samples)
-    if count < 64:
-        raise MeasureError(f"{count} samples are too few for a spectrum")
-    if not 0 < signal_bin < count // 2:
-        raise MeasureError(f"signal bin {signal_bin} outside the spectrum of {count} samples")
-    power = numpy.abs(numpy.fft.rfft(samples - samples.mean())) ** 2
+    power = power_spectrum(values, signal_bin)
     others = numpy.delete(power[1:], signal_bin - 1)
     if power[signal_bin] <= 0 or others.max() <= 0:
         raise MeasureError("no signal or no spur in the spectrum")
