@@ -42,10 +42,10 @@ circuits/cdac_half.spice: scripts/gen_cdac_half.py
 
 gds: $(GDS)
 
-build/gds/cdac_half.gds: scripts/draw_cdac_half.py scripts/gen_cdac_half.py
+build/gds/cdac_half.gds: scripts/draw_cdac_half.py scripts/gen_cdac_half.py scripts/kit_layers.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=$@
 
-build/gds/comparator.gds build/gds/bootstrap_switch.gds: build/gds/%.gds: scripts/draw_%.py
+build/gds/comparator.gds build/gds/bootstrap_switch.gds: build/gds/%.gds: scripts/draw_%.py scripts/kit_layers.py
 	$(KLAYOUT) -zz -r scripts/draw_$*.py -rd gds=$@
 
 # Magic's netlists of the comparator and the switch with each transistor's fingers joined, which the
@@ -59,7 +59,8 @@ build/extracted/merged/%.spice: build/gds/%.gds circuits/%.spice scripts/merge_f
 	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # the datasheet's pictures, committed; remade only on request
-layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py scripts/draw_comparator.py scripts/draw_bootstrap_switch.py
+layout_png: scripts/draw_cdac_half.py scripts/gen_cdac_half.py scripts/draw_comparator.py scripts/draw_bootstrap_switch.py \
+            scripts/kit_layers.py
 	$(KLAYOUT) -zz -r scripts/draw_cdac_half.py -rd gds=build/gds/cdac_half.gds -rd png=doc/cdac_half_layout.png
 	$(KLAYOUT) -zz -r scripts/draw_comparator.py -rd gds=build/gds/comparator.gds -rd png=doc/comparator_layout.png
 	$(KLAYOUT) -zz -r scripts/draw_bootstrap_switch.py -rd gds=build/gds/bootstrap_switch.gds \

@@ -154,17 +154,23 @@ machine. It stays on ``signoff/pending`` (``eight_point_cpu_time``).
 Fingers of the drawn blocks
    Magic extracts every finger of a multi-finger transistor as a device of its own, and the drawn
    comparator keeps its 16 dummies, so the switch came out with 84 devices for the schematic's 32
-   and the comparator with 78 for 49 (with its four capacitors). The device evaluations set the
-   time of a deck, and eight_fast at slow_cold took 1,291 s of analysis on those netlists (83,566
-   timepoints, five runs beside it). The converter's configurations now simulate both blocks from
+   and the comparator with 78 instances for 49. The device evaluations set the time of a deck, and
+   eight_fast at slow_cold took 1,291 s of analysis on those netlists (83,566 timepoints, five runs
+   beside it). The converter's configurations now simulate both blocks from
    ``scripts/merge_fingers.py``'s copy of Magic's netlist (``make merged``), in which the fingers of
-   one transistor (same model, length, gate, bulk and pair of diffusion nets) are one device with
-   their widths, areas and perimeters summed, and the dummies, whose four terminals lie on one rail,
-   are dropped. Every capacitor is kept, and signoff matches the copy to the schematic as it does
-   Magic's. The blocks' own configurations judge Magic's netlists as they are. track_stress at tt
-   took 257 s on the joined netlists against 285 s beside it on Magic's, with switch_stress 1.4668
-   against 1.4658 V; the comparator's fast integration time at tt is 7.55 against 7.70 ns, its noise
-   0.131 against 0.128 mV and its decision at 0.1 LSB 8.74 against 8.90 ns.
+   one transistor (same model, width, length, gate, bulk and pair of diffusion nets) are one device
+   with m fingers, and the dummies, whose four terminals lie on one rail, are dropped. Every
+   capacitor is kept, and signoff matches the copy to the schematic as it does Magic's. The blocks'
+   own configurations judge Magic's netlists as they are.
+
+   The first copy joined the fingers as ng fingers with widths and areas summed. A fresh review
+   found that the kit's card divides the fringe capacitance by ng, so the sixteen fingers of A8's
+   switch lost 18.5% of their gate capacitance (38.6 against 31.5 fF), and the comparator integrated
+   in 7.55 ns against 7.70 ns on Magic's netlist. With m, which repeats a finger exactly, the
+   comparator gives the same 7.70 ns, 0.128 mV of noise and 8.90 ns of decision as Magic's netlist.
+   track_stress at tt took 257 s on the first copy against 285 s beside it on Magic's. The joining
+   refuses continuation lines, fingers of different widths and devices that already have several
+   fingers, and its tests hold each case.
 
 Where the eight-point deck's time goes
    A one-conversion cut of eight_fast at tt (schematic with wire loads, 4.4 us) took 367 s of

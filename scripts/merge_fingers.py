@@ -6,7 +6,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "as", "ad", "ps", "pd")
+DIFFUSION = ("as", "ad", "ps", "pd")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -31,7 +31,7 @@ def parse_mos(line):
         if not separator:
             raise NetlistError(f"a device parameter without a value: {line}")
         params[name.lower()] = text
-    for name in SUMMED + ("l",):
+    for name in DIFFUSION + ("w", "l"):
         if name not in params:
             raise NetlistError(f"device without {name}: {line}")
     return {"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3], "bulk": fields[4],
@@ -39,17 +39,20 @@ def parse_mos(line):
 
 
 def merge(lines):
-    """The netlist with parallel fingers of one transistor joined into one multi-finger device.
+    """The netlist with the parallel fingers of each transistor joined into one device.
 
     Magic extracts every finger as a device of its own, and the converter decks evaluate each of them
-    at every time step. Fingers with the same model, length, gate, bulk and pair of diffusion nets are
-    one device with their widths, areas and perimeters summed and ng the number of fingers. Devices
-    whose four terminals lie on one net (the drawn dummies) carry no current or charge and are dropped.
-    Every other line is kept as it is.
+    at every time step. Fingers with the same model, width, length, gate, bulk and pair of diffusion
+    nets become one device of m fingers, each with the mean of their areas and perimeters. The kit's
+    card scales a device's fringe capacitance by 1/ng, so ng would model other fingers than Magic's
+    single ones, while m repeats them exactly. Devices whose four terminals lie on one net (the drawn
+    dummies) carry no current or charge and are dropped. Every other line is kept as it is.
     """
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     dropped = 0
-    for line in lines:
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("+"):
+            raise NetlistError(f"line {number} continues a line, which this reader does not join")
         device = parse_mos(line) if line[:1] in "Xx" else None
         if device is None:
             kept.append(line)
@@ -59,10 +62,12 @@ def merge(lines):
             dropped += 1
             continue
         ends = tuple(sorted((device["drain"], device["source"])))
-        key = (device["model"], device["params"]["l"], device["gate"], device["bulk"], ends)
+        for name in ("m", "ng"):
+            if value(device["params"].get(name, "1")) != 1:
+                raise NetlistError(f"line {number} is already a device of several fingers")
+        key = (device["model"], device["params"]["w"], device["params"]["l"], device["gate"], device["bulk"], ends)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append(device)
 
@@ -73,18 +78,16 @@ def merge(lines):
             continue
         fingers = groups[item]
         first = fingers[0]
-        totals = dict.fromkeys(SUMMED, 0.0)
-        count = 0
+        totals = dict.fromkeys(DIFFUSION, 0.0)
         for finger in fingers:
             swapped = finger["drain"] != first["drain"]
-            for name in SUMMED:
-                source_name = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(name, name) if swapped else name
+            for name in DIFFUSION:
+                source_name = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name] if swapped else name
                 totals[name] += value(finger["params"][source_name])
-            count += int(round(value(finger["params"].get("ng", "1"))))
         params = OrderedDict(first["params"])
-        for name in SUMMED:
-            params[name] = f"{totals[name]:.6g}"
-        params["ng"] = str(count)
+        for name in DIFFUSION:
+            params[name] = f"{totals[name] / len(fingers):.6g}"
+        params["m"] = str(len(fingers))
         text = " ".join(f"{name}={text}" for name, text in params.items())
         merged.append(f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['bulk']} "
                       f"{first['model']} {text}")
