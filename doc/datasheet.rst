@@ -124,7 +124,7 @@ Each figure names the bench that made it and its source: transistors (the compar
 of the array and both bootstrap switches extracted from their layouts, the drivers and the reset
 block from their schematics, which carry no wire loads), one block extracted or from its schematic,
 the real-number model, or the logic's stock flow. The comparator and the switches are simulated from
-Magic's netlists with each transistor's fingers joined (``make merged``). The model takes its
+Magic's netlists with each transistor's fingers joined as copies of one finger (``make merged``). The model takes its
 parameters from block simulations that its bench runs at the same corner on the same netlists.
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
 125 C, bcs passives), VREF 1.0 V, input common mode 0.6 V. The rows of the specification and the
@@ -314,14 +314,14 @@ Comparator
    "", "2.03 mV", "", "", "", "cmp_offset, schematic, CI run of 5a5da91"
    "Offset sigma, the 20 seeds of the model, fast mode", "1.57 mV", "1.62 mV", "1.53 mV", "", "block simulations of model_fast, extracted"
    "Systematic offset, no mismatch, larger of both modes", "0.0078 mV", "", "", "0.3 mV", "systematic_offset, extracted (signoff/comparator.toml)"
-   "Decision at 0.1 LSB of input, fast mode", "8.74 ns", "", "", "", "make decision_time, extracted"
-   "Integration time, fast and slow mode", "7.55, 33.7 ns", "", "", "", "cmp_noise, extracted (4.74, 24.8 ns on the schematic)"
+   "Decision at 0.1 LSB of input, fast mode", "8.90 ns", "11.84 ns", "7.84 ns", "", "make decision_time, extracted"
+   "Integration time, fast and slow mode", "7.70, 34.1 ns", "", "", "", "cmp_noise, extracted (4.74, 24.8 ns on the schematic)"
 
 The schematic figures are the last ones before the layout key, and the schematic then had the tail
 as it was before the change recorded in the design notes. The extracted comparator integrates about
 60% longer than its schematic, because its wiring adds 13.8 fF to each 24 fF integration node,
-which also lowers its noise. Its decision at 0.1 LSB takes 8.90, 11.84 and 7.84 ns in fast mode and
-36.2, 48.5 and 28.4 ns in slow mode at tt, slow_cold and fast_hot on Magic's own netlist.
+which also lowers its noise. Its decision at 0.1 LSB takes 36.2, 48.5 and 28.4 ns in slow mode at tt,
+slow_cold and fast_hot.
 
 Power, stress and logic
 ~~~~~~~~~~~~~~~~~~~~~~~

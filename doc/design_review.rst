@@ -16,7 +16,10 @@ held. R5-1 rests on the reviewer's extractions, which were not repeated; R5-2 wa
 vcm_startup bench. The built converter was then read and run again, at eight further code centres and
 with a behavioural charge model of both roles kept apart from the project, and the two-LSB mode that
 answers it went to a fresh reviewer with a copy of the controller's pattern logic, which gave R6-1 to
-R6-6. R6-7 was found by the model's bank-error table while building that mode. The fix column says what was changed, or that nothing is changed yet. The last
+R6-6. R6-7 was found by the model's bank-error table while building that mode. The drawn comparator
+and switch, the changed comparator tail, the joined fingers of their netlists, the mirrored array
+feeds and the new static measurements went to a fresh reviewer, who read them and ran small decks of
+the kit's device with fingers apart and joined, which gave R7-1 to R7-5. The fix column says what was changed, or that nothing is changed yet. The last
 column says what covers it today; "later" means the part that covers it is not built yet and stands in
 ``signoff/pending``.
 
@@ -279,13 +282,15 @@ column says what covers it today; "later" means the part that covers it is not b
      - The locked rows now read "the comparator as the converter simulates it", schematic until drawn
        and extracted after, with the same limits. The datasheet is to keep the last schematic figures
        beside the extracted ones.
-     - ``signoff lock``. The comparator is not drawn yet.
+     - ``signoff lock``; cmp_noise and cmp_offset on the extracted comparator in CI, its last schematic
+       figures beside them in the datasheet.
    * - R6-5
      - A systematic comparator offset of 0.5 mV is 0.26 LSB against the 0.2 LSB of offset in the
        static budget, which then sums to 1.01 LSB against the 1 LSB row.
      - margin
      - The drawn comparator's systematic offset is held to 0.3 mV (0.15 LSB) in both modes.
-     - later: the drawn comparator's own row.
+     - systematic_offset in ``signoff/comparator.toml``: 0.0078 mV in both modes at tt, and the planted
+       fault intn_track_to_edge caught at 1.02 mV.
    * - R6-6
      - With C = 1022 and the input above the swapped transitions into 1022 and 1023, cycle 17 asks for
        the one into 1024. C + 2 has no set bit, the edge state becomes the D9 state, and the converter
@@ -305,3 +310,40 @@ column says what covers it today; "later" means the part that covers it is not b
      - None. The reach is stated as below 1 unit a half, and the datasheet's error table lists these
        conversions as missed.
      - model_inl's bank-error table at tt.
+   * - R7-1
+     - The converter's netlists joined Magic's fingers as one device of ng fingers with summed widths.
+       The kit's card divides the fringe capacitance by ng, so sixteen 1.2 um fingers lost 18.5% of
+       their gate capacitance (38.6 against 31.5 fF), and the comparator integrated in 7.55 ns
+       against 7.70 ns on Magic's netlist, which its own configuration judges.
+     - margin
+     - Fingers are joined as m copies of one finger with the mean areas, which the kit repeats
+       exactly; only fingers of equal width are joined.
+     - cmp_noise and decision_time at tt give Magic's 7.70 ns, 0.128 mV and 8.90 ns;
+       ``tests/test_merge_fingers.py``.
+   * - R7-2
+     - A continuation line after a dropped dummy (``+ m=4``) was left under the joined device, and a
+       0.15 um finger on the same nets joined 1.2 um ones with a mean width.
+     - minor (Magic's netlists hold neither today)
+     - The joining refuses continuation lines and devices that already have several fingers, and
+       keeps the width in its key.
+     - ``tests/test_merge_fingers.py`` with both cases.
+   * - R7-3
+     - switch_stress.py groups devices by their schematic names, and extracted netlists name them X0,
+       X1 and so on, so the per-group lines vanish on the drawn blocks and every sampling switch
+       counts as a booster.
+     - minor (the row reads the worst of all devices)
+     - None yet.
+     - later (``switch_stress_groups`` on ``signoff/pending``).
+   * - R7-4
+     - The drawings import ``scripts/kit_layers.py``, on which the Makefile's rules did not depend, so
+       a changed layer left an old GDS and joined netlist that still match the schematic.
+     - minor
+     - The three GDS rules and the pictures depend on it.
+     - ``make -n merged`` after touching it.
+   * - R7-5
+     - sampling_kick's figures (0.82 uV differential, 0.18 mV common mode) come from before the tail
+       change, which moves the tail's channel charge onto the input pair's common source.
+     - minor
+     - None yet; the datasheet names the run that made them.
+     - later: sampling_kick on the extracted comparator at tt and fast_hot.
+

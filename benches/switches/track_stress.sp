@@ -1,5 +1,5 @@
 track_stress: gate voltages of every sampling and reset device over fast conversions at the ends of the span
-.param period=62.5n t_park={4 * period}
+.param period=62.5n t_park={4 * period} tmax=0.5n
 .include ../../circuits/sar_adc.spice
 .include ../controller/controller_timing.inc
 .include track_stress_drive.inc
@@ -34,7 +34,7 @@ XLOAD_N cmp_n_load cmp_n vdd 0 sg13g2_buf_1
 * the top plates float in reset, so they start from the level of a conversion
 .ic v(xadc.topp)=0.75 v(xadc.topn)=0.75
 
-.tran 0.1n {t_stop} 0 1n
+.tran 0.1n {t_stop} 0 {tmax}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
