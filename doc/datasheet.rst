@@ -128,7 +128,7 @@ Magic's netlists with each transistor's fingers joined as copies of one finger (
 parameters from block simulations that its bench runs at the same corner on the same netlists.
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
 125 C, bcs passives), VREF 1.0 V, input common mode 0.6 V. The rows of the specification and the
-figures that their benches print come from the CI run of commit 86dd98e (``signoff run`` on every
+figures that their benches print come from the CI run of commit b3d0891 (``signoff run`` on every
 configuration in ``.ci/run`` on a clean clone). signoff's tables word every row of the converter's
 configuration "met on the schematic", the drawn blocks included. A figure whose bench names a make
 target comes from that bench run on its own (``signoff sim``), as the design notes record it.
@@ -150,16 +150,16 @@ twenty mismatch seeds carry unit capacitor mismatch and each seed's comparator o
    "Offset error, nominal", "-0.015 LSB", "-0.015 LSB", "make model_static, model"
    "Offset error, mean and sigma of 20 seeds", "-0.32, 0.84 LSB", "-0.33, 0.88 LSB", "make model_static, model"
    "Offset error, three transistor mismatch seeds", "0, 0, +1 LSB", "", "make mismatch, transistors"
-   "Gain error, nominal", "+0.016 LSB", "+0.015 LSB", "make model_static, model"
-   "Gain error, mean and sigma of 20 seeds", "+0.026, 0.043 LSB", "+0.025, 0.043 LSB", "make model_static, model"
+   "Gain error, nominal", "+0.017 LSB", "+0.015 LSB", "make model_static, model"
+   "Gain error, mean and sigma of 20 seeds", "+0.027, 0.042 LSB", "+0.025, 0.043 LSB", "make model_static, model"
    "Gain error, three transistor mismatch seeds", "0, 0, 0 LSB", "", "make mismatch, transistors"
-   "Peak DNL of DOUT, median and worst of 20 seeds", "0.33, 0.88 LSB", "0.36, 0.88 LSB", "make model_static, model"
+   "Peak DNL of DOUT, median and worst of 20 seeds", "0.34, 0.88 LSB", "0.36, 0.88 LSB", "make model_static, model"
    "Missing codes of DOUT, 20 seeds", "none", "none", "make model_static, model"
    "Peak INL of the output, median of 20 seeds", "0.206 LSB", "", "model_inl, model"
-   "SNDR near Nyquist, worst and median of 20 seeds", "61.86, 62.72 dB", "61.88, 62.78 dB", "model_fast, model_slow, model"
-   "ENOB near Nyquist, worst and median of 20 seeds", "9.98, 10.13 bits", "9.99, 10.14 bits", "model_fast, model_slow, model"
-   "SFDR near Nyquist, worst and median of 20 seeds", "75.0, 82.4 dB", "74.2, 83.2 dB", "model_fast, model_slow, model"
-   "Power from VDD and VREF, logic excluded", "24.25 uW", "11.28 uW", "eight_fast, eight_slow, transistors"
+   "SNDR near Nyquist, worst and median of 20 seeds", "61.83, 62.73 dB", "61.83, 62.80 dB", "model_fast, model_slow, model"
+   "ENOB near Nyquist, worst and median of 20 seeds", "9.98, 10.13 bits", "9.98, 10.14 bits", "model_fast, model_slow, model"
+   "SFDR near Nyquist, worst and median of 20 seeds", "75.0, 82.6 dB", "74.6, 83.6 dB", "model_fast, model_slow, model"
+   "Power from VDD and VREF, logic excluded", "24.45 uW", "11.30 uW", "eight_fast, eight_slow, transistors"
    "Area", "about 0.09 mm2", "", "estimate from the drawn blocks (Layout)"
 
 The sine for SNDR, ENOB and SFDR is 0.98 V peak at 497.8 kHz (fast) and 49.8 kHz (slow), 4096
@@ -169,9 +169,9 @@ seeds convert the eight code centres with the same three seeds of transistor and
 (eight_fast_mismatch, ``make mismatch`` on the tree of commit 11e3644 with Magic's netlists of the
 comparator and switches), whose comparator offsets were -0.18, -0.18 and +2.32 mV, and their offset and
 gain come from a line through the output errors at those eight inputs, so they resolve half an LSB.
-The model's static run (``make model_static`` at tt on the tree of commit 86dd98e, 215 s of CPU) gives
+The model's static run (``make model_static`` at tt on the tree of commit b3d0891, 230 s of CPU) gives
 the nominal offset and gain of the design with no mismatch, and its sigma of the offset follows the
-comparator's offset (1.57 mV sigma over the same seeds in fast mode). The DNL is found to 1/32 LSB.
+comparator's offset (1.56 mV sigma over the same seeds in fast mode). The DNL is found to 1/32 LSB.
 
 Conversion
 ~~~~~~~~~~
@@ -183,12 +183,12 @@ Conversion
    "Largest code error, eight code centres, fast mode (LSB)", "0", "0", "0", "2, and 1 at tt", "eight_fast, transistors"
    "Largest code error, eight code centres, slow mode (LSB)", "0", "0", "0", "1 at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow before the comparator and switches were drawn, design notes"
    "Largest code error, eight code centres, fast mode, CORR2 high (LSB)", "0, FLAG low", "", "", "1 at tt", "eight_fast_corr2, transistors"
-   "SNDR at 497.8 kHz, 0.98 V peak, fast mode, worst of 20 seeds", "61.86 dB", "61.94 dB", "61.52 dB", "55 dB min", "model_fast, model"
-   "SNDR at 49.8 kHz, 0.98 V peak, slow mode, worst of 20 seeds", "61.88 dB", "61.95 dB", "61.75 dB", "58 dB (stretch)", "model_slow, model"
+   "SNDR at 497.8 kHz, 0.98 V peak, fast mode, worst of 20 seeds", "61.83 dB", "61.97 dB", "61.60 dB", "55 dB min", "model_fast, model"
+   "SNDR at 49.8 kHz, 0.98 V peak, slow mode, worst of 20 seeds", "61.83 dB", "61.99 dB", "61.70 dB", "58 dB (stretch)", "model_slow, model"
    "Model against transistors, eight code centres (LSB)", "0", "0", "0", "1", "eight_fast, model and transistors"
-   "Comparator input at the D0 decision, largest difference of model and transistors", "0.089 mV", "0.089 mV", "0.119 mV", "", "eight_fast, model and transistors"
+   "Comparator input at the D0 decision, largest difference of model and transistors", "0.087 mV", "0.084 mV", "0.122 mV", "", "eight_fast, model and transistors"
    "MSB transition, normal against swapped bank roles (LSB)", "0.0018", "", "", "0.499 at tt", "swap_levels, extracted array"
-   "Largest group deviation from its weight (unit)", "0.0123", "", "", "0.1 at tt", "dac_weights, extracted array"
+   "Largest group deviation from its weight (unit)", "0.0123", "", "", "0.1 at tt", "dac_weights, extracted array with drivers"
    "Conversions with one unit on A8 of the P half that differ from both roles, C' = C + 1 and C - 1", "0", "", "", "0 at tt", "swap_acts, transistors"
    "Conversions with two units on A8 of the P half that differ from both roles, CORR2 high, C' = C + 2 and C - 2", "0", "", "", "0 at tt", "swap_acts_corr2, transistors"
 
@@ -211,25 +211,25 @@ conversion that is not over-range or contradictory, and it reaches further.
    :header: "Figure", "Setting", "tt", "slow_cold", "fast_hot", "Bench, source"
    :widths: 34, 14, 10, 10, 10, 18
 
-   "SNDR, fast mode, worst and median of 20 seeds (dB)", "SWAP_EN low", "60.10, 61.06", "60.22, 61.20", "59.88, 60.81", "model_fast, model"
-   "", "one-LSB", "61.86, 62.72", "61.94, 62.83", "61.52, 62.32", "model_fast, model"
-   "", "CORR2", "62.26, 63.10", "62.33, 63.16", "62.23, 63.05", "model_fast, model"
-   "SNDR, slow mode, worst and median of 20 seeds (dB)", "SWAP_EN low", "60.07, 61.19", "60.21, 61.28", "59.88, 61.00", "model_slow, model"
-   "", "one-LSB", "61.88, 62.78", "61.95, 62.92", "61.75, 62.56", "model_slow, model"
-   "", "CORR2", "62.17, 63.08", "62.15, 63.13", "62.15, 63.04", "model_slow, model"
-   "FLAG rate on the sine, fast mode, mean of 20 seeds (%)", "SWAP_EN low, one-LSB", "3.92", "2.81", "5.64", "model_fast, model"
+   "SNDR, fast mode, worst and median of 20 seeds (dB)", "SWAP_EN low", "60.07, 61.07", "60.16, 61.21", "59.85, 60.81", "model_fast, model"
+   "", "one-LSB", "61.83, 62.73", "61.97, 62.85", "61.60, 62.37", "model_fast, model"
+   "", "CORR2", "62.25, 63.09", "62.30, 63.13", "62.12, 63.00", "model_fast, model"
+   "SNDR, slow mode, worst and median of 20 seeds (dB)", "SWAP_EN low", "60.05, 61.19", "60.23, 61.29", "59.86, 61.00", "model_slow, model"
+   "", "one-LSB", "61.83, 62.80", "61.99, 62.92", "61.70, 62.58", "model_slow, model"
+   "", "CORR2", "62.17, 63.07", "62.26, 63.12", "62.15, 63.05", "model_slow, model"
+   "FLAG rate on the sine, fast mode, mean of 20 seeds (%)", "SWAP_EN low, one-LSB", "3.79", "2.78", "5.47", "model_fast, model"
    "", "CORR2", "0.000", "0.000", "0.000", "model_fast, model (row flag_rate_corr2, 0.5 % max)"
-   "FLAG rate on the sine, slow mode, mean of 20 seeds (%)", "SWAP_EN low, one-LSB", "2.69", "2.03", "4.02", "model_slow, model"
+   "FLAG rate on the sine, slow mode, mean of 20 seeds (%)", "SWAP_EN low, one-LSB", "2.72", "2.01", "4.00", "model_slow, model"
    "", "CORR2", "0.000", "0.000", "0.000", "model_slow, model"
-   "Conversions of the sine with C' other than C, fast mode (%)", "one-LSB", "13.6", "12.9", "14.6", "model_fast, model"
-   "", "CORR2", "15.6", "14.3", "17.7", "model_fast, model"
+   "Conversions of the sine with C' other than C, fast mode (%)", "one-LSB", "13.6", "13.1", "14.7", "model_fast, model"
+   "", "CORR2", "15.5", "14.4", "17.6", "model_fast, model"
    "Peak INL, median of 20 seeds, search code and output (LSB)", "SWAP_EN low", "0.220, 0.220", "", "", "model_inl, model"
    "", "one-LSB", "0.220, 0.206", "", "", "model_inl, model"
    "", "CORR2", "0.220, 0.133", "", "", "model_inl, model"
    "rms INL, median of 20 seeds, search code and output (LSB)", "SWAP_EN low", "0.100, 0.100", "", "", "model_inl, model"
    "", "one-LSB", "0.100, 0.056", "", "", "model_inl, model"
    "", "CORR2", "0.100, 0.050", "", "", "model_inl, model"
-   "Median peak-INL gain (LSB)", "one-LSB", "0.011", "", "", "model_inl, model (row inl_gain, 0.3 min, stretch, unmet)"
+   "Median peak-INL gain (LSB)", "one-LSB", "0.013", "", "", "model_inl, model (row inl_gain, 0.3 min, stretch, unmet)"
    "", "CORR2", "0.098", "", "", "model_inl, model (row inl_gain_corr2, 0.06 min)"
 
 The sine is 0.98 V peak at 497.8 kHz (fast) and 49.8 kHz (slow) with CORR2 low, and at 468.5 kHz and
@@ -237,7 +237,7 @@ The sine is 0.98 V peak at 497.8 kHz (fast) and 49.8 kHz (slow) with CORR2 low, 
 of 32 points an LSB, after a least-squares line, in fast mode. The gain of the two-LSB mode is that
 of the average of both roles at the kit's matching (sigma 0.83 % for a unit), where the median peak
 INL of the search code is 0.22 LSB, so no correction of the MSB transition can reach the stretch
-row's 0.3 LSB. On the sine at this matching C' reaches C + 2 or C - 2 in 0 to 2 of the 81,920
+row's 0.3 LSB. On the sine at this matching C' reaches C + 2 or C - 2 in 0 to 1 of the 81,920
 conversions of each corner.
 
 The reach follows from the two roles' codes. A bank error e (sum A - sum B) in one half moves the
@@ -253,23 +253,23 @@ while the swapped role's own code lies further, and missed when FLAG is low and 
    :header: "Error on A8", "SWAP_EN low: flagged, peak INL", "one-LSB: corrected, saturated, missed, flagged, peak INL", "CORR2: corrected, saturated, missed, flagged, peak INL"
    :widths: 16, 20, 32, 32
 
-   "none", "0.08 %, 0.061", "0.13, 0, 0, 0.08 %, 0.060", "0.13, 0, 0, 0, 0.060"
-   "+1.0 unit, P half", "0.41 %, 0.515", "49.8, 0.11, 0, 0.41 %, 0.509", "50.0, 0, 0, 0, 0.287"
+   "none", "0.07 %, 0.060", "0.1, 0, 0, 0.07 %, 0.060", "0.1, 0, 0, 0, 0.060"
+   "+1.0 unit, P half", "0.41 %, 0.515", "49.8, 0.1, 0, 0.41 %, 0.508", "50.0, 0, 0, 0, 0.287"
    "-1.0 unit, P half", "0.22 %, 0.504", "50.1, 0.18, 0, 0.22 %, 0.291", "50.2, 0, 0, 0, 0.298"
    "+1.5 units, P half", "0.64 %, 0.766", "49.9, 24.6, 0, 0.64 %, 0.749", "50.2, 0, 0, 0.05 %, 0.402"
-   "-1.5 units, P half", "0.39 %, 0.759", "50.1, 25.1, 0.02, 0.39 %, 0.297", "50.3, 0, 0.02, 0, 0.606"
-   "+1.0 unit, both halves", "0.29 %, 1.002", "50.1, 49.5, 0, 0.29 %, 0.936", "50.4, 0.14, 0, 0, 0.554"
-   "-1.0 unit, both halves", "0.06 %, 1.003", "50.3, 49.9, 0.003, 0.06 %, 0.911", "50.4, 0.18, 0.003, 0, 0.595"
-   "+1.5 units, both halves", "0.37 %, 1.501", "50.1, 49.7, 0, 0.37 %, 1.394", "50.4, 49.2, 0, 0, 0.754"
-   "-1.5 units, both halves", "0.09 %, 1.501", "50.3, 50.1, 0.10, 0.09 %, 1.448", "50.3, 49.8, 0.10, 0, 0.753"
+   "-1.5 units, P half", "0.39 %, 0.759", "50.1, 25.1, 0.018, 0.39 %, 0.297", "50.3, 0, 0.018, 0, 0.606"
+   "+1.0 unit, both halves", "0.28 %, 1.002", "50.1, 49.5, 0, 0.28 %, 0.935", "50.4, 0.14, 0, 0, 0.554"
+   "-1.0 unit, both halves", "0.08 %, 1.003", "50.3, 49.9, 0.003, 0.08 %, 0.911", "50.3, 0.18, 0.003, 0, 0.595"
+   "+1.5 units, both halves", "0.37 %, 1.501", "50.1, 49.7, 0, 0.37 %, 1.393", "50.4, 49.2, 0, 0, 0.754"
+   "-1.5 units, both halves", "0.09 %, 1.501", "50.3, 50.1, 0.098, 0.09 %, 1.448", "50.3, 49.8, 0.098, 0, 0.753"
 
 Shares are in percent of the ramp and the peak INL of the output is in LSB (model_inl at tt, model).
 With 1.5 units heavy on one half the swapped MSB transitions are no longer monotonic, so 16 inputs
 within 0.47 LSB of mid-scale raise FLAG with S = 2C in the two-LSB mode. A light A8 makes the swapped
 role non-monotonic at its D8 transitions, where a few conversions come out with C' = C while the
 swapped search gives C + 2 (the missed column). Such errors lie about ten sigma of the kit's matching
-of a 128-unit group away. The 0.08 % flagged without an added error are ramp points that lie on a
-transition, where the noise-free check repeats the decision of the search, and the 0.13 % corrected
+of a 128-unit group away. The 0.07 % flagged without an added error are ramp points that lie on a
+transition, where the noise-free check repeats the decision of the search, and the 0.12 % corrected
 are those where the drawn array's 0.0009-unit bank difference moves a swapped transition.
 
 Analog input
@@ -283,9 +283,9 @@ Analog input
    "Source resistance a pin for 0.5 LSB of settling, fast mode", "", "4 kohm (0.22 LSB)", "", "track with rsource, transistors with the extracted array and the switch's schematic"
    "Source resistance a pin for 0.5 LSB of settling, slow mode", "", "60 kohm (0.10 LSB)", "", "track with rsource, transistors with the extracted array and the switch's schematic"
    "Sampled noise (kT/C) as a differential input, rms, estimate from .noise", "0.079 mV", "0.067 mV", "0.097 mV", "block simulations of model_fast, transistors"
-   "Tracking lag at the sampling instant", "4.46 ns", "5.96 ns", "3.70 ns", "block simulations of model_fast, transistors"
-   "Tracking distortion at 497.8 kHz from the fitted lag", "-118 dBc", "-107 dBc", "-116 dBc", "block simulations of model_fast, transistors"
-   "Top-plate leakage, largest over 0.1 to 1.2 V", "6.4 pA", "2.5 pA", "242 pA", "block simulations of model_fast, transistors"
+   "Tracking lag at the sampling instant", "4.46 ns", "5.97 ns", "3.70 ns", "block simulations of model_fast, transistors"
+   "Tracking distortion at 497.8 kHz from the fitted lag", "-114 dBc", "-101 dBc", "-108 dBc", "block simulations of model_fast, transistors"
+   "Top-plate leakage, largest over 0.1 to 1.2 V", "6.4 pA", "2.5 pA", "242.3 pA", "block simulations of model_fast, transistors"
    "Settling error at the sampling instant, worst of the 18 groups, park at VREF then full scale, fast mode (limit 0.25 LSB)", "0.0056 LSB", "0.0079 LSB", "0.0123 LSB", "track_settling, extracted switch"
 
 The input capacitance is the array's 1.35 pF with its bottom-plate wiring and switches; it was found
@@ -304,15 +304,15 @@ Comparator
    :header: "Parameter", "tt", "slow_cold", "fast_hot", "Limit", "Bench, source"
    :widths: 40, 10, 10, 10, 12, 18
 
-   "Input-referred noise, fast mode, estimate from .noise", "0.131 mV", "0.094 mV", "0.184 mV", "1.0 mV", "cmp_noise, extracted"
+   "Input-referred noise, fast mode, estimate from .noise", "0.128 mV", "0.094 mV", "0.184 mV", "1.0 mV", "cmp_noise, extracted"
    "", "0.161 mV", "0.117 mV", "0.231 mV", "", "cmp_noise, schematic, CI run of 5a5da91"
-   "Input-referred noise, slow mode, estimate from .noise", "0.089 mV", "0.065 mV", "0.137 mV", "0.6 mV", "cmp_noise, extracted"
+   "Input-referred noise, slow mode, estimate from .noise", "0.089 mV", "0.064 mV", "0.137 mV", "0.6 mV", "cmp_noise, extracted"
    "", "0.103 mV", "0.072 mV", "0.161 mV", "", "cmp_noise, schematic, CI run of 5a5da91"
-   "Offset sigma, 30 fixed seeds, fast mode", "1.82 mV", "", "", "5 mV", "cmp_offset, extracted"
+   "Offset sigma, 30 fixed seeds, fast mode", "1.81 mV", "", "", "5 mV", "cmp_offset, extracted"
    "", "2.08 mV", "", "", "", "cmp_offset, schematic, CI run of 5a5da91"
-   "Offset sigma, 30 fixed seeds, slow mode", "1.82 mV", "", "", "5 mV", "cmp_offset, extracted"
+   "Offset sigma, 30 fixed seeds, slow mode", "1.81 mV", "", "", "5 mV", "cmp_offset, extracted"
    "", "2.03 mV", "", "", "", "cmp_offset, schematic, CI run of 5a5da91"
-   "Offset sigma, the 20 seeds of the model, fast mode", "1.57 mV", "1.62 mV", "1.53 mV", "", "block simulations of model_fast, extracted"
+   "Offset sigma, the 20 seeds of the model, fast mode", "1.56 mV", "1.60 mV", "1.54 mV", "", "block simulations of model_fast, extracted"
    "Systematic offset, no mismatch, larger of both modes", "0.0078 mV", "", "", "0.3 mV", "systematic_offset, extracted (signoff/comparator.toml)"
    "Decision at 0.1 LSB of input, fast mode", "8.90 ns", "11.84 ns", "7.84 ns", "", "make decision_time, extracted"
    "Integration time, fast and slow mode", "7.70, 34.1 ns", "", "", "", "cmp_noise, extracted (4.74, 24.8 ns on the schematic)"
@@ -330,10 +330,10 @@ Power, stress and logic
    :header: "Parameter", "tt", "slow_cold", "fast_hot", "Limit", "Bench, source"
    :widths: 40, 10, 10, 10, 12, 18
 
-   "Power from VDD and VREF, fast mode", "24.25 uW", "21.95 uW", "28.32 uW", "300 uW at tt", "eight_fast, transistors"
+   "Power from VDD and VREF, fast mode", "24.45 uW", "22.13 uW", "28.55 uW", "300 uW at tt", "eight_fast, transistors"
    "Power from VDD and VREF, fast mode, CORR2 high", "23.98 uW", "", "", "", "eight_fast_corr2, transistors, VCM started at its level"
-   "Power from VDD and VREF, slow mode", "11.28 uW", "9.82 uW", "15.99 uW", "60 uW at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow before the comparator and switches were drawn, design notes"
-   "Largest gate-to-terminal voltage of the sampling and reset switches and boosters", "1.467 V", "1.495 V", "1.458 V", "1.65 V", "track_stress, transistors"
+   "Power from VDD and VREF, slow mode", "11.30 uW", "9.82 uW", "15.99 uW", "60 uW at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow before the comparator and switches were drawn, design notes"
+   "Largest gate-to-terminal voltage of the sampling and reset switches and boosters", "1.466 V", "1.493 V", "1.476 V", "1.65 V", "track_stress, transistors"
    "Logic power at 16 MHz, typical Liberty", "168.2 uW", "", "", "(stretch)", "flow, stock flow"
    "Worst setup or hold slack with a 5% derate, slow and fast Liberty", "", "0.374 ns", "0.131 ns", "0 ns min", "flow, stock flow"
    "Routing and antenna violations", "0", "", "", "0", "flow, stock flow"
@@ -344,7 +344,7 @@ The logic's power is taken from the activity of 300 conversions of the routed ne
 one with CORR2 high, on an ideal comparator that sees group A8 of the P half 2 units heavy, so that
 cycle 17 compares. The clock tree takes 72 uW of it. The earlier controller without CORR2 took
 125.2 uW on 562 cells. The analog power excludes the logic. With the comparator and the switches
-extracted, the fast-mode power at tt rose from 18.53 uW (schematic, CI run of 5a5da91) to 24.25 uW,
+extracted, the fast-mode power at tt rose from 18.53 uW (schematic, CI run of 5a5da91) to 24.45 uW,
 because their wiring adds switched capacitance and the comparator's integration takes longer. The slack columns hold the slow Liberty
 corner (1.08 V, 125 C) and the fast one (1.32 V, -40 C).
 
@@ -354,7 +354,7 @@ Curves
 .. figure:: model_spectrum_fast.png
 
    Spectrum of the worst of twenty mismatch seeds (seed 6) in fast mode, 4096 conversions
-   (model_fast at tt, model, CI run of commit 86dd98e).
+   (model_fast at tt, model, CI run of commit b3d0891).
 
 .. figure:: model_spectrum_slow.png
 
@@ -394,7 +394,7 @@ capacitance extraction in its own sign-off (``signoff/cdac_half.toml``, ``signof
    "comparator", "27.2 by 90.87 um", "2,471.5 um2", "1", "systematic_offset, extracted, no mismatch: 0.0078 mV (0.3 mV max)"
    "bootstrap_switch", "55.68 by 35.82 um", "1,994.5 um2", "2", "track_settling, extracted: 0.0123 LSB at fast_hot (0.25 LSB max)"
 
-The figures of the rows come from the CI run of commit 86dd98e. The macro's
+The figures of the rows come from the CI run of commit b3d0891. The macro's
 area is estimated at about 0.09 mm2 from the drawn blocks (33,700 um2 as placed) and estimates for
 the rest: the logic's 12,107 um2 of cells at the flow's 40% utilisation (30,300 um2), the two
 driver banks (about 800 um2 each for 202 small devices, 4 um2 a device),

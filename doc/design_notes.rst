@@ -1690,30 +1690,33 @@ CI time with the two-LSB mode
    1,264 s of analysis there, the longer ones while the tests shared the two cores.
 
 CI time with the drawn comparator and switches
-   ``.ci/run`` on a clean clone of commit 86dd98e (8 cores, empty HOME, PATH without pyenv) passed in
-   2,007 s and 157.2 CPU-minutes: ``signoff/bootstrap_switch.toml`` in about 30 s,
-   ``signoff/cdac_half.toml`` in about 17 s and ``signoff/comparator.toml`` in about 35 s, each SIGNOFF
-   PASS, the 28 rows of ``signoff/sar_adc.toml`` in 1,560 s and its five faults in 362 s (SIGNOFF
-   PASS), with 407 tests in 518 s beside them. The run of the commit before, 8a99e78, took 1,767 s
-   and 155.4 CPU-minutes and failed only because the planted booster fault had lost its first lines.
-   Against the run of 5a5da91 the drawn blocks add about 6 CPU-minutes, over the aim of 150. The
+   ``.ci/run`` on a clean clone of commit b3d0891 (8 cores, empty HOME, PATH without pyenv) passed in
+   2,008 s and 154.2 CPU-minutes: ``signoff/bootstrap_switch.toml``, ``signoff/cdac_half.toml`` and
+   ``signoff/comparator.toml`` in about 80 s together, each SIGNOFF PASS, the 28 rows of
+   ``signoff/sar_adc.toml`` in 1,561 s and its five faults in 373 s (SIGNOFF PASS), with 409 tests in
+   506 s beside them. Earlier runs of this work: 8a99e78 (1,767 s, 155.4 CPU-minutes) failed because
+   the planted booster fault had lost its first lines; 86dd98e passed (2,007 s, 157.2 CPU-minutes)
+   with the fingers joined as ng; 3ca1438 (2,146 s, 172.6 CPU-minutes, with other runs of the
+   designers beside it) failed because track_stress at fast_hot stopped with "timestep too small" at
+   the SAMPLE buffer on the netlists joined as m, which a maximum step of 0.5 ns (from 1 ns) mends.
+   Against the run of 5a5da91 the drawn blocks add about 3 CPU-minutes, over the aim of 150. The
    times below are taken as in the table above.
 
    .. csv-table::
       :header: "Bench", "Corner", "Time"
 
-      "eight_fast (transistors, then the model)", "tt, slow_cold, fast_hot", "1,022 s; 999 s; 981 s of analysis"
-      "eight_slow", "tt", "1,001 s"
-      "eight_fast_corr2", "tt", "858 s"
-      "track_stress", "tt, slow_cold, fast_hot", "270 s; 465 s; 209 s"
-      "swap_acts, swap_acts_corr2", "tt", "301 s; 297 s"
-      "cmp_offset, 30 samples", "tt", "347 s in all"
-      "model_fast", "tt, slow_cold, fast_hot", "132 s; 143 s; 127 s"
-      "model_slow", "tt, slow_cold, fast_hot", "156 s; 156 s; 154 s"
-      "model_inl", "tt", "109 s"
-      "flow (2 threads)", "", "215 s"
-      "dac_weights, swap_levels, logic_bench", "tt", "147 s; 82 s; 75 s"
-      "cmp_noise", "tt, slow_cold, fast_hot", "5 s; 7 s; 5 s"
+      "eight_fast (transistors, then the model)", "tt, slow_cold, fast_hot", "1,015 s; 971 s; 998 s of analysis"
+      "eight_slow", "tt", "1,011 s"
+      "eight_fast_corr2", "tt", "869 s"
+      "track_stress", "tt, slow_cold, fast_hot", "232 s; 506 s; 232 s"
+      "swap_acts, swap_acts_corr2", "tt", "298 s; 304 s"
+      "cmp_offset, 30 samples", "tt", "372 s in all"
+      "model_fast", "tt, slow_cold, fast_hot", "129 s; 134 s; 126 s"
+      "model_slow", "tt, slow_cold, fast_hot", "151 s; 151 s; 150 s"
+      "model_inl", "tt", "100 s"
+      "flow (2 threads)", "", "209 s"
+      "dac_weights, swap_levels, logic_bench", "tt", "133 s; 85 s; 58 s"
+      "cmp_noise", "tt, slow_cold, fast_hot", "6 s; 6 s; 6 s"
 
-   The rows add up to about 8,260 s of wall time on their workers. The two-core run was not repeated
-   on this commit; at 157 CPU-minutes it should take about 85 minutes, within CI's 120.
+   The rows add up to about 8,250 s of wall time on their workers. The two-core run was not repeated
+   on this work; at 154 CPU-minutes it should take about 85 minutes, within CI's 120.
