@@ -3,16 +3,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from klayout_run import klayout
+
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "cases" / "faults" / "intn_track_to_edge.patch"
 PORTS = ["CLK", "FAST", "INN", "INP", "OUTN", "OUTP", "VDD", "VSS"]
-
-
-def klayout(script, **values):
-    command = ["klayout", "-zz", "-r", str(script)]
-    for name, value in values.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def facts(scripts, target):

@@ -3,18 +3,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from klayout_run import klayout
+
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "cases" / "faults" / "b8_centre_feed.patch"
 
 # metal3, via3, metal4, via4 and metal5 carry the feeds, which are drawn mirrored in the right halves
 FEED_LAYERS = ["30/0", "49/0", "50/0", "66/0", "67/0"]
-
-
-def klayout(script, **values):
-    command = ["klayout", "-zz", "-r", str(script)]
-    for name, value in values.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def draw(scripts, target):

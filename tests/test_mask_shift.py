@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from klayout_run import klayout
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ROOT / "scripts"
 CONFIG = ROOT / "signoff" / "cdac_half.toml"
@@ -30,13 +32,6 @@ if layer is not None:
 layout.write(target)
 print(f"moved {{moved}}")
 """
-
-
-def klayout(script, **values):
-    command = ["klayout", "-zz", "-r", str(script)]
-    for name, value in values.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def shifted(gds, shift, folder):
