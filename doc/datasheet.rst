@@ -159,17 +159,18 @@ twenty mismatch seeds carry unit capacitor mismatch and each seed's comparator o
    "SNDR near Nyquist, worst and median of 20 seeds", "61.83, 62.73 dB", "61.83, 62.80 dB", "model_fast, model_slow, model"
    "ENOB near Nyquist, worst and median of 20 seeds", "9.98, 10.13 bits", "9.98, 10.14 bits", "model_fast, model_slow, model"
    "SFDR near Nyquist, worst and median of 20 seeds", "75.0, 82.6 dB", "74.6, 83.6 dB", "model_fast, model_slow, model"
-   "Power from VDD and VREF, logic excluded", "24.45 uW", "11.30 uW", "eight_fast, eight_slow, transistors"
+   "Power from VDD and VREF, logic excluded, VDDD equal to VDD", "24.45 uW", "11.30 uW", "eight_fast, eight_slow, transistors"
    "Area", "about 0.09 mm2", "", "estimate from the drawn blocks (Layout)"
 
 The sine for SNDR, ENOB and SFDR is 0.98 V peak at 497.8 kHz (fast) and 49.8 kHz (slow), 4096
-conversions, and ENOB is (SNDR - 1.76 dB) / 6.02 dB with no correction for the 0.98 of full scale.
-Because DHALF carries the half-LSB bit of the two roles, ENOB can exceed 10 bits. The transistor
-seeds convert the eight code centres with the same three seeds of transistor and capacitor mismatch
-(eight_fast_mismatch, ``make mismatch`` on the tree of commit 11e3644 with Magic's netlists of the
-comparator and switches), whose comparator offsets were -0.18, -0.18 and +2.32 mV, and their offset and
-gain come from a line through the output errors at those eight inputs, so they resolve half an LSB.
-The model's static run (``make model_static`` at tt on the tree of commit b3d0891, 230 s of CPU) gives
+conversions, from 100 ohm a pin, the source of the model's tracking tables (Analog input), and ENOB
+is (SNDR - 1.76 dB) / 6.02 dB with no correction for the 0.98 of full scale. Because DHALF carries
+the half-LSB bit of the two roles, ENOB can exceed 10 bits. The transistor seeds convert the eight
+code centres with the same three seeds of transistor and capacitor mismatch (eight_fast_mismatch,
+``make mismatch`` on the tree of commit 11e3644 with Magic's netlists of the comparator and
+switches), whose comparator offsets were -0.18, -0.18 and +2.32 mV, and their offset and gain come
+from a line through the output errors at those eight inputs, so they resolve half an LSB. The
+model's static run (``make model_static`` at tt on the tree of commit b3d0891, 230 s of CPU) gives
 the nominal offset and gain of the design with no mismatch, and its sigma of the offset follows the
 comparator's offset (1.56 mV sigma over the same seeds in fast mode). The DNL is found to 1/32 LSB.
 
@@ -195,8 +196,8 @@ Conversion
 Inputs beyond either end of the span raise FLAG and convert to 0 or 1023 in both modes, because the
 check of cycle 14 cannot flip there. The model's SNDR is simulated with comparator and sampled noise,
 the comparator offset of each seed, unit capacitor mismatch from the kit's matching and the tracking
-and leakage tables of the blocks. The next section gives these figures for each setting of SWAP_EN
-and CORR2.
+and leakage tables of the blocks, whose tracking tables hold for 100 ohm a pin. The next section
+gives these figures for each setting of SWAP_EN and CORR2.
 
 What the correction buys
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,8 +284,8 @@ Analog input
    "Source resistance a pin for 0.5 LSB of settling, fast mode", "", "4 kohm (0.22 LSB)", "", "track with rsource, transistors with the extracted array and the switch's schematic"
    "Source resistance a pin for 0.5 LSB of settling, slow mode", "", "60 kohm (0.10 LSB)", "", "track with rsource, transistors with the extracted array and the switch's schematic"
    "Sampled noise (kT/C) as a differential input, rms, estimate from .noise", "0.079 mV", "0.067 mV", "0.097 mV", "block simulations of model_fast, transistors"
-   "Tracking lag at the sampling instant", "4.46 ns", "5.97 ns", "3.70 ns", "block simulations of model_fast, transistors"
-   "Tracking distortion at 497.8 kHz from the fitted lag", "-114 dBc", "-101 dBc", "-108 dBc", "block simulations of model_fast, transistors"
+   "Lag term of the model's tracking table, largest over the levels, 100 ohm a pin", "4.46 ns", "5.97 ns", "3.70 ns", "block simulations of model_fast, transistors"
+   "Tracking distortion at 497.8 kHz, 0.98 V peak, 100 ohm a pin, from the fitted tables", "-114 dBc", "-101 dBc", "-108 dBc", "block simulations of model_fast, transistors"
    "Top-plate leakage, largest over 0.1 to 1.2 V", "6.4 pA", "2.5 pA", "242.3 pA", "block simulations of model_fast, transistors"
    "Settling error at the sampling instant, worst of the 18 groups, park at VREF then full scale, fast mode (limit 0.25 LSB)", "0.0056 LSB", "0.0079 LSB", "0.0123 LSB", "track_settling, extracted switch"
 
@@ -296,6 +297,15 @@ track bench was run at slow_cold with 2, 4, 5 and 6 kohm in fast mode (0.013, 0.
 LSB) and with 40, 60 and 80 kohm in slow mode (0.002, 0.10 and 0.79 LSB), with the extracted
 array (``signoff sim benches/block_benches.toml track --corner slow_cold --at rsource=...`` on the tree
 of 9154b62 with the parameter rsource, which fdaa05d committed).
+
+The model's block simulations feed each input through 100 ohm, so the lag term, the tracking
+distortion and the model's spectra (SNDR, ENOB and SFDR), which use the same tables, hold for 100 ohm
+a pin. The lag term is the part of the fitted tracking error that follows the input's slope (error =
+static term - lag term x slope), read against the controller's RST_TOP edge. It is not the delay of
+the held sample behind the sampling instant, which was not measured here, and a lag that is equal at
+every level moves neither the SNDR nor a DC code. Tracking distortion rises with the source
+resistance, because the front end's input current is nonlinear and the source turns it into voltage,
+so the resistances above hold for settling alone.
 
 Comparator
 ~~~~~~~~~~
@@ -330,7 +340,8 @@ Power, stress and logic
    :header: "Parameter", "tt", "slow_cold", "fast_hot", "Limit", "Bench, source"
    :widths: 40, 10, 10, 10, 12, 18
 
-   "Power from VDD and VREF, fast mode", "24.45 uW", "22.13 uW", "28.55 uW", "300 uW at tt", "eight_fast, transistors"
+   "Power from VDD and VREF, fast mode, VDDD equal to VDD", "24.45 uW", "22.13 uW", "28.55 uW", "300 uW at tt", "eight_fast, transistors"
+   "Power from VDD and VREF, fast mode, VDDD 0.24 V below VDD", "", "", "49.09 uW", "", "eight_split, transistors"
    "Power from VDD and VREF, fast mode, CORR2 high", "23.98 uW", "", "", "", "eight_fast_corr2, transistors, VCM started at its level"
    "Power from VDD and VREF, slow mode", "11.30 uW", "9.82 uW", "15.99 uW", "60 uW at tt", "eight_slow, transistors; slow_cold and fast_hot by make eight_slow before the comparator and switches were drawn, design notes"
    "Largest gate-to-terminal voltage of the sampling and reset switches and boosters", "1.466 V", "1.493 V", "1.476 V", "1.65 V", "track_stress, transistors"
@@ -342,10 +353,17 @@ Power, stress and logic
 
 The logic's power is taken from the activity of 300 conversions of the routed netlist, every other
 one with CORR2 high, on an ideal comparator that sees group A8 of the P half 2 units heavy, so that
-cycle 17 compares. The clock tree takes 72 uW of it. The earlier controller without CORR2 took
-125.2 uW on 562 cells. The analog power excludes the logic. With the comparator and the switches
-extracted, the fast-mode power at tt rose from 18.53 uW (schematic, CI run of 5a5da91) to 24.45 uW,
-because their wiring adds switched capacitance and the comparator's integration takes longer. The slack columns hold the slow Liberty
+cycle 17 compares. The clock tree takes 72 uW of it. The earlier controller without CORR2 took 125.2
+uW on 562 cells. The analog power excludes the logic, and every power figure but the one row that
+says otherwise holds with VDDD equal to VDD. With VDDD at the low end of its range, 0.24 V below VDD
+(1.08 against 1.32 V at fast_hot), gates on VDD that the controller drives see their high level 0.24
+V short of their supply, and VDD draws 24.9 against 9.3 uA over the conversions and 21.2 against 7.0
+uA in the last microsecond of reset; every code is still exact with FLAG low (``signoff sim
+benches/block_benches.toml eight_split --corner fast_hot --at vddd=1.08,1.32`` on the tree of commit
+032d505, whose run with equal supplies repeats the 28.55 uW of eight_fast). VDDD below VDD was run
+only at fast_hot. With the comparator and the switches extracted, the fast-mode power at tt rose
+from 18.53 uW (schematic, CI run of 5a5da91) to 24.45 uW, because their wiring adds switched
+capacitance and the comparator's integration takes longer. The slack columns hold the slow Liberty
 corner (1.08 V, 125 C) and the fast one (1.32 V, -40 C).
 
 Curves

@@ -1,5 +1,7 @@
 sampled_distortion: distortion of the sampled input on the controller's sequence, fast mode near 440 khz
 .param period=62.5n t_park={4 * period} tmax=0.5n
+* source resistance of each input pin, as the model's block simulations feed it
+.param rsource=100
 .include ../../circuits/sar_adc.spice
 .include ../controller/controller_timing.inc
 .include sampled_distortion_drive.inc
@@ -23,9 +25,9 @@ XCLOCK clk clock_source vdd 0 sg13g2_buf_4
 
 * differential sine around vicm
 VINP vinp_source 0 SIN({vicm} 0.49 {frequency} 0 0 0)
-RINP vinp_source vinp 100
+RINP vinp_source vinp {rsource}
 VINN vinn_source 0 SIN({vicm} -0.49 {frequency} 0 0 0)
-RINN vinn_source vinn 100
+RINN vinn_source vinn {rsource}
 
 XADC vinp vinn vref vdd vdd 0 clk sample rst_top drv_en fast pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 cmp_p cmp_n sar_adc
 XLOAD_P cmp_p_load cmp_p vdd 0 sg13g2_buf_1

@@ -18,31 +18,34 @@ codes and no longer withholds it when the flip-over check fails.
 
 ## Results
 
-The converter is simulated on transistors: every block from its schematic, except the capacitor array
-`cdac_half`, which is drawn and simulated from its extracted netlist. Longer records (spectra, INL)
-use the real-number model, whose parameters come from block simulations at the same corner. The
-table follows the datasheet (`doc/datasheet.rst`), which names the run of every figure: the rows of
-the specification come from the CI run of commit 5a5da91, on a clean clone.
+The converter is simulated on transistors: the comparator, both halves of the capacitor array
+`cdac_half` and both bootstrap switches from their extracted netlists, the DAC drivers and the reset
+block `vcm_reset` from their schematics. Longer records (spectra, INL) use the real-number model,
+whose parameters come from block simulations at the same corner. The table gives the datasheet's
+figures (`doc/datasheet.rst`), from the CI run of commit b3d0891 on a clean clone. The three rows
+that the datasheet does not give, logic_reset, logic_bench and logic_checked, are from `signoff sim`
+of those benches on the tree of commit 032d505, whose controller and logic benches are those of
+b3d0891.
 
 | Row of the specification | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | eight_fast: largest code error, fast mode (convert_typ, eight_fast_all, eight_fast_typ) | 2 LSB every corner, 1 LSB at tt | 0 LSB | 0 LSB | 0 LSB |
 | eight_slow: largest code error, slow mode (eight_slow_typ) | 1 LSB at tt | 0 LSB | | |
-| power from VDD and VREF, fast mode (power_fast) | 300 uW at tt | 18.53 uW | 17.15 uW | 21.85 uW |
-| power from VDD and VREF, slow mode (power_slow) | 60 uW at tt | 10.87 uW | | |
-| comparator noise, fast mode, estimate from .noise (cmp_noise_fast) | 1.0 mV | 0.161 mV | 0.117 mV | 0.231 mV |
-| comparator noise, slow mode, estimate from .noise (cmp_noise_slow) | 0.6 mV | 0.103 mV | 0.072 mV | 0.161 mV |
-| comparator offset sigma, 30 fixed-seed samples, fast mode (cmp_offset_fast) | 5 mV | 2.08 mV | | |
-| comparator offset sigma, 30 fixed-seed samples, slow mode (cmp_offset_slow) | 5 mV | 2.03 mV | | |
-| MSB transition, normal against swapped roles, extracted array (swap_levels) | 0.499 LSB at tt | 8.8e-14 LSB | | |
+| power from VDD and VREF, fast mode, VDDD equal to VDD (power_fast) | 300 uW at tt | 24.45 uW | 22.13 uW | 28.55 uW |
+| power from VDD and VREF, slow mode, VDDD equal to VDD (power_slow) | 60 uW at tt | 11.30 uW | | |
+| comparator noise, fast mode, estimate from .noise (cmp_noise_fast), extracted | 1.0 mV | 0.128 mV | 0.094 mV | 0.184 mV |
+| comparator noise, slow mode, estimate from .noise (cmp_noise_slow), extracted | 0.6 mV | 0.089 mV | 0.064 mV | 0.137 mV |
+| comparator offset sigma, 30 fixed-seed samples, fast mode (cmp_offset_fast), extracted | 5 mV | 1.81 mV | | |
+| comparator offset sigma, 30 fixed-seed samples, slow mode (cmp_offset_slow), extracted | 5 mV | 1.81 mV | | |
+| MSB transition, normal against swapped roles, extracted array (swap_levels) | 0.499 LSB at tt | 0.0018 LSB | | |
 | controller outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | |
-| largest gate-to-source or gate-to-drain voltage of the sampling and reset devices and boosters (switch_stress) | 1.65 V | 1.469 V | 1.495 V | 1.496 V |
-| largest deviation of a DAC group from its nominal weight, extracted array with its drivers (dac_weights) | 0.1 unit at tt | 0.011 unit | | |
+| largest gate-to-source or gate-to-drain voltage of the sampling and reset devices and boosters (switch_stress) | 1.65 V | 1.466 V | 1.493 V | 1.476 V |
+| largest deviation of a DAC group from its nominal weight, extracted array with its drivers (dac_weights) | 0.1 unit at tt | 0.0123 unit | | |
 | conversions with one unit added to bank A's MSB group that differ from the charge model of both roles (swap_acts) | 0 at tt | 0 | | |
-| cdac_half alone, extracted: \|sum A - sum B\| (bank_sum_difference) | 0.2 unit | 4.3e-14 unit | | |
-| model: SNDR at 497.8 kHz in fast mode, worst of 20 mismatch seeds (sndr_fast) | 55 dB | 61.86 dB | 61.88 dB | 61.32 dB |
-| model: SNDR at 49.8 kHz in slow mode, worst of 20 seeds (sndr_slow, stretch) | 58 dB | 61.93 dB | 62.03 dB | 61.82 dB |
-| model: median peak-INL gain from the correction, 20 seeds (inl_gain, stretch) | 0.3 LSB | 0.014 LSB, unmet | | |
+| cdac_half alone, extracted: \|sum A - sum B\| (bank_sum_difference) | 0.2 unit | 0.00094 unit | | |
+| model: SNDR at 497.8 kHz in fast mode, 100 ohm a pin, worst of 20 mismatch seeds (sndr_fast) | 55 dB | 61.83 dB | 61.97 dB | 61.60 dB |
+| model: SNDR at 49.8 kHz in slow mode, 100 ohm a pin, worst of 20 seeds (sndr_slow, stretch) | 58 dB | 61.83 dB | 61.99 dB | 61.70 dB |
+| model: median peak-INL gain from the correction, 20 seeds (inl_gain, stretch) | 0.3 LSB | 0.013 LSB, unmet | | |
 | model against transistors, eight code centres (model_agreement) | 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 | logic: conversions that disagree, self-checking bench (logic_bench) | 0 | 0 | | |
 | logic: conversions compared against both roles (logic_checked) | 1000 min | 7923 | | |
@@ -57,28 +60,28 @@ The two-LSB mode has project rows of its own, from the same run:
 | transistors, CORR2 high: largest code error of the eight code centres, and conversions with FLAG high (eight_fast_corr2, eight_fast_corr2_flags) | 1 LSB, 0 at tt | 0 LSB, 0 | | |
 | transistors, CORR2 high: conversions with two units added to bank A's MSB group that differ from the charge model of both roles, C' = C + 2 and C - 2 (swap_acts_corr2) | 0 at tt | 0 | | |
 | model, CORR2 high: FLAG rate on the sine near Nyquist, fast mode, mean of 20 seeds (flag_rate_corr2) | 0.5 % | 0 % | 0 % | 0 % |
-| model, CORR2 high: median peak-INL gain from the correction, 20 seeds (inl_gain_corr2) | 0.06 LSB min at tt | 0.101 LSB | | |
+| model, CORR2 high: median peak-INL gain from the correction, 20 seeds (inl_gain_corr2) | 0.06 LSB min at tt | 0.098 LSB | | |
 | logic: max slew, capacitance and fanout violations after the stock flow, slow and fast Liberty (flow_electrical) | 0 | 0 | | |
 
-With CORR2 high the model's SNDR rises to 62.20, 62.33 and 62.05 dB (fast mode, worst of 20 seeds
-at tt, slow_cold and fast_hot), FLAG falls from 3.6 to 6.9% to 0, and the median peak INL of the
-output falls from 0.185 to 0.125 LSB against 0.220 LSB for the search code. The datasheet's section
+With CORR2 high the model's SNDR rises to 62.25, 62.30 and 62.12 dB (fast mode, worst of 20 seeds
+at tt, slow_cold and fast_hot), FLAG falls from 2.78 to 5.47% to 0, and the median peak INL of the
+output falls from 0.206 to 0.133 LSB against 0.220 LSB for the search code. The datasheet's section
 "What the correction buys" gives each setting at each corner and what each mode does with bank errors
 of 1 and 1.5 units.
 
 Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819, 972) converted to its own code
 with FLAG low, in both modes and at every corner run, counting the first conversion after a power-up
 from zero. `cdac_half` has zero errors in the kit's KLayout DRC deck, matches its schematic in LVS
-(612 devices, 20 ports) and covers 153.1 by 89.1 um. swap_levels prints both bank sums (675.28 fF
-each) and every pair's difference; dac_weights prints every group's weight. The planted circuit fault
+(612 devices, 20 ports) and covers 153.1 by 89.1 um. swap_levels prints both bank sums (675.152 and
+675.155 fF) and every pair's difference; dac_weights prints every group's weight. The planted circuit fault
 (bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
-planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.634 LSB) and by
-bank_sum_difference (0.317 unit). The planted fault of the sampling booster (its capacitor's lower
+planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.635 LSB) and by
+bank_sum_difference (0.318 unit). The planted fault of the sampling booster (its capacitor's lower
 plate on VSS) is caught by sndr_fast through the model's tracking error (18.8 to 32.7 dB over the
 corners, where 55 dB is the limit), and the planted logic faults (cycle 16 takes the far bit itself
 among the decided bits; cycle 17 compares at the swapped transition into C + 3 in place of C + 2) by
-logic_bench (16,270 and 2,287 failures). With CORR2 low the FLAG rate on a sine near Nyquist is 3.6
-to 6.9% in fast mode and 2.2 to 4.8% in slow mode over the corners, and the model's comparator input
+logic_bench (16,270 and 2,287 failures). With CORR2 low the FLAG rate on a sine near Nyquist is 2.78
+to 5.47% in fast mode and 2.01 to 4.00% in slow mode over the corners, and the model's comparator input
 at the D0 decision lies within 0.13 mV of the transistors'.
 
 | Block figure | Result | Run |
@@ -87,7 +90,8 @@ at the D0 decision lies within 0.13 mV of the transistors'.
 | VCM within 20 mV after the supply ramp | 1.58 to 2.10 us over the four crossings | `make crossings`, schematic with the extracted half before its trim tabs |
 | eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.82 and 15.99 uW | `make eight_slow CORNER=...`, schematic with the extracted half |
 | eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, schematic with the extracted half |
-| VDDD at 1.08 V with VDD at 1.32 V, fast_hot | every code exact, FLAG low; 14.3 uA more from VDD in reset than with equal supplies, 1.56 uA more with VDDD at 1.20 V | `make eight_split`, `make split_half_check` |
+| VDDD at 1.08 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; 49.09 uW from VDD and VREF over the conversions against 28.55 uW with VDDD at 1.32 V; VDD draws 15.6 uA more while converting and 14.3 uA more in reset | `signoff sim benches/block_benches.toml eight_split --corner fast_hot --at vddd=1.08,1.32` on the tree of 032d505, transistors with the comparator, switches and array extracted |
+| VDDD at 1.20 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; VDD draws 1.56 uA more in reset than with VDDD at 1.32 V | `make split_half_check` before the comparator and switches were drawn (design notes), schematic with the extracted array |
 | distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode | THD -100.9 dBc at fast_hot, -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
 | reset asserted in mid-conversion (cycles 8 and 14, and one cycle later), fast_hot | plates within 0.12 mV of the start pattern 15 ns after each reset; largest gate-to-terminal voltage 1.48 V (boosters), 1.39 V (reset switches), the same one cycle later | `make reset_midconversion`, `make reset_late_check`, schematic |
 
@@ -153,9 +157,12 @@ comparator's mode is taken at the park cycle and a slow-mode comparator cannot d
 cycle.
 
 VDDD may lie at most 0.24 V below VDD and never above it. The controller drives gates inside the macro
-from VDDD, so with VDDD 0.24 V below VDD (1.08 against 1.32 V at fast_hot) all eight code centres still
-convert exactly with FLAG low, but VDD draws about 14 uA more in reset through gates held 0.24 V short
-of their supply (eight_split, schematic with estimated wire loads). Both pins are best fed from one
+from VDDD, so with VDDD 0.24 V below VDD (1.08 against 1.32 V at fast_hot, fast mode) all eight code
+centres still convert exactly with FLAG low, but gates on VDD see their high level 0.24 V short of
+their supply, and VDD draws more current while converting as well as in reset: 15.6 uA more over the
+conversions and 14.3 uA more in reset, so the power from VDD and VREF rises from 28.55 to 49.09 uW
+(eight_split, transistors with the comparator, switches and array extracted). The power figures above
+hold with VDDD equal to VDD; VDDD below VDD was run only at fast_hot. Both pins are best fed from one
 supply. VDDD above VDD was not simulated.
 
 ## Conversion
