@@ -286,6 +286,8 @@ Analog input
    "Sampled noise (kT/C) as a differential input, rms, estimate from .noise", "0.079 mV", "0.067 mV", "0.097 mV", "block simulations of model_fast, transistors"
    "Lag term of the model's tracking table, largest over the levels, 100 ohm a pin", "4.46 ns", "5.97 ns", "3.70 ns", "block simulations of model_fast, transistors"
    "Tracking distortion at 497.8 kHz, 0.98 V peak, 100 ohm a pin, from the fitted tables", "-114 dBc", "-101 dBc", "-108 dBc", "block simulations of model_fast, transistors"
+   "THD of the sampled input, 437.5 kHz, 0.98 V peak, fast mode, 100 ohm a pin", "", "", "-98.2 dBc", "sampled_distortion, transistors"
+   "THD of the sampled input, as above, 1 kohm a pin", "", "", "-86.1 dBc", "sampled_distortion, transistors"
    "Top-plate leakage, largest over 0.1 to 1.2 V", "6.4 pA", "2.5 pA", "242.3 pA", "block simulations of model_fast, transistors"
    "Settling error at the sampling instant, worst of the 18 groups, park at VREF then full scale, fast mode (limit 0.25 LSB)", "0.0056 LSB", "0.0079 LSB", "0.0123 LSB", "track_settling, extracted switch"
 
@@ -305,7 +307,9 @@ static term - lag term x slope), read against the controller's RST_TOP edge. It 
 the held sample behind the sampling instant, which was not measured here, and a lag that is equal at
 every level moves neither the SNDR nor a DC code. Tracking distortion rises with the source
 resistance, because the front end's input current is nonlinear and the source turns it into voltage,
-so the resistances above hold for settling alone.
+so the resistances above hold for settling alone. The two THD rows come from the samples of sixteen
+conversions after two more, on the controller's sequence (``signoff sim benches/block_benches.toml
+sampled_distortion --corner fast_hot --at rsource=100,1k`` on the tree of commit 12d574f).
 
 Comparator
 ~~~~~~~~~~

@@ -568,6 +568,15 @@ Tracking distortion on the controller's sequence
    edge, while the comparator integrates, and every stop was at the node between the two inverters
    of the kit buffer that drives SAMPLE in the bench.
 
+Sampled distortion against the source resistance
+   With the comparator, switches and array extracted, sampled_distortion at fast_hot stopped at
+   signoff's default limit of 30 minutes with 100 ohm and with 1 kohm a pin, two runs side by side
+   with a CI run beside them; the bench may now run 90 minutes, and both then took about 45 minutes.
+   The THD is -98.23 dBc (largest spur -99.73 dBc) from 100 ohm and -86.07 dBc (-87.46 dBc) from
+   1 kohm (``signoff sim benches/block_benches.toml sampled_distortion --corner fast_hot --at
+   rsource=100,1k`` on the tree of commit 12d574f), so the source resistance that the track bench
+   allows for settling is not one at which the tracking tables of the model hold.
+
 Corners, crossings and mismatch
 -------------------------------
 
@@ -1303,6 +1312,12 @@ Logic supply below the analog supply
    see a high level 0.24 V under their supply, and the path of the extra current was not isolated.
    Power from VDD and VREF over the eight conversions was 40.0 uW. The run at VDDD above VDD was not
    made.
+   With the comparator, switches and array extracted (``signoff sim benches/block_benches.toml
+   eight_split --corner fast_hot --at vddd=1.08,1.32`` on the tree of commit 032d505, about 29
+   minutes each) the power is 49.09 uW against 28.55 uW with equal supplies, the VDD current over
+   the conversions 24.87 against 9.30 uA and over the last microsecond of reset 21.24 against
+   6.96 uA, so the extra current flows while converting as well as in reset; every code was exact
+   with FLAG low in both runs.
 
 Weights of the drawn array
 --------------------------
@@ -1720,3 +1735,10 @@ CI time with the drawn comparator and switches
 
    The rows add up to about 8,250 s of wall time on their workers. The two-core run was not repeated
    on this work; at 154 CPU-minutes it should take about 85 minutes, within CI's 120.
+
+   ``.ci/run`` on a clean clone of commit 12d574f, which changed documents and benches outside CI,
+   passed with every configuration SIGNOFF PASS and 409 tests, in 4,042 s and 309.4 CPU-minutes,
+   with two sampled_distortion runs beside it for its first 45 minutes. eight_slow took 2,505 s of
+   analysis against 1,011 s in the run of b3d0891, more than the two added runs on eight cores
+   account for; the cause was not isolated, and ``ci_wall_time`` keeps the figures of the run of
+   b3d0891.

@@ -72,17 +72,18 @@ of 1 and 1.5 units.
 Every one of the eight code centres (51, 204, 358, 511, 512, 665, 819, 972) converted to its own code
 with FLAG low, in both modes and at every corner run, counting the first conversion after a power-up
 from zero. `cdac_half` has zero errors in the kit's KLayout DRC deck, matches its schematic in LVS
-(612 devices, 20 ports) and covers 153.1 by 89.1 um. swap_levels prints both bank sums (675.152 and
-675.155 fF) and every pair's difference; dac_weights prints every group's weight. The planted circuit fault
-(bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and the
-planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.635 LSB) and by
-bank_sum_difference (0.318 unit). The planted fault of the sampling booster (its capacitor's lower
-plate on VSS) is caught by sndr_fast through the model's tracking error (18.8 to 32.7 dB over the
+(612 devices, 20 ports) and covers 153.1 by 89.1 um. swap_levels prints both bank sums (675.283 and
+675.286 fF in the CI run of commit 12d574f) and every pair's difference; dac_weights prints every group's weight. The planted circuit
+fault (bank A's groups of one half in reversed order) is caught by dac_weights (127 units off), and
+the planted layout fault (a second feed of B8 with no A8 feed to match) by swap_levels (0.635 LSB) and
+by bank_sum_difference (0.318 unit). The planted fault of the sampling booster (its capacitor's lower
+plate on VSS) is caught by sndr_fast through the model's tracking error (18.6 to 32.2 dB over the
 corners, where 55 dB is the limit), and the planted logic faults (cycle 16 takes the far bit itself
 among the decided bits; cycle 17 compares at the swapped transition into C + 3 in place of C + 2) by
-logic_bench (16,270 and 2,287 failures). With CORR2 low the FLAG rate on a sine near Nyquist is 2.78
-to 5.47% in fast mode and 2.01 to 4.00% in slow mode over the corners, and the model's comparator input
-at the D0 decision lies within 0.13 mV of the transistors'.
+logic_bench (16,270 and 2,287 failures); these fault figures are from the CI run of commit 12d574f.
+With CORR2 low the FLAG rate on a sine near Nyquist is 2.78 to 5.47% in fast mode and 2.01 to 4.00% in
+slow mode over the corners, and the model's comparator input at the D0 decision lies within 0.13 mV of
+the transistors'.
 
 | Block figure | Result | Run |
 |---|---|---|
@@ -92,7 +93,8 @@ at the D0 decision lies within 0.13 mV of the transistors'.
 | eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, schematic with the extracted half |
 | VDDD at 1.08 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; 49.09 uW from VDD and VREF over the conversions against 28.55 uW with VDDD at 1.32 V; VDD draws 15.6 uA more while converting and 14.3 uA more in reset | `signoff sim benches/block_benches.toml eight_split --corner fast_hot --at vddd=1.08,1.32` on the tree of 032d505, transistors with the comparator, switches and array extracted |
 | VDDD at 1.20 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; VDD draws 1.56 uA more in reset than with VDDD at 1.32 V | `make split_half_check` before the comparator and switches were drawn (design notes), schematic with the extracted array |
-| distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode | THD -100.9 dBc at fast_hot, -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
+| distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode, fast_hot | THD -98.2 dBc from 100 ohm a pin, -86.1 dBc from 1 kohm | `signoff sim benches/block_benches.toml sampled_distortion --corner fast_hot --at rsource=100,1k` on the tree of 12d574f, transistors with the comparator, switches and array extracted |
+| the same, 100 ohm a pin | THD -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
 | reset asserted in mid-conversion (cycles 8 and 14, and one cycle later), fast_hot | plates within 0.12 mV of the start pattern 15 ns after each reset; largest gate-to-terminal voltage 1.48 V (boosters), 1.39 V (reset switches), the same one cycle later | `make reset_midconversion`, `make reset_late_check`, schematic |
 
 Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The unmet
