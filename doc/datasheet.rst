@@ -196,8 +196,8 @@ Conversion
 Inputs beyond either end of the span raise FLAG and convert to 0 or 1023 in both modes, because the
 check of cycle 14 cannot flip there. The model's SNDR is simulated with comparator and sampled noise,
 the comparator offset of each seed, unit capacitor mismatch from the kit's matching and the tracking
-and leakage tables of the blocks, whose tracking tables hold for 100 ohm a pin. The next section
-gives these figures for each setting of SWAP_EN and CORR2.
+and leakage tables of the blocks. The next section gives these figures for each setting of SWAP_EN
+and CORR2.
 
 What the correction buys
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -300,16 +300,16 @@ LSB) and with 40, 60 and 80 kohm in slow mode (0.002, 0.10 and 0.79 LSB), with t
 array (``signoff sim benches/block_benches.toml track --corner slow_cold --at rsource=...`` on the tree
 of 9154b62 with the parameter rsource, which fdaa05d committed).
 
-The model's block simulations feed each input through 100 ohm, so the lag term, the tracking
-distortion and the model's spectra (SNDR, ENOB and SFDR), which use the same tables, hold for 100 ohm
-a pin. The lag term is the part of the fitted tracking error that follows the input's slope (error =
+The model's block simulations feed each input through 100 ohm. The lag term is the part of the fitted tracking error that follows the input's slope (error =
 static term - lag term x slope), read against the controller's RST_TOP edge. It is not the delay of
 the held sample behind the sampling instant, which was not measured here, and a lag that is equal at
 every level moves neither the SNDR nor a DC code. Tracking distortion rises with the source
 resistance, because the front end's input current is nonlinear and the source turns it into voltage,
 so the resistances above hold for settling alone. The two THD rows come from the samples of sixteen
 conversions after two more, on the controller's sequence (``signoff sim benches/block_benches.toml
-sampled_distortion --corner fast_hot --at rsource=100,1k`` on the tree of commit 12d574f).
+sampled_distortion --corner fast_hot --at rsource=100,1k`` on the tree of commit 12d574f). Before
+the comparator and switches were drawn the same bench gave -100.7 dBc from 100 ohm at fast_hot, on
+the schematic with the extracted array (design notes).
 
 Comparator
 ~~~~~~~~~~

@@ -65,7 +65,8 @@ The two-LSB mode has project rows of its own, from the same run:
 
 With CORR2 high the model's SNDR rises to 62.25, 62.30 and 62.12 dB (fast mode, worst of 20 seeds
 at tt, slow_cold and fast_hot), FLAG falls from 2.78 to 5.47% to 0, and the median peak INL of the
-output falls from 0.206 to 0.133 LSB against 0.220 LSB for the search code. The datasheet's section
+output falls from 0.206 to 0.133 LSB against 0.220 LSB for the search code (model, CI run of
+b3d0891, as the datasheet gives them). The datasheet's section
 "What the correction buys" gives each setting at each corner and what each mode does with bank errors
 of 1 and 1.5 units.
 
@@ -82,8 +83,8 @@ corners, where 55 dB is the limit), and the planted logic faults (cycle 16 takes
 among the decided bits; cycle 17 compares at the swapped transition into C + 3 in place of C + 2) by
 logic_bench (16,270 and 2,287 failures); these fault figures are from the CI run of commit 12d574f.
 With CORR2 low the FLAG rate on a sine near Nyquist is 2.78 to 5.47% in fast mode and 2.01 to 4.00% in
-slow mode over the corners, and the model's comparator input at the D0 decision lies within 0.13 mV of
-the transistors'.
+slow mode over the corners (model), and the model's comparator input at the D0 decision lies within
+0.13 mV of the transistors' (eight_fast), both from the CI run of b3d0891 as the datasheet gives them.
 
 | Block figure | Result | Run |
 |---|---|---|
@@ -91,10 +92,10 @@ the transistors'.
 | VCM within 20 mV after the supply ramp | 1.58 to 2.10 us over the four crossings | `make crossings`, schematic with the extracted half before its trim tabs |
 | eight_slow at slow_cold and fast_hot | 0 LSB, FLAG low; 9.82 and 15.99 uW | `make eight_slow CORNER=...`, schematic with the extracted half |
 | eight_fast with transistor and capacitor mismatch, three fixed seeds, tt | largest errors 2.0, 2.0 and 0 LSB, each within its comparator offset (2.0, 1.4, -0.1 LSB) and 1 LSB; FLAG low | `make mismatch`, schematic with the extracted half |
-| VDDD at 1.08 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; 49.09 uW from VDD and VREF over the conversions against 28.55 uW with VDDD at 1.32 V; VDD draws 15.6 uA more while converting and 14.3 uA more in reset | `signoff sim benches/block_benches.toml eight_split --corner fast_hot --at vddd=1.08,1.32` on the tree of 032d505, transistors with the comparator, switches and array extracted |
+| VDDD at 1.08 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; 49.09 uW from VDD and VREF over the conversions against 28.55 uW with VDDD at 1.32 V; VDD draws 15.6 uA more while converting and 14.3 uA more in reset (42.0 uW and 14.3 uA more in reset on the schematic, `make split_half_check`, design notes) | `signoff sim benches/block_benches.toml eight_split --corner fast_hot --at vddd=1.08,1.32` on the tree of 032d505, transistors with the comparator, switches and array extracted |
 | VDDD at 1.20 V with VDD at 1.32 V, fast_hot, fast mode | every code exact, FLAG low; VDD draws 1.56 uA more in reset than with VDDD at 1.32 V | `make split_half_check` before the comparator and switches were drawn (design notes), schematic with the extracted array |
 | distortion of the sampled input, 437.5 kHz, 0.98 V differential, fast mode, fast_hot | THD -98.2 dBc from 100 ohm a pin, -86.1 dBc from 1 kohm | `signoff sim benches/block_benches.toml sampled_distortion --corner fast_hot --at rsource=100,1k` on the tree of 12d574f, transistors with the comparator, switches and array extracted |
-| the same, 100 ohm a pin | THD -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic |
+| the same, 100 ohm a pin | THD -100.7 dBc at fast_hot (-100.9 dBc with 0.25 ns steps) and -98.6 dBc at tt; a known -60 dBc second harmonic reads -60.00 dBc at fast_hot | `make sampled_distortion`, `make distortion_check`, schematic with the extracted array, before the comparator and switches were drawn (design notes) |
 | reset asserted in mid-conversion (cycles 8 and 14, and one cycle later), fast_hot | plates within 0.12 mV of the start pattern 15 ns after each reset; largest gate-to-terminal voltage 1.48 V (boosters), 1.39 V (reset switches), the same one cycle later | `make reset_midconversion`, `make reset_late_check`, schematic |
 
 Each figure and its run, with the failures met on the way, is in `doc/design_notes.rst`. The unmet
@@ -161,10 +162,9 @@ cycle.
 VDDD may lie at most 0.24 V below VDD and never above it. The controller drives gates inside the macro
 from VDDD, so with VDDD 0.24 V below VDD (1.08 against 1.32 V at fast_hot, fast mode) all eight code
 centres still convert exactly with FLAG low, but gates on VDD see their high level 0.24 V short of
-their supply, and VDD draws more current while converting as well as in reset: 15.6 uA more over the
-conversions and 14.3 uA more in reset, so the power from VDD and VREF rises from 28.55 to 49.09 uW
-(eight_split, transistors with the comparator, switches and array extracted). The power figures above
-hold with VDDD equal to VDD; VDDD below VDD was run only at fast_hot. Both pins are best fed from one
+their supply, and VDD draws more current while converting as well as in reset (the eight_split rows
+of the block figures under Results). The power figures above hold with VDDD equal to VDD; VDDD below
+VDD was run only at fast_hot. Both pins are best fed from one
 supply. VDDD above VDD was not simulated.
 
 ## Conversion
